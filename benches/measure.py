@@ -1,0 +1,90 @@
+"""Figures that the benches compute from what ngspice wrote."""
+import cmath
+import math
+from pathlib import Path
+
+FULL_SCALE = 0.384
+GAIN = 64.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_rows(path, tag, width):
+    """Rows 'tag v1 v2 ...' of exactly width numbers; anything else in the file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] != tag or len(words) != width + 1:
+            raise MeasureError(f"{path}:{number}: not a '{tag}' row of {width} numbers: {line!r}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite: {line!r}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no '{tag}' rows")
+    return rows
+
+
+def transfer(vin, vout, zero):
+    """Gain error of the fitted slope and the worst deviation of the output change from 64 times
+    the input change, both against the sample at index zero, in percent."""
+    if len(vin) != len(vout) or len(vin) < 3:
+        raise MeasureError("transfer needs at least three samples of input and output")
+    mean_in, mean_out = sum(vin) / len(vin), sum(vout) / len(vout)
+    spread = sum((x - mean_in) ** 2 for x in vin)
+    if spread == 0:
+        raise MeasureError("the input did not change")
+    slope = sum((x - mean_in) * (y - mean_out) for x, y in zip(vin, vout)) / spread
+    deviation = [(y - vout[zero]) - GAIN * (x - vin[zero]) for x, y in zip(vin, vout)]
+    worst = max(deviation, key=abs)
+    return {
+        "gain_error_pct": (slope / GAIN - 1) * 100,
+        "worst_error_pct": abs(worst) / FULL_SCALE * 100,
+        "deviation_pct": [d / FULL_SCALE * 100 for d in deviation],
+    }
+
+
+def tian(v1, i1, v2, i2):
+    """Loop gain from the two Tian injections: 1 is the voltage, 2 the current injection."""
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def margin(freq, loop):
+    """Unity-gain frequency and phase margin of a loop gain that falls through 1 once."""
+    if len(freq) != len(loop) or len(freq) < 2:
+        raise MeasureError("loop gain needs matching frequency points")
+    if abs(loop[0]) <= 1:
+        raise MeasureError(f"loop gain {abs(loop[0]):.3g} is not above 1 at the lowest frequency")
+    phase, unwrapped, last = 0.0, [], cmath.phase(loop[0])
+    for value in loop:
+        step = cmath.phase(value) - last
+        step -= 2 * math.pi * round(step / (2 * math.pi))
+        phase += step
+        last = cmath.phase(value)
+        unwrapped.append(phase + cmath.phase(loop[0]))
+    for k in range(1, len(freq)):
+        high, low = abs(loop[k - 1]), abs(loop[k])
+        if high > 1 >= low:
+            share = math.log(high) / (math.log(high) - math.log(low))
+            crossing = math.exp(math.log(freq[k - 1]) + share * (math.log(freq[k]) - math.log(freq[k - 1])))
+            angle = unwrapped[k - 1] + share * (unwrapped[k] - unwrapped[k - 1])
+            return crossing, 180 + math.degrees(angle)
+    raise MeasureError("loop gain never falls through 1")
+
+
+def worst(items):
+    """The item with the smallest margin, and its key."""
+    if not items:
+        raise MeasureError("nothing to judge")
+    key = min(items, key=lambda name: items[name])
+    return key, items[key]

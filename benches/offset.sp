@@ -1,0 +1,54 @@
+majlo offset: equal photodiode and setpoint currents, one mismatch sample a run
+.include ../design/core.spice
+.include ../design/amp.spice
+.include ../design/majlo.spice
+
+* supply, clock and bias
+vdd vdd 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
+rclk clk_src clk 1k
+ibias vdd ibias 10u
+vref vref_src 0 1.2
+rref vref_src vref 1k
+
+* equal currents, so any output away from vdd/2 is offset
+iset 0 set 50u
+ipd 0 pd 50u
+cpd pd 0 2p
+
+* test mode off
+vlo lo_src 0 0
+rlo lo_src lo 1k
+vhi hi_src 0 {vdd}
+rhi hi_src hi 1k
+xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo dout majlo
+
+.csparam vddc={vdd}
+.csparam half={vdd/2}
+.save v(out) v(pd) v(set) v(xdut.xamp.x) v(xdut.pug)
+.control
+set num_threads=1
+tran 2n 9.1u 0 5n
+
+* input-referred at the pins, with the shunt mismatch taken out and printed apart
+meas tran m_out find v(out) at=9u
+meas tran m_set find v(set) at=8.98u
+meas tran m_pd find v(pd) at=8.98u
+let input_mv = 1e3 * ((m_out - vddc / 2) / 64 - (m_set - m_pd))
+let setpoint_mv = 1e3 * (m_set - m_pd)
+
+* charge that s_ug leaves on x, from the step of x as it opens (x is about 0.6 pF then)
+meas tran t_ug when v(xdut.pug)=half fall=4
+let t_before = t_ug - 3e-9
+let t_after = t_ug + 2e-9
+meas tran x_before find v(xdut.xamp.x) at=$&t_before
+meas tran x_after find v(xdut.xamp.x) at=$&t_after
+let x_step_mv = 1e3 * (x_after - x_before)
+let q_x_fc = x_step_mv * 0.6
+
+echo "input_mv = $&input_mv"
+echo "setpoint_mv = $&setpoint_mv"
+echo "x_step_mv = $&x_step_mv"
+echo "q_x_fc = $&q_x_fc"
+.endc
+.end

@@ -1,0 +1,260 @@
+ota open-loop gain, loop gain, slew, offset, input capacitance and supply current
+
+vsup vdd 0 {vdd}
+vcma va 0 {vdd/2} ac 1
+vcmq vq 0 {vdd/2}
+von on 0 {vdd}
+voff off 0 0
+
+* gain across the output range
+* The loop is closed through 1 GH at DC and opened by 1 F on inn above a few uHz, so each
+* instance sits at its own output level while the ac run sees the bare amplifier.
+.subckt gaincell vdd va shift=0
+ib vdd ibias 10u
+rq va inp 1Meg
+cq inp 0 10p
+xdut vdd 0 ibias inp inn out ota
+vs out fb {shift}
+lf fb inn 1G
+cf inn 0 1
+cl out 0 1.5p
+.ends
+xg1 vdd va gaincell shift=-0.48
+xg2 vdd va gaincell shift=-0.24
+xg3 vdd va gaincell shift=0
+xg4 vdd va gaincell shift=0.24
+xg5 vdd va gaincell shift=0.48
+
+* unity-gain interval through s_ug and its dummy, also offset and supply current
+* The bias source hangs on vddu so that idd includes ibias.
+.subckt unitycell vdd vq on off ibias inp inn out node wn=1 wp=3 cout=0.8p cx=20f
+rq vq inp 1Meg
+cq inp 0 10p
+xdut vdd 0 ibias inp inn out ota
+xsw node inn on off vdd 0 tgate wn={wn} wp={wp}
+xdummy inn inn off on vdd 0 tgate wn={wn/2} wp={wp/2}
+cx inn vq {cx}
+cl node 0 {cout}
+.ends
+
+* 0.8 pF on out, or co on x with the out side of the array
+vddu vdd vddu 0
+ibu vddu ibu 10u
+xu vddu vq on off ibu inpu innu ou nu unitycell
+vpu nu ou dc 0 ac 1
+ipu 0 nu dc 0 ac 0
+ibc vdd ibc 10u
+xc vdd vq on off ibc inpc innc oc nc unitycell cout=0.25p cx=0.84p
+vpc nc oc dc 0 ac 1
+ipc 0 nc dc 0 ac 0
+
+* the same with s_ug at twice the size
+ibw vdd ibw 10u
+xw vdd vq on off ibw inpw innw ow nw unitycell wn=2 wp=6
+vpw nw ow dc 0 ac 1
+ipw 0 nw dc 0 ac 0
+ibd vdd ibd 10u
+xd vdd vq on off ibd inpd innd od nd unitycell wn=2 wp=6 cout=0.25p cx=0.84p
+vpd nd od dc 0 ac 1
+ipd 0 nd dc 0 ac 0
+
+* phase 1, feedback factor 0.08
+iba vdd iba 10u
+rqa vq inpa 1Meg
+cqa inpa 0 10p
+xa vdd 0 iba inpa inna oa ota
+vpa na oa dc 0 ac 1
+ipa 0 na dc 0 ac 0
+cfa na inna 0.102p
+rfa na inna 1G
+cia inna vq 1.1p
+cla na 0 2p
+
+* phase 2, feedback factor 0.057
+ibb vdd ibb 10u
+rqb vq inpb 1Meg
+cqb inpb 0 10p
+xb vdd 0 ibb inpb innb ob ota
+vpb nb ob dc 0 ac 1
+ipb 0 nb dc 0 ac 0
+cfb nb innb 0.102p
+rfb nb innb 1G
+cib innb vq 1.6p
+clb nb 0 1.2p
+
+* inn capacitance, output held at mid-supply by an inductor loop
+ibn vdd ibn 10u
+rqn vq inpn 1Meg
+cqn inpn 0 10p
+xn vdd 0 ibn inpn innn on1 ota
+ln on1 innn 1G
+cn innac innn 1
+vn innac 0 dc 0 ac 1
+cln on1 0 1
+
+* slew, inverting gain of one so that the input pair is driven hard at a fixed common mode
+ibs vdd ibs 10u
+rqs vq inps 1Meg
+cqs inps 0 10p
+xs vdd 0 ibs inps inns os ota
+cfs os inns 0.5p
+rfs os inns 1G
+cis inns ss 0.5p
+rss ss st 1k
+vst st 0 pwl(0 {vdd/2} 0.5u {vdd/2} 0.501u {vdd/2+0.4} 2u {vdd/2+0.4} 2.001u {vdd/2-0.4})
+cls os 0 1.5p
+
+.control
+set num_threads=1
+save all
+
+op
+let offset = 1000*(v(ou)-v(inpu))
+let idd = 1e6*i(vddu)
+echo "offset_mv = $&offset"
+echo "idd_ua = $&idd"
+
+* voltage injection, with the gain and capacitance instances
+ac dec 20 0.1 2G
+let a1 = v(xg1.out)/(v(xg1.inp)-v(xg1.inn))
+let a2 = v(xg2.out)/(v(xg2.inp)-v(xg2.inn))
+let a3 = v(xg3.out)/(v(xg3.inp)-v(xg3.inn))
+let a4 = v(xg4.out)/(v(xg4.inp)-v(xg4.inn))
+let a5 = v(xg5.out)/(v(xg5.inp)-v(xg5.inn))
+let gmin = db(a1[0])
+if db(a2[0]) < gmin
+  let gmin = db(a2[0])
+end
+if db(a3[0]) < gmin
+  let gmin = db(a3[0])
+end
+if db(a4[0]) < gmin
+  let gmin = db(a4[0])
+end
+if db(a5[0]) < gmin
+  let gmin = db(a5[0])
+end
+let a3db = db(a3)
+meas ac ugf when a3db=0 fall=1
+let ugfm = ugf/1e6
+let cinv = 1e15*abs(i(vn))/(2*pi*frequency)
+meas ac cin find cinv at=1e6
+let tvu = -v(ou)/v(nu)
+let tvc = -v(oc)/v(nc)
+let tvw = -v(ow)/v(nw)
+let tvd = -v(od)/v(nd)
+let tva = -v(oa)/v(na)
+let tvb = -v(ob)/v(nb)
+echo "gain_db = $&gmin"
+echo "ugf_mhz = $&ugfm"
+echo "cin_ff = $&cin"
+set vplot = $curplot
+
+* current injection
+alter vpu acmag=0
+alter vpc acmag=0
+alter vpw acmag=0
+alter vpd acmag=0
+alter vpa acmag=0
+alter vpb acmag=0
+alter ipu acmag=1
+alter ipc acmag=1
+alter ipw acmag=1
+alter ipd acmag=1
+alter ipa acmag=1
+alter ipb acmag=1
+ac dec 40 1k 2G
+let tiu = i(vpu)/(1-i(vpu))
+let tic = i(vpc)/(1-i(vpc))
+let tiw = i(vpw)/(1-i(vpw))
+let tid = i(vpd)/(1-i(vpd))
+let tia = i(vpa)/(1-i(vpa))
+let tib = i(vpb)/(1-i(vpb))
+let tu = ({$vplot}.tvu*tiu-1)/({$vplot}.tvu+tiu+2)
+let tc = ({$vplot}.tvc*tic-1)/({$vplot}.tvc+tic+2)
+let tw = ({$vplot}.tvw*tiw-1)/({$vplot}.tvw+tiw+2)
+let td = ({$vplot}.tvd*tid-1)/({$vplot}.tvd+tid+2)
+let ta = ({$vplot}.tva*tia-1)/({$vplot}.tva+tia+2)
+let tb = ({$vplot}.tvb*tib-1)/({$vplot}.tvb+tib+2)
+let tudb = db(tu)
+let tcdb = db(tc)
+let twdb = db(tw)
+let tddb = db(td)
+let tadb = db(ta)
+let tbdb = db(tb)
+let tuph = 180*cph(tu)/pi
+let tcph = 180*cph(tc)/pi
+let twph = 180*cph(tw)/pi
+let tdph = 180*cph(td)/pi
+let taph = 180*cph(ta)/pi
+let tbph = 180*cph(tb)/pi
+meas ac fu when tudb=0 fall=1
+meas ac fc when tcdb=0 fall=1
+meas ac fw when twdb=0 fall=1
+meas ac fd when tddb=0 fall=1
+meas ac fa when tadb=0 fall=1
+meas ac fb when tbdb=0 fall=1
+meas ac phu find tuph at=fu
+meas ac phc find tcph at=fc
+meas ac phw find twph at=fw
+meas ac phd find tdph at=fd
+meas ac pha find taph at=fa
+meas ac phb find tbph at=fb
+let pmu = 180+phu
+let pmc = 180+phc
+let pmw = 180+phw
+let pmd = 180+phd
+let pma = 180+pha
+let pmb = 180+phb
+let pm = pmu
+if pmc < pm
+  let pm = pmc
+end
+if pmw < pm
+  let pm = pmw
+end
+if pmd < pm
+  let pm = pmd
+end
+if pma < pm
+  let pm = pma
+end
+if pmb < pm
+  let pm = pmb
+end
+let fum = fu/1e6
+let fcm = fc/1e6
+let fwm = fw/1e6
+let fdm = fd/1e6
+echo "fu_unity_mhz = $&fum"
+echo "fu_unity_co_mhz = $&fcm"
+echo "fu_unity_wide_mhz = $&fwm"
+echo "fu_unity_wide_co_mhz = $&fdm"
+echo "pm_unity = $&pmu"
+echo "pm_unity_co = $&pmc"
+echo "pm_unity_wide = $&pmw"
+echo "pm_unity_wide_co = $&pmd"
+echo "pm_phase1 = $&pma"
+echo "pm_phase2 = $&pmb"
+echo "pm_deg = $&pm"
+
+* slew, 0.4 V down then 0.8 V up, timed from 20% to 80%
+tran 1n 3.5u
+let lo20 = v(vq)[0]-0.08
+let lo80 = v(vq)[0]-0.32
+let hi20 = v(vq)[0]-0.24
+let hi80 = v(vq)[0]+0.24
+meas tran tfall trig v(os) val=$&lo20 fall=1 targ v(os) val=$&lo80 fall=1
+meas tran trise trig v(os) val=$&hi20 rise=1 targ v(os) val=$&hi80 rise=1
+let srfall = 0.24/tfall/1e6
+let srrise = 0.48/trise/1e6
+let sr = srfall
+if srrise < sr
+  let sr = srrise
+end
+echo "slew_fall = $&srfall"
+echo "slew_rise = $&srrise"
+echo "slew_vus = $&sr"
+.endc
+
+.end

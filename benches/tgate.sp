@@ -1,0 +1,92 @@
+tgate on-resistance, charge injection and leakage
+
+* signal switch over the input range (s_pd, s_set, s_r_out, s_r_cm, steering)
+xsig a b vdd 0 vdd 0 tgate wn=3 wp=8
+va a 0 0.5
+eb bsense 0 a 0 1
+vsense bsense b 1m
+
+* mid-supply switches, s_j and s_d_cm size
+xmidj m mj vdd 0 vdd 0 tgate wn=3 wp=8
+emj mjsense 0 m 0 1
+vmjsense mjsense mj 1m
+
+* mid-supply switches, s_dx and s_ug size
+xmidx m mx vdd 0 vdd 0 tgate wn=1 wp=3
+emx mxsense 0 m 0 1
+vmxsense mxsense mx 1m
+vm m 0 {vdd/2}
+
+* s_ug with its half-size dummy, x floating
+xug x out pug pugb vdd 0 tgate wn=1 wp=3
+xugdummy x x pugb pug vdd 0 tgate wn=0.5 wp=1.5
+cx x 0 600f
+rout outsrc out 2k
+cout out 0 1.5p
+vout outsrc 0 {vdd/2}
+
+* s_d_cm into vcm_s (7 kohm, 10 pF)
+xdcm d refd pug pugb vdd 0 tgate wn=3 wp=8
+cd d 0 816f
+rrefd refdsrc refd 7k
+crefd refd 0 10p
+vrefd refdsrc 0 {vdd/2}
+
+* s_j into vcm_s
+xj j refj pug pugb vdd 0 tgate wn=3 wp=8
+cj j 0 1.75p
+rrefj refjsrc refj 7k
+crefj refj 0 10p
+vrefj refjsrc 0 {vdd/2}
+
+* x switches held off, far ends at both ends of the out swing
+xleakug xhi outhi 0 vdd vdd 0 tgate wn=1 wp=3
+xleakugdummy xhi xhi vdd 0 vdd 0 tgate wn=0.5 wp=1.5
+xleakdx xhi outhi 0 vdd vdd 0 tgate wn=1 wp=3
+xleakuglo xlo outlo 0 vdd vdd 0 tgate wn=1 wp=3
+xleakuglodummy xlo xlo vdd 0 vdd 0 tgate wn=0.5 wp=1.5
+xleakdxlo xlo outlo 0 vdd vdd 0 tgate wn=1 wp=3
+vxhi xhi 0 {vdd/2}
+vxlo xlo 0 {vdd/2}
+vouthi outhi 0 {vdd/2+0.48}
+voutlo outlo 0 {vdd/2-0.48}
+
+* phases, opened at 50 ns with 1 ns edges
+vph phsrc 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+vphb phbsrc 0 pwl(0 0 50n 0 51n {vdd})
+rph phsrc pug 100
+rphb phbsrc pugb 100
+vdd vdd 0 {vdd}
+
+.control
+set num_threads=1
+
+dc va 0.2 1.3 0.01
+let ron = 1e-3/abs(i(vsense))/1e3
+meas dc ron_kohm max ron
+let ronj = 1e-3/abs(i(vmjsense))/1e3
+let ronx = 1e-3/abs(i(vmxsense))/1e3
+meas dc ron_mid_j max ronj
+meas dc ron_mid_x max ronx
+let ron_mid_kohm = max(ron_mid_j, ron_mid_x)
+echo "ron_mid_kohm = $&ron_mid_kohm"
+
+tran 0.05n 250n
+meas tran vx0 find v(x) at=49n
+meas tran vx1 find v(x) at=240n
+meas tran vd0 find v(d) at=49n
+meas tran vd1 find v(d) at=240n
+meas tran vj0 find v(j) at=49n
+meas tran vj1 find v(j) at=240n
+meas tran ihi find i(vxhi) at=240n
+meas tran ilo find i(vxlo) at=240n
+let q_x = 600e-15*(vx1-vx0)*1e15
+let q_d = 816e-15*(vd1-vd0)*1e15
+let q_j = 1.75e-12*(vj1-vj0)*1e15
+let leak = max(abs(ihi), abs(ilo))*1e12
+echo "q_x_fc = $&q_x"
+echo "q_d_fc = $&q_d"
+echo "q_j_fc = $&q_j"
+echo "leak_pa = $&leak"
+.endc
+.end

@@ -1,0 +1,31 @@
+* majlo amplifier: core, phase switches and test-mode steering
+
+.subckt amp vdd vss ibias vcm_q vcm_s pd set t_set t_pdlo t_pdhi out
++ p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb
++ pdn pdnb pdlo pdlob pdhi pdhib setn setnb sett settb
+xcore vdd vss ibias vcm_q j x d r out s1 core
+
+* input side
+xs_pd s1 pdsel p1 p1b vdd vss tgate wn=3 wp=8
+xs_set s1 setsel p2 p2b vdd vss tgate wn=3 wp=8
+
+* first step and offset storage
+xs_j j vcm_s pj pjb vdd vss tgate wn=3 wp=8
+xs_r_out r out p1 p1b vdd vss tgate wn=3 wp=8
+xs_r_cm r vcm_s p2 p2b vdd vss tgate wn=3 wp=8
+
+* second step
+xs_d_cm d vcm_s p1e p1eb vdd vss tgate wn=3 wp=8
+xs_dx d x pdx pdxb vdd vss tgate wn=1 wp=3
+
+* unity-gain interval; the half-size dummy on x takes back the charge of s_ug
+xs_ug x out pug pugb vdd vss tgate wn=1 wp=3
+xs_ug_dummy x x pugb pug vdd vss tgate wn=0.5 wp=1.5
+
+* test-mode steering, selects change only while their phase switch is open
+xt_pd pdsel pd pdn pdnb vdd vss tgate wn=3 wp=8
+xt_pdlo pdsel t_pdlo pdlo pdlob vdd vss tgate wn=3 wp=8
+xt_pdhi pdsel t_pdhi pdhi pdhib vdd vss tgate wn=3 wp=8
+xt_set setsel set setn setnb vdd vss tgate wn=3 wp=8
+xt_sett setsel t_set sett settb vdd vss tgate wn=3 wp=8
+.ends amp
