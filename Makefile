@@ -9,10 +9,13 @@ BENCH ?= transfer
 
 all: netlist
 
+design/ladder.cell: tools/mkladder.py
+	python3 tools/mkladder.py
+
 design/cap_array.cell: tools/mkcaparray.py
 	python3 tools/mkcaparray.py
 
-schematics: design/cap_array.cell
+schematics: design/cap_array.cell design/ladder.cell
 	python3 tools/mkschem.py design
 
 netlist: schematics

@@ -26,23 +26,23 @@ cpugb pugb 0 100f
 .control
 set num_threads=1
 save clk p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb vvdd#branch
-tran 0.1n 9.05u
+tran 0.1n 13.05u
 
-* the last full period starts on the clk rise at 7 us
-meas tran pdx_fall when v(pdx)=$&half fall=1 from=7u
-meas tran pug_rise when v(pug)=$&half rise=1 from=7u
-meas tran pj_fall when v(pj)=$&half fall=1 from=7u
-meas tran pug_fall when v(pug)=$&half fall=1 from=7u
-meas tran p2_fall when v(p2)=$&half fall=1 from=7u
-meas tran p1_rise when v(p1)=$&half rise=1 from=7u
-meas tran p1e_rise when v(p1e)=$&half rise=1 from=7u
+* the ramps take a few periods to settle, so the last full period (clk rise at 11 us) is measured
+meas tran pdx_fall when v(pdx)=$&half fall=1 from=11u
+meas tran pug_rise when v(pug)=$&half rise=1 from=11u
+meas tran pj_fall when v(pj)=$&half fall=1 from=11u
+meas tran pug_fall when v(pug)=$&half fall=1 from=11u
+meas tran p2_fall when v(p2)=$&half fall=1 from=11u
+meas tran p1_rise when v(p1)=$&half rise=1 from=11u
+meas tran p1e_rise when v(p1e)=$&half rise=1 from=11u
 
-* clk fall at 8 us
-meas tran p1e_fall when v(p1e)=$&half fall=1 from=7u
-meas tran p1_fall when v(p1)=$&half fall=1 from=7u
-meas tran p2_rise when v(p2)=$&half rise=1 from=7u
-meas tran pj_rise when v(pj)=$&half rise=1 from=7u
-meas tran pdx_rise when v(pdx)=$&half rise=1 from=7u
+* clk fall at 12 us
+meas tran p1e_fall when v(p1e)=$&half fall=1 from=11u
+meas tran p1_fall when v(p1)=$&half fall=1 from=11u
+meas tran p2_rise when v(p2)=$&half rise=1 from=11u
+meas tran pj_rise when v(pj)=$&half rise=1 from=11u
+meas tran pdx_rise when v(pdx)=$&half rise=1 from=11u
 
 let gap_dx_ug = 1e9*(pug_rise - pdx_fall)
 let ug = 1e9*(pj_fall - pug_rise)
@@ -63,8 +63,8 @@ let edge = 0
 foreach output p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb
   let rise_time = -1
   let fall_time = -1
-  meas tran rise_time trig v($output) val=$&low rise=1 td=7u targ v($output) val=$&high rise=1 td=7u
-  meas tran fall_time trig v($output) val=$&high fall=1 td=7u targ v($output) val=$&low fall=1 td=7u
+  meas tran rise_time trig v($output) val=$&low rise=1 td=11u targ v($output) val=$&high rise=1 td=11u
+  meas tran fall_time trig v($output) val=$&high fall=1 td=11u targ v($output) val=$&low fall=1 td=11u
   let missing = missing + (rise_time <= 0) + (fall_time <= 0)
   if rise_time > edge
     let edge = rise_time
@@ -82,10 +82,10 @@ foreach phase p1 p1e p2 pdx pj pug
   let true_fall = -1
   let bar_rise = -1
   let bar_fall = -1
-  meas tran true_rise when v($phase)=$&half rise=1 from=7u
-  meas tran true_fall when v($phase)=$&half fall=1 from=7u
-  meas tran bar_rise when v({$phase}b)=$&half rise=1 from=7u
-  meas tran bar_fall when v({$phase}b)=$&half fall=1 from=7u
+  meas tran true_rise when v($phase)=$&half rise=1 from=11u
+  meas tran true_fall when v($phase)=$&half fall=1 from=11u
+  meas tran bar_rise when v({$phase}b)=$&half rise=1 from=11u
+  meas tran bar_fall when v({$phase}b)=$&half fall=1 from=11u
   let missing = missing + (true_rise < 0) + (true_fall < 0) + (bar_rise < 0) + (bar_fall < 0)
   let rise_skew = abs(true_rise - bar_fall)
   let fall_skew = abs(true_fall - bar_rise)
@@ -98,7 +98,7 @@ foreach phase p1 p1e p2 pdx pj pug
 end
 let skew = 1e9*skew
 
-meas tran supply avg vvdd#branch from=7u to=9u
+meas tran supply avg vvdd#branch from=11u to=13u
 let idd = -1e6*supply
 
 echo "gap_dx_ug_ns = $&gap_dx_ug"

@@ -5,12 +5,13 @@ majlo loop: ota loop gain in phase 1, phase 2 and the unity-gain interval, Tian 
 vdd vdd 0 {vdd}
 ibias_a vdd ibias_a 10u
 ibias_b vdd ibias_b 10u
-xvcm vdd 0 vcm_q vcm_s vcm_gen
+xvcm_a vdd 0 vcm_q_a vcm_s_a vcm_gen
+xvcm_b vdd 0 vcm_q_b vcm_s_b vcm_gen
 
-* two copies: a with voltage injection, b with current injection
-xa vdd 0 ibias_a vcm_q vcm_s oa_a out_a p1 p1b p2 p2b pj pjb pdx pdxb pug pugb loopnet
+* two independent copies: a with voltage injection, b with current injection
+xa vdd 0 ibias_a vcm_q_a vcm_s_a oa_a out_a p1 p1b p2 p2b pj pjb pdx pdxb pug pugb x_a j_a d_a r_a s1_a loopnet
 va oa_a out_a dc 0 ac 1
-xb vdd 0 ibias_b vcm_q vcm_s oa_b out_b p1 p1b p2 p2b pj pjb pdx pdxb pug pugb loopnet
+xb vdd 0 ibias_b vcm_q_b vcm_s_b oa_b out_b p1 p1b p2 p2b pj pjb pdx pdxb pug pugb x_b j_b d_b r_b s1_b loopnet
 vb oa_b out_b dc 0 ac 0
 ib 0 oa_b dc 0 ac 1
 
@@ -18,27 +19,19 @@ ib 0 oa_b dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach phase 1 2 3
-  foreach level low mid high
-    if $phase = 3
-      if $level ne mid
-        continue
-      end
-    end
-    alterparam ph=$phase
-    if $level eq low
-      alterparam idc=-0.48n
-    end
-    if $level eq mid
-      alterparam idc=0
-    end
-    if $level eq high
-      alterparam idc=0.48n
-    end
-    reset
-    ac dec 40 1k 2g
-    wrdata loop_{$phase}_{$level}.dat v(oa_a) i(va) v(oa_b) i(vb)
+* cases: phase 1 and 2 at the low, middle and high output, the unity-gain interval at the middle
+foreach case 1 2 3 4 5 6 7
+  let phase = floor(($case - 1) / 3) + 1
+  let level = $case - 3 * phase + 1
+  if $case = 7
+    let level = 0
   end
+  let current = level * 0.48e-9
+  alterparam ph=$&phase
+  alterparam idc=$&current
+  reset
+  ac dec 40 1k 2g
+  wrdata loop_{$case}.dat v(oa_a) i(va) v(oa_b) i(vb)
 end
 .endc
 .end

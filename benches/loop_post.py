@@ -6,10 +6,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, margin, tian, worst  # noqa: E402
 
-NETWORKS = {"1": "phase1", "2": "phase2", "3": "unity"}
+NAMES = ["phase 1, low", "phase 1, middle", "phase 1, high", "phase 2, low", "phase 2, middle", "phase 2, high",
+         "unity gain"]
 
 
 def read_case(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
     lines = path.read_text().split("\n")
     if not lines or lines[0].split()[:1] != ["frequency"]:
         raise MeasureError(f"{path}: no header")
@@ -28,17 +31,14 @@ def read_case(path):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    paths = sorted(folder.glob("loop_*.dat"))
-    expected = 7
-    if len(paths) != expected:
-        raise MeasureError(f"{len(paths)} loop data files, {expected} expected")
     margins, crossings = {}, {}
-    for path in paths:
-        crossings[path.stem], margins[path.stem] = margin(*read_case(path))
-        print(f"{path.stem}: unity gain at {crossings[path.stem] / 1e6:.2f} MHz, margin {margins[path.stem]:.1f} deg")
+    for case, name in enumerate(NAMES, 1):
+        crossings[name], margins[name] = margin(*read_case(folder / f"loop_{case}.dat"))
+        print(f"{name}: unity gain at {crossings[name] / 1e6:.2f} MHz, margin {margins[name]:.1f} deg")
     name, pm = worst(margins)
+    print(f"worst network: {name}")
     print(f"pm_deg = {pm:.2f}")
-    print(f"pm_case = {sorted(margins).index(name)}")
+    print(f"unity_fu_mhz = {crossings['unity gain'] / 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 * the core wiring of amp with the probe between the ota output oa and out
-.subckt loopnet vdd vss ibias vcm_q vcm_s oa out p1 p1b p2 p2b pj pjb pdx pdxb pug pugb
+.subckt loopnet vdd vss ibias vcm_q vcm_s oa out p1 p1b p2 p2b pj pjb pdx pdxb pug pugb x j d r s1
 xota vdd vss ibias vcm_q x oa ota
 xcap j x d r out s1 vss cap_array
 cw_j j vss 30f
@@ -19,8 +19,10 @@ xs_r_out r out p1 p1b vdd vss tgate wn=3 wp=8
 xs_r_cm r vcm_s p2 p2b vdd vss tgate wn=3 wp=8
 xs_d_cm d vcm_s p1 p1b vdd vss tgate wn=3 wp=8
 xs_dx d x pdx pdxb vdd vss tgate wn=1 wp=3
-xs_ug x out pug pugb vdd vss tgate wn=1 wp=3
-xs_ug_dummy x x pugb pug vdd vss tgate wn=0.5 wp=1.5
+xs_ug x ug_mid pug pugb vdd vss tgate wn=2 wp=6
+xs_ug_dummy x x pugb pug vdd vss tgate wn=1 wp=3
+xs_ug_out ug_mid out p2 p2b vdd vss tgate wn=3 wp=9
+xs_ug_shunt ug_mid vcm_s p2b p2 vdd vss tgate wn=1 wp=3
 
 * dc paths for the capacitive loops; idc sets the output level, 1 nA per volt
 rdc out x 1e9 noisy=0

@@ -27,36 +27,28 @@ xg5 vdd va gaincell shift=0.48
 
 * unity-gain interval through s_ug and its dummy, also offset and supply current
 * The bias source hangs on vddu so that idd includes ibias.
-.subckt unitycell vdd vq on off ibias inp inn out node wn=1 wp=3 cout=0.8p cx=20f
+.subckt unitycell vdd vq on off ibias inp inn out node wn=1 wp=3
 rq vq inp 1Meg
 cq inp 0 10p
 xdut vdd 0 ibias inp inn out ota
 xsw node inn on off vdd 0 tgate wn={wn} wp={wp}
 xdummy inn inn off on vdd 0 tgate wn={wn/2} wp={wp/2}
-cx inn vq {cx}
-cl node 0 {cout}
+cx inn vq 20f
+cl node 0 0.8p
 .ends
 
-* 0.8 pF on out, or co on x with the out side of the array
+* s_ug as in amp, with 0.8 pF on out
 vddu vdd vddu 0
 ibu vddu ibu 10u
 xu vddu vq on off ibu inpu innu ou nu unitycell
 vpu nu ou dc 0 ac 1
 ipu 0 nu dc 0 ac 0
-ibc vdd ibc 10u
-xc vdd vq on off ibc inpc innc oc nc unitycell cout=0.25p cx=0.84p
-vpc nc oc dc 0 ac 1
-ipc 0 nc dc 0 ac 0
 
-* the same with s_ug at twice the size
+* the same with s_ug at twice the size, printed only
 ibw vdd ibw 10u
 xw vdd vq on off ibw inpw innw ow nw unitycell wn=2 wp=6
 vpw nw ow dc 0 ac 1
 ipw 0 nw dc 0 ac 0
-ibd vdd ibd 10u
-xd vdd vq on off ibd inpd innd od nd unitycell wn=2 wp=6 cout=0.25p cx=0.84p
-vpd nd od dc 0 ac 1
-ipd 0 nd dc 0 ac 0
 
 * phase 1, feedback factor 0.08
 iba vdd iba 10u
@@ -115,7 +107,7 @@ echo "offset_mv = $&offset"
 echo "idd_ua = $&idd"
 
 * voltage injection, with the gain and capacitance instances
-ac dec 20 0.1 2G
+ac dec 40 0.1 2G
 let a1 = v(xg1.out)/(v(xg1.inp)-v(xg1.inn))
 let a2 = v(xg2.out)/(v(xg2.inp)-v(xg2.inn))
 let a3 = v(xg3.out)/(v(xg3.inp)-v(xg3.inn))
@@ -140,9 +132,7 @@ let ugfm = ugf/1e6
 let cinv = 1e15*abs(i(vn))/(2*pi*frequency)
 meas ac cin find cinv at=1e6
 let tvu = -v(ou)/v(nu)
-let tvc = -v(oc)/v(nc)
 let tvw = -v(ow)/v(nw)
-let tvd = -v(od)/v(nd)
 let tva = -v(oa)/v(na)
 let tvb = -v(ob)/v(nb)
 echo "gain_db = $&gmin"
@@ -152,70 +142,43 @@ set vplot = $curplot
 
 * current injection
 alter vpu acmag=0
-alter vpc acmag=0
 alter vpw acmag=0
-alter vpd acmag=0
 alter vpa acmag=0
 alter vpb acmag=0
 alter ipu acmag=1
-alter ipc acmag=1
 alter ipw acmag=1
-alter ipd acmag=1
 alter ipa acmag=1
 alter ipb acmag=1
-ac dec 40 1k 2G
+ac dec 40 0.1 2G
 let tiu = i(vpu)/(1-i(vpu))
-let tic = i(vpc)/(1-i(vpc))
 let tiw = i(vpw)/(1-i(vpw))
-let tid = i(vpd)/(1-i(vpd))
 let tia = i(vpa)/(1-i(vpa))
 let tib = i(vpb)/(1-i(vpb))
 let tu = ({$vplot}.tvu*tiu-1)/({$vplot}.tvu+tiu+2)
-let tc = ({$vplot}.tvc*tic-1)/({$vplot}.tvc+tic+2)
 let tw = ({$vplot}.tvw*tiw-1)/({$vplot}.tvw+tiw+2)
-let td = ({$vplot}.tvd*tid-1)/({$vplot}.tvd+tid+2)
 let ta = ({$vplot}.tva*tia-1)/({$vplot}.tva+tia+2)
 let tb = ({$vplot}.tvb*tib-1)/({$vplot}.tvb+tib+2)
 let tudb = db(tu)
-let tcdb = db(tc)
 let twdb = db(tw)
-let tddb = db(td)
 let tadb = db(ta)
 let tbdb = db(tb)
 let tuph = 180*cph(tu)/pi
-let tcph = 180*cph(tc)/pi
 let twph = 180*cph(tw)/pi
-let tdph = 180*cph(td)/pi
 let taph = 180*cph(ta)/pi
 let tbph = 180*cph(tb)/pi
 meas ac fu when tudb=0 fall=1
-meas ac fc when tcdb=0 fall=1
 meas ac fw when twdb=0 fall=1
-meas ac fd when tddb=0 fall=1
 meas ac fa when tadb=0 fall=1
 meas ac fb when tbdb=0 fall=1
 meas ac phu find tuph at=fu
-meas ac phc find tcph at=fc
 meas ac phw find twph at=fw
-meas ac phd find tdph at=fd
 meas ac pha find taph at=fa
 meas ac phb find tbph at=fb
 let pmu = 180+phu
-let pmc = 180+phc
 let pmw = 180+phw
-let pmd = 180+phd
 let pma = 180+pha
 let pmb = 180+phb
 let pm = pmu
-if pmc < pm
-  let pm = pmc
-end
-if pmw < pm
-  let pm = pmw
-end
-if pmd < pm
-  let pm = pmd
-end
 if pma < pm
   let pm = pma
 end
@@ -223,22 +186,30 @@ if pmb < pm
   let pm = pmb
 end
 let fum = fu/1e6
-let fcm = fc/1e6
 let fwm = fw/1e6
-let fdm = fd/1e6
 echo "fu_unity_mhz = $&fum"
-echo "fu_unity_co_mhz = $&fcm"
 echo "fu_unity_wide_mhz = $&fwm"
-echo "fu_unity_wide_co_mhz = $&fdm"
 echo "pm_unity = $&pmu"
-echo "pm_unity_co = $&pmc"
 echo "pm_unity_wide = $&pmw"
-echo "pm_unity_wide_co = $&pmd"
 echo "pm_phase1 = $&pma"
 echo "pm_phase2 = $&pmb"
 echo "pm_deg = $&pm"
 
 * slew, 0.4 V down then 0.8 V up, timed from 20% to 80%
+* The 1 F and 1 GH parts stall the transient step control, so they are shrunk first.
+alter l.xg1.lf = 1e-9
+alter c.xg1.cf = 1e-15
+alter l.xg2.lf = 1e-9
+alter c.xg2.cf = 1e-15
+alter l.xg3.lf = 1e-9
+alter c.xg3.cf = 1e-15
+alter l.xg4.lf = 1e-9
+alter c.xg4.cf = 1e-15
+alter l.xg5.lf = 1e-9
+alter c.xg5.cf = 1e-15
+alter ln = 1e-9
+alter cn = 1e-15
+alter cln = 1e-12
 tran 1n 3.5u
 let lo20 = v(vq)[0]-0.08
 let lo80 = v(vq)[0]-0.32

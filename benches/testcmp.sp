@@ -4,8 +4,10 @@ testcmp trip point by bisection, and supply current
 xdut vdd 0 en a t_ref t_lo t_hi pdx az_sel hi_sel dout testcmp
 vdd vdd 0 {vdd}
 
-* amplifier output, high during the auto-zero sample, then stepped down
-va asrc 0 pwl(0 {vdd/2+0.384} 1.6u {vdd/2+0.384} 1.65u {vdd/2+0.384-astep})
+* amplifier output, high during the auto-zero sample, then stepped down; it is valid
+* only until s_ug closes 3 ns after each pdx fall and sits at vdd/2 for 400 ns after that
+va asrc 0 pwl(0 {vdd/2+0.384} 1.203u {vdd/2+0.384} 1.205u {vdd/2} 1.603u {vdd/2}
++ 1.65u {vdd/2+0.384-astep} 3.203u {vdd/2+0.384-astep} 3.205u {vdd/2})
 ra asrc a 2k
 
 * ladder taps, 6 mV units, through the ladder source resistance
@@ -25,6 +27,9 @@ ren ensrc en 1k
 rpdx pdxsrc pdx 1k
 razsel azselsrc az_sel 1k
 rhisel hiselsrc hi_sel 1k
+
+* the default charge tolerance moves the trip point of the floating input nodes by about 0.5 mV
+.option reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-17
 
 .control
 set num_threads=1

@@ -123,3 +123,31 @@ class Loop(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TransferPost(unittest.TestCase):
+    def run_post(self, rows):
+        import os
+        import transfer_post
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "transfer.dat").write_text("".join(f"sample {k} {s} {p} {o}\n" for k, s, p, o in rows))
+            old = os.environ.get("SIGNOFF_DIR")
+            os.environ["SIGNOFF_DIR"] = folder
+            try:
+                transfer_post.main()
+            finally:
+                if old is None:
+                    del os.environ["SIGNOFF_DIR"]
+                else:
+                    os.environ["SIGNOFF_DIR"] = old
+
+    def rows(self, gain=64.0):
+        levels = {5: -6, 6: -4, 7: -2, 8: 0, 9: 2, 10: 4, 11: 6, 13: 0}
+        return [(k, 0.5, 0.5 - mv * 1e-3, 0.9 + gain * mv * 1e-3) for k, mv in levels.items()]
+
+    def test_exact_gain_passes(self):
+        self.run_post(self.rows())
+
+    def test_missing_sample_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.run_post(self.rows()[:-1])

@@ -1,0 +1,68 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who worked concrete cases through it by hand. A second reading of the plan added four more cases. The table keeps each case that held, its severity, the fix or the reason for none, and the bench or run that covers it. The figures that these runs printed are in the results table of the README.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - One shared mid-supply reference for the OTA input and every switch return: the phase-2 kick (about 83 fC) refers to the input about 1:1 and makes the gain 0.5% to 1.3% low, and closes a positive loop.
+     - misses gain and function
+     - Two dividers. vcm_q feeds only the OTA non-inverting input. vcm_s takes every switch return, so its residue reaches the input with a weight of about 1/8.
+     - transfer bench at every corner, which prints the signal-dependent vcm_s residue at the phase-1, phase-2 and unity-gain sampling edges
+   * - x is never tied to a driven node, so after an overload (laser off, test-mode entry) the charge on x is wrong and the output stays at the rail.
+     - misses function and test mode
+     - A unity-gain interval (s_ug, x to out) every sample. It now closes phase 2 rather than opening it (second review, case 1).
+     - transfer bench, laser off for five samples, then an overload to the lower rail and back; loop bench includes the unity-gain network
+   * - Charge left on x when its last switch opens costs 2.8 mV/fC at the input.
+     - misses offset
+     - One switch (s_ug) decides the charge on x. It has a half-size dummy, and s_j opens first while the loop still holds x, so the charge of s_j cancels.
+     - offset bench, 30 samples at ss_cold, which prints the step of x as s_ug opens; tgate bench (q_x_fc)
+   * - Resetting CA through out leaves Cpe times the phase-1 output on x, 0.4% to 1.2% of gain.
+     - misses gain, model agreement
+     - Ca and CA share the top plate d, switched to vcm_s in phase 1 and to x in phase 2, so d never swings.
+     - transfer bench (the model bench is not built yet)
+   * - The first function figure allowed only 60 uV of input offset.
+     - misses function
+     - The figure is the output change against 64 times the input change, from the zero-input sample.
+     - transfer bench post-processing (benches/transfer_post.py), with its unit tests
+   * - Phase-1 feedback factor 1/K = 0.080 with a start from the previous output needs 8.8 time constants.
+     - loses gain margin
+     - Transconductance budget of 240 uS. Phase 1 now starts from out at vdd/2, after the unity-gain interval, so the step is at most 48 mV.
+     - loop bench (crossover of each network); transfer bench at ss_hot
+   * - The noise budget left out the setpoint shunt sampled on C1 and the OTA noise that Co carries into the next sample.
+     - loses noise margin
+     - Both are in the noise bench. The charge frozen when s_ug opens is referred to the input through its own charge equation, with v(j) dropping out.
+     - noise bench at 85 C on every corner
+   * - A one-unit 4 mV ladder step cannot hold a test window of 1/64.
+     - loses test yield
+     - The step is the full 12 mV input span across two of 200 identical units. The window taps are 126 and 130 units above the reference tap.
+     - ladder bench (ratios 63 and 65); the ladder mismatch run outside CI is not done yet
+   * - The swing terms exceeded the stated 0.45 V.
+     - loses gain margin at 1.62 V
+     - out must reach vdd/2 +- 0.48 V at 1.62 V with the full DC gain.
+     - ota bench at ss_cold (gain over the swing); loop bench at both output extremes
+   * - Random MIM mismatch gives 0.3% gain error at 3 sigma.
+     - minor
+     - Counted in the test window.
+     - a mismatch run of the transfer bench outside CI, not done yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
