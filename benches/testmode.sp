@@ -54,6 +54,9 @@ xdut vdd 0 clk ibias pd set vref out ten tenb pdn pdnb pdlo pdlob pdhi pdhib set
 
 .csparam vddc={vdd}
 .save v(out) v(dout) v(xdut.t_pdlo) v(xdut.t_pdhi) v(xdut.t_set) i(vdd)
+* gear integration and reltol 1e-4: with trapezoidal steps and reltol 1e-3 the floating x and j
+* islands carried a few hundred uV of solver ringing and error, read as about 2 % of gain error
+.option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-17
 .control
 set num_threads=1
 tran 2n 21.2u 0 5n

@@ -31,6 +31,9 @@ xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo d
 .csparam half={vdd/2}
 
 .save v(out) v(pd) v(set) v(clk) v(xdut.vcm_s) v(xdut.p1e) v(xdut.pdx) v(xdut.pug) i(vdd)
+* gear integration and reltol 1e-4: with trapezoidal steps and reltol 1e-3 the floating x and j
+* islands carried a few hundred uV of solver ringing and error, read as about 2 % of gain error
+.option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-17
 .control
 set num_threads=1
 tran 2n 29.1u 0 5n
