@@ -18,8 +18,9 @@ cpd pd 0 2p
 
 * selects from bench sources until the sequencer drives them
 * ladder on at 4.5 us, set side at the phase 2 start at 6 us, pd side low tap at the phase 1 start at 7 us
-* auto-zero on the low level in sample 5, step to the high tap at 13 us, low-window check latched at 15 us
-* back to the low tap at 17 us, auto-zero in sample 8, step at 19 us, high-window check latched at 21 us
+* auto-zero on the low level in sample 5 (az_sel held 0.4 us past the pdx fall that ends it), step to the high tap at 13 us, low-window check latched at 15 us
+* back to the low tap at 17 us with hi_sel set, since the threshold mux moves as az_sel falls,
+* auto-zero in sample 8, step at 19 us, high-window check latched at 21 us
 .param e=2n
 vten ten_s 0 pwl(0 0 4.5u 0 {4.5u+e} {vdd})
 vtenb tenb_s 0 pwl(0 {vdd} 4.5u {vdd} {4.5u+e} 0)
@@ -33,8 +34,8 @@ vpdlo pdlo_s 0 pwl(0 0 7u 0 {7u+e} {vdd} 13u {vdd} {13u+e} 0 17u 0 {17u+e} {vdd}
 vpdlob pdlob_s 0 pwl(0 {vdd} 7u {vdd} {7u+e} 0 13u 0 {13u+e} {vdd} 17u {vdd} {17u+e} 0 19u 0 {19u+e} {vdd})
 vpdhi pdhi_s 0 pwl(0 0 13u 0 {13u+e} {vdd} 17u {vdd} {17u+e} 0 19u 0 {19u+e} {vdd})
 vpdhib pdhib_s 0 pwl(0 {vdd} 13u {vdd} {13u+e} 0 17u 0 {17u+e} {vdd} 19u {vdd} {19u+e} 0)
-vaz az_s 0 pwl(0 0 11.5u 0 {11.5u+e} {vdd} 13.1u {vdd} {13.1u+e} 0 18.5u 0 {18.5u+e} {vdd} 19.1u {vdd} {19.1u+e} 0)
-vhi hi_s 0 pwl(0 0 19.1u 0 {19.1u+e} {vdd})
+vaz az_s 0 pwl(0 0 11.5u 0 {11.5u+e} {vdd} 13.4u {vdd} {13.4u+e} 0 18.5u 0 {18.5u+e} {vdd} 19.4u {vdd} {19.4u+e} 0)
+vhi hi_s 0 pwl(0 0 17u 0 {17u+e} {vdd})
 rten ten_s ten 1k
 rtenb tenb_s tenb 1k
 rsetn setn_s setn 1k
@@ -74,8 +75,15 @@ let step_mv = 1e3 * step_out
 * comparator decisions, latched at the end of samples 6 and 9
 meas tran cmp_low find v(dout) at=16u
 meas tran cmp_high find v(dout) at=21.15u
-let check_low = cmp_low > vddc / 2
-let check_high = cmp_high > vddc / 2
+* dout high: the output step is larger than the window tap asks for
+let check_low = 0
+if cmp_low > vddc / 2
+  let check_low = 1
+end
+let check_high = 0
+if cmp_high > vddc / 2
+  let check_high = 1
+end
 
 echo "step_error_pct = $&step_error_pct"
 echo "step_mv = $&step_mv"

@@ -11,23 +11,22 @@ xmidj m mj vdd 0 vdd 0 tgate wn=3 wp=8
 emj mjsense 0 m 0 1
 vmjsense mjsense mj 1m
 
-* mid-supply switches, s_d_cm, s_dx and s_ug size
-xmidx m mx vdd 0 vdd 0 tgate wn=3.5 wp=3.5
+* mid-supply switches, s_dx and s_ug size, the smallest
+xmidx m mx vdd 0 vdd 0 tgate wn=1 wp=3
 emx mxsense 0 m 0 1
 vmxsense mxsense mx 1m
 vm m 0 {vdd/2}
 
-* s_ug with its dummy, x floating
-* the dummy nfet is a little over half size because out takes less than half of the channel charge
-xug x out pug pugb vdd 0 tgate wn=3.5 wp=3.5
-xugdummy x x pugb pug vdd 0 tgate wn=1.9 wp=1.75
+* s_ug with its half-size dummy, x floating, the sizes of the amp level
+xug x out pug pugb vdd 0 tgate wn=1 wp=3
+xugdummy x x pugb pug vdd 0 tgate wn=0.5 wp=1.5
 cx x 0 600f
 rout outsrc out 2k
 cout out 0 1.5p
 vout outsrc 0 {vdd/2}
 
 * s_d_cm into vcm_s (7 kohm, 10 pF)
-xdcm d refd pug pugb vdd 0 tgate wn=3.5 wp=6.5
+xdcm d refd pug pugb vdd 0 tgate wn=3 wp=8
 cd d 0 816f
 rrefd refdsrc refd 7k
 crefd refd 0 10p
@@ -41,12 +40,12 @@ crefj refj 0 10p
 vrefj refjsrc 0 {vdd/2}
 
 * x switches held off, far ends at both ends of the out swing
-xleakug xhi outhi 0 vdd vdd 0 tgate wn=3.5 wp=3.5
-xleakugdummy xhi xhi vdd 0 vdd 0 tgate wn=1.9 wp=1.75
-xleakdx outhi xhi 0 vdd vdd 0 tgate wn=3.5 wp=3.5
-xleakuglo xlo outlo 0 vdd vdd 0 tgate wn=3.5 wp=3.5
-xleakuglodummy xlo xlo vdd 0 vdd 0 tgate wn=1.9 wp=1.75
-xleakdxlo outlo xlo 0 vdd vdd 0 tgate wn=3.5 wp=3.5
+xleakug xhi outhi 0 vdd vdd 0 tgate wn=1 wp=3
+xleakugdummy xhi xhi vdd 0 vdd 0 tgate wn=0.5 wp=1.5
+xleakdx outhi xhi 0 vdd vdd 0 tgate wn=1 wp=3
+xleakuglo xlo outlo 0 vdd vdd 0 tgate wn=1 wp=3
+xleakuglodummy xlo xlo vdd 0 vdd 0 tgate wn=0.5 wp=1.5
+xleakdxlo outlo xlo 0 vdd vdd 0 tgate wn=1 wp=3
 vxhi xhi 0 {vdd/2}
 vxlo xlo 0 {vdd/2}
 vouthi outhi 0 {vdd/2+0.48}
