@@ -16,11 +16,13 @@ iset 0 set 50u
 ipd 0 pd 50u
 cpd pd 0 2p
 
-* selects from bench sources until the sequencer drives them
+* selects from bench sources until the sequencer drives them; az_sel and hi_sel change only in phase 1,
+* and the comparator latches them into its threshold mux at the next phase 2 start
 * ladder on at 4.5 us, set side at the phase 2 start at 6 us, pd side low tap at the phase 1 start at 7 us
-* auto-zero on the low level in sample 5 (az_sel held 0.4 us past the pdx fall that ends it), step to the high tap at 13 us, low-window check latched at 15 us
-* back to the low tap at 17 us with hi_sel set, since the threshold mux moves as az_sel falls,
-* auto-zero in sample 8, step at 19 us, high-window check latched at 21 us
+* low-window check: az_sel up at 11.5 us, auto-zero on the low level in the phase 2 of sample 5, step to the
+* high tap at 13 us, az_sel down at 13.4 us, threshold on the low window tap from 14 us, decision latched at 15 us
+* high-window check: back to the low tap at 17 us, az_sel and hi_sel up at 17.5 us, auto-zero in sample 8,
+* step at 19 us, az_sel down at 19.4 us, threshold on the high window tap from 20 us, decision latched at 21 us
 .param e=2n
 vten ten_s 0 pwl(0 0 4.5u 0 {4.5u+e} {vdd})
 vtenb tenb_s 0 pwl(0 {vdd} 4.5u {vdd} {4.5u+e} 0)
@@ -34,8 +36,8 @@ vpdlo pdlo_s 0 pwl(0 0 7u 0 {7u+e} {vdd} 13u {vdd} {13u+e} 0 17u 0 {17u+e} {vdd}
 vpdlob pdlob_s 0 pwl(0 {vdd} 7u {vdd} {7u+e} 0 13u 0 {13u+e} {vdd} 17u {vdd} {17u+e} 0 19u 0 {19u+e} {vdd})
 vpdhi pdhi_s 0 pwl(0 0 13u 0 {13u+e} {vdd} 17u {vdd} {17u+e} 0 19u 0 {19u+e} {vdd})
 vpdhib pdhib_s 0 pwl(0 {vdd} 13u {vdd} {13u+e} 0 17u 0 {17u+e} {vdd} 19u {vdd} {19u+e} 0)
-vaz az_s 0 pwl(0 0 11.5u 0 {11.5u+e} {vdd} 13.4u {vdd} {13.4u+e} 0 18.5u 0 {18.5u+e} {vdd} 19.4u {vdd} {19.4u+e} 0)
-vhi hi_s 0 pwl(0 0 17u 0 {17u+e} {vdd})
+vaz az_s 0 pwl(0 0 11.5u 0 {11.5u+e} {vdd} 13.4u {vdd} {13.4u+e} 0 17.5u 0 {17.5u+e} {vdd} 19.4u {vdd} {19.4u+e} 0)
+vhi hi_s 0 pwl(0 0 17.5u 0 {17.5u+e} {vdd})
 rten ten_s ten 1k
 rtenb tenb_s tenb 1k
 rsetn setn_s setn 1k
@@ -73,7 +75,7 @@ let step_error_pct = 100 * (step_out / (64 * step_in) - 1)
 let step_mv = 1e3 * step_out
 
 * comparator decisions, latched at the end of samples 6 and 9
-meas tran cmp_low find v(dout) at=16u
+meas tran cmp_low find v(dout) at=15.9u
 meas tran cmp_high find v(dout) at=21.15u
 * dout high: the output step is larger than the window tap asks for
 let check_low = 0

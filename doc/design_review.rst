@@ -66,3 +66,19 @@ Second review
      - Severity
      - Fix or reason for none
      - Covered by
+   * - 1. Any overload latches the amplifier at a rail: with the unity-gain interval at the start of phase 2, a clipped output leaves about 0.32 V on x, frozen on Co, and the next phase 1 clips again.
+     - misses function
+     - The unity-gain interval now closes phase 2: after out is sampled, s_dx opens and s_ug closes with s1 on set and j and r on vcm_s, then s_j opens, then s_ug, before phase 1.
+     - transfer bench at tt: laser off for five samples (output at the upper rail), then pd at 0.7 V (lower rail); recovery_high and recovery_low print the error of the next sample
+   * - 2. Noise makes the production test reject good dies: one auto-zeroed sample against one later sample carries about 235 uV rms against a window of +-188 uV, so a good die passes both checks with a probability near 0.62.
+     - loses test yield
+     - Not built yet. The sequencer's description (doc/sequencer.rst) carries the rule: each check repeats auto-zero, step and comparison a selectable number of times and decides by majority; the transistor run uses one repetition, and the logic bench adds the noise in the model.
+     - pending until the sequencer, its logic bench and the model exist
+   * - 3. The stability row leaves out the gain-boosting loops: a booster with 20 degrees of phase margin rings far above the outer crossover, where the loop bench does not look.
+     - misses stability
+     - Each booster loop is broken on its own (benches/boost_loop.py, Tian's method at the booster's input) with the output low, mid and high, at every corner.
+     - block row booster_pm (signoff/blocks.toml, bench boost_loop)
+   * - 4. The charge of s_j does not cancel with a 2 ns lead: the phase-2 loop needs about 75 ns to take back the charge s_j puts on j before s_dx freezes x.
+     - misses offset
+     - s_j opens at least 21 ns before s_ug, the switch that now freezes x, at every corner (the phase-2 loop with the unity-gain network closed is faster than the 75 ns of the case); s_j has its own charge limit.
+     - block rows lead_j (clkgen bench) and charge_j (tgate bench); offset bench at ss_cold for the sum

@@ -14,3 +14,27 @@ With the unity-gain interval at the start of phase 2, as first planned, an outpu
 Loop bench copies sharing a reference
 -------------------------------------
 The first loop bench gave a loop gain below 1 at 1 kHz in every network (loop bench, tt). The voltage-injection and current-injection copies of the network shared one vcm_gen, so the injected signal of one copy reached the other through vcm_s. Each copy now has its own vcm_gen.
+
+Solver ringing read as gain error
+---------------------------------
+The first whole-circuit transfer runs gave a gain error near -2.7 % at tt, and the charge put on x as s_ug opened changed from sample to sample. The cause was the solver, not the circuit: trapezoidal integration rang at every time step (a period of two maximum steps) on out, x and j, and with reltol 1e-3 the floating x and j islands kept a few hundred uV of error. The whole-circuit benches (transfer, offset, testmode) now integrate with gear at reltol 1e-4, vntol 1e-8, abstol 1e-14 and chgtol 1e-17. A transfer run at reltol 1e-5 gave the same figures within 0.02 mV, and the gain error at tt fell to -0.51 % (transfer bench, tt).
+
+Ladder units too slow to settle
+-------------------------------
+The first ladder drew each unit as a narrow, long res_high_po (W=8 L=50 in the cell's device line); the 200-unit string took microseconds to settle after the test-mode enable, longer than a sample. The units are now W=25 L=16, which settles within a sample (ladder bench, tt).
+
+T-switch for s_ug
+-----------------
+A T-switch (two series gates with a grounded middle) was tried for s_ug, to cut the leakage onto x. It broke the charge cancellation of the half-size dummy, since the middle node put its own charge on x as the switch opened, and the x step grew (offset bench, ss_cold). It was taken back out; the leakage of the x switch stays an open block row.
+
+Booster loops without compensation
+----------------------------------
+The first gain-boosting amplifiers of the OTA cascodes rang: their own loops had little phase margin, which the outer loop bench could not see (second review, case 3). Each booster now has a MIM capacitor from its output to ground (cgn, cgp), and the boost_loop bench breaks each booster loop at every corner with the output low, mid and high.
+
+Threshold mux moving under the test-mode checks
+-----------------------------------------------
+In the first testmode bench the high-window select rose only after the second auto-zero, so the second check compared against the wrong tap; hi_sel was moved before the auto-zero. The bench then still read a step of 1.235 V in the low-window check, and the high-window check failed a good die (testmode bench, tt: check_high = 1). The comparator's threshold mux moved with the az_sel fall, 0.4 us after the phase-2 end, which is where s_j opens and freezes the set tap on C1. Moving th by 0.74 V with its 0.6 pF pulled every ladder tap about 8 mV low for some hundreds of ns, and the first sample after the step took an input error of about 9 mV, clipped at the lower rail. The comparator now latches its selects while pdx is high, so the mux moves only at a phase-2 start, when the amplifier samples no tap until its unity-gain interval ends 1.4 us later. The selects change in phase 1. Both checks then decide right (testmode bench, tt: check_low = 1, check_high = 0, step error -0.118 %).
+
+Noise of the frozen unity-gain charge
+-------------------------------------
+The noise estimate gives about 497 uV rms at the input at 85 C (noise bench, tt), twice the 250 uV limit. Most of it (about 479 uV) is the OTA and switch noise frozen on x when s_ug opens, which the next phase 1 multiplies by the closed-loop gain. No fix is in yet; the row is pending.
