@@ -39,7 +39,8 @@ sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 check: check-schematics netlist test
-	signoff run $(CONFIG)
+	signoff run signoff/majlo.toml
+	signoff run signoff/blocks.toml
 
 clean:
 	rm -rf build

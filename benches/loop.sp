@@ -20,10 +20,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * cases: phase 1 and 2 at the low, middle and high output, the unity-gain interval at the middle
-foreach case 1 2 3 4 5 6 7
+* with s_j closed and after s_j opened
+foreach case 1 2 3 4 5 6 7 8
   let phase = floor(($case - 1) / 3) + 1
   let level = $case - 3 * phase + 1
   if $case = 7
+    let level = 0
+  end
+  if $case = 8
+    let phase = 4
     let level = 0
   end
   let current = level * 0.48e-9

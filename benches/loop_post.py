@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, margin, tian, worst  # noqa: E402
 
 NAMES = ["phase 1, low", "phase 1, middle", "phase 1, high", "phase 2, low", "phase 2, middle", "phase 2, high",
-         "unity gain"]
+         "unity gain", "unity gain, s_j open"]
 
 
 def read_case(path):

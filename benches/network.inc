@@ -19,10 +19,8 @@ xs_r_out r out p1 p1b vdd vss tgate wn=3 wp=8
 xs_r_cm r vcm_s p2 p2b vdd vss tgate wn=3 wp=8
 xs_d_cm d vcm_s p1 p1b vdd vss tgate wn=3 wp=8
 xs_dx d x pdx pdxb vdd vss tgate wn=1 wp=3
-xs_ug x ug_mid pug pugb vdd vss tgate wn=2 wp=6
-xs_ug_dummy x x pugb pug vdd vss tgate wn=1 wp=3
-xs_ug_out ug_mid out p2 p2b vdd vss tgate wn=3 wp=9
-xs_ug_shunt ug_mid vcm_s p2b p2 vdd vss tgate wn=1 wp=3
+xs_ug x out pug pugb vdd vss tgate wn=1 wp=3
+xs_ug_dummy x x pugb pug vdd vss tgate wn=0.5 wp=1.5
 
 * dc paths for the capacitive loops; idc sets the output level, 1 nA per volt
 rdc out x 1e9 noisy=0

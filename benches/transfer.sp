@@ -12,12 +12,14 @@ vref vref_src 0 1.2
 rref vref_src vref 1k
 
 * photodiode and setpoint currents into the shunts
-* laser off for samples 0 to 4, then -6 to +6 mV in 2 mV steps (samples 5 to 11), set - pd = 10 kohm x (iset - ipd)
+* laser off for samples 0 to 4, then -6 to +6 mV in 2 mV steps (samples 5 to 11), set - pd = rshunt x (iset - ipd)
+* the current step di is set from the shunt resistance at the corner, so the stair spans +-6 mV at every corner
 * sample 12 drives out to the lower rail (-200 mV), sample 13 is back at zero input
+.param di=0.2u
 iset 0 set 50u
-ipd 0 pd pwl(0 0 10.5u 0 10.52u 50.6u 12.5u 50.6u 12.52u 50.4u 14.5u 50.4u 14.52u 50.2u
-+ 16.5u 50.2u 16.52u 50u 18.5u 50u 18.52u 49.8u 20.5u 49.8u 20.52u 49.6u 22.5u 49.6u 22.52u 49.4u
-+ 24.5u 49.4u 24.52u 70u 26.5u 70u 26.52u 50u)
+ipd 0 pd pwl(0 0 10.5u 0 10.52u {50u+3*di} 12.5u {50u+3*di} 12.52u {50u+2*di} 14.5u {50u+2*di} 14.52u {50u+di}
++ 16.5u {50u+di} 16.52u 50u 18.5u 50u 18.52u {50u-di} 20.5u {50u-di} 20.52u {50u-2*di} 22.5u {50u-2*di}
++ 22.52u {50u-3*di} 24.5u {50u-3*di} 24.52u 70u 26.5u 70u 26.52u 50u)
 cpd pd 0 2p
 
 * test mode off
@@ -30,12 +32,17 @@ xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo d
 .csparam vddc={vdd}
 .csparam half={vdd/2}
 
-.save v(out) v(pd) v(set) v(clk) v(xdut.vcm_s) v(xdut.p1e) v(xdut.pdx) v(xdut.pug) i(vdd)
+.save v(out) v(pd) v(set) v(clk) v(xdut.vcm_s) v(xdut.p1e) v(xdut.pdx) v(xdut.pj) i(vdd)
 * gear integration and reltol 1e-4: with trapezoidal steps and reltol 1e-3 the floating x and j
 * islands carried a few hundred uV of solver ringing and error, read as about 2 % of gain error
 .option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-17
 .control
 set num_threads=1
+op
+let rshunt = v(set) / 50u
+let step_current = 2m / rshunt
+alterparam di = $&step_current
+reset
 tran 2n 29.1u 0 5n
 
 * samples: phase 1 of sample k ends at 2+2k us, its output is valid at 3+2k us
@@ -57,18 +64,24 @@ end
 meas tran off_out find v(out) at=11u
 
 * vcm_s residue at the sampling edges: its change between the two stair ends (-6 and +6 mV),
-* the part that enters the gain; phase 1 of sample k ends at p1e fall k+1, phase 2 at pdx fall k+2,
-* and the unity-gain interval after it at pug fall k+2
+* the part that enters the gain; each edge is found in its own window, since the first phase edges
+* after power-up are not whole periods: for sample k, s_j opens near 1.4 + 2k us and freezes j,
+* phase 1 ends at the p1e fall near 2 + 2k us and phase 2 at the pdx fall near 3 + 2k us;
+* vcm_s is read 2 ns before each edge, ahead of the switch's own charge
 foreach k 5 11
-  let n1 = $k + 1
-  let n2 = $k + 2
-  meas tran t_p1e when v(xdut.p1e)=half fall=$&n1
-  meas tran t_pdx when v(xdut.pdx)=half fall=$&n2
-  meas tran t_pug when v(xdut.pug)=half fall=$&n2
-  meas tran vs_p1_$k find v(xdut.vcm_s) at=$&t_p1e
-  meas tran vs_p2_$k find v(xdut.vcm_s) at=$&t_pdx
-  meas tran vs_ug_$k find v(xdut.vcm_s) at=$&t_pug
-  unlet t_p1e t_pdx t_pug
+  let w_j = 1e-6 + 2e-6 * $k
+  let w_p1 = 1.5e-6 + 2e-6 * $k
+  let w_p2 = 2.5e-6 + 2e-6 * $k
+  meas tran t_pj when v(xdut.pj)=half fall=1 from=$&w_j
+  meas tran t_p1e when v(xdut.p1e)=half fall=1 from=$&w_p1
+  meas tran t_pdx when v(xdut.pdx)=half fall=1 from=$&w_p2
+  let r_j = t_pj - 2n
+  let r_p1 = t_p1e - 2n
+  let r_p2 = t_pdx - 2n
+  meas tran vs_ug_$k find v(xdut.vcm_s) at=$&r_j
+  meas tran vs_p1_$k find v(xdut.vcm_s) at=$&r_p1
+  meas tran vs_p2_$k find v(xdut.vcm_s) at=$&r_p2
+  unlet t_pj t_p1e t_pdx w_j w_p1 w_p2 r_j r_p1 r_p2
 end
 let vcms_residue_p1_uv = 1e6 * abs(vs_p1_11 - vs_p1_5)
 let vcms_residue_p2_uv = 1e6 * abs(vs_p2_11 - vs_p2_5)

@@ -37,4 +37,20 @@ In the first testmode bench the high-window select rose only after the second au
 
 Noise of the frozen unity-gain charge
 -------------------------------------
-The noise estimate gives about 497 uV rms at the input at 85 C (noise bench, tt), twice the 250 uV limit. Most of it (about 479 uV) is the OTA and switch noise frozen on x when s_ug opens, which the next phase 1 multiplies by the closed-loop gain. No fix is in yet; the row is pending.
+The noise estimate is 349 uV rms at the input at 85 C (noise bench, tt, with the loop network corrected), against 250 uV. Of that, 325 uV is the noise on x frozen when s_ug opens, which the next phase 1 carries to the output with the first-step gain K of about 10.9, so it reaches the input as 1.36 times the x noise. Moving the unity-gain interval to the end of phase 2 (second review, case 1) is what gives it this weight, where the plan's interval at the phase-2 start had the phase-2 loop behind it. The term is broadband, 291 uV of it above 10 MHz, and in a device breakdown of the freeze network (the noise bench's deck at tt, 85 C, rerun by hand with per-device output outside CI) the OTA's mirror (mn1, mn2), input pair (m1, m2) and fold sources (mp1, mp2) give about 130, 120 and 97 uV each, s_ug about 60 uV and the set shunt about 84 uV. The phase-1 network adds 123 uV. The fold sources and the mirror work near weak inversion at 1.62 V headroom, so their transconductance is close to that of the input pair. No fix is in yet, and the row is pending. The ways open are a lower noise factor in the OTA, a narrower unity-gain loop just before s_ug opens, and larger units.
+
+Loop and noise networks out of step with the amplifier
+------------------------------------------------------
+The loop and noise benches share a copy of the core wiring (benches/network.inc). It still held the s_ug T-switch after the T-switch was taken out of the amplifier, so the phase margin of 69.7 deg at ss_cold and the noise estimate were figures of a circuit that no longer existed. The copy now has the amplifier's switches, a unit test compares the two switch lists, and the loop bench also breaks the loop in the last part of the unity-gain interval, after s_j has opened. The worst margin at ss_cold fell to 61.4 deg, in that last network (loop bench, ss_cold).
+
+vcm_s recovery after an overload
+--------------------------------
+At ss_hot the sample after each overload kept about 7 mV at out (recovery 1.6 % and 1.7 % of 384 mV), and the function row was missed at 1.67 % (transfer bench, ss_hot). After a clipped phase 2, d is left up to 0.43 V away from vcm_s, and s_d_cm dumps about 350 fC into vcm_s at the phase-1 start. The unity-gain interval also kicks vcm_s through Co while j is still on it. With a Thevenin resistance of 6.6 kohm (7.7 kohm at ss_hot) vcm_s still held 0.3 mV at the phase-1 edge and 0.2 mV as s_j opened. The vcm_s divider now has two units per half instead of four, which halves its resistance and its time constant for 68 uA more supply current. The recovery errors at ss_hot fell to 0.22 % and 0.31 % (transfer bench, ss_hot).
+
+Stair wider than the input range
+--------------------------------
+The transfer bench stepped the photodiode current by a fixed 0.2 uA, which gave +-7 mV at the high-resistance corners and +-5 mV at the low one, so ss_hot drove the output 0.45 V from mid-supply, into the compression of the OTA. The bench now reads the shunt resistance at the operating point and sets the current step so that the stair spans +-6 mV at every corner.
+
+vcm_s residue read at the wrong edges
+-------------------------------------
+The transfer bench counted phase edges from power-up, and the first edges are not whole periods, so the phase-1 residue of the +6 mV end was read in the overload sample that follows it (352 uV at ss_hot). Each edge is now found in a window of its own sample, and the unity-gain figure is read as s_j opens, where j takes its charge, instead of when s_ug opens.
