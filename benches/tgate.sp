@@ -25,17 +25,18 @@ rout outsrc out 2k
 cout out 0 1.5p
 vout outsrc 0 {vdd/2}
 
-* s_d_cm into vcm_s (7 kohm, 10 pF)
+* s_d_cm with its dummy into vcm_s (3.9 kohm, 10 pF), the sizes of the amp level
 xdcm d refd pug pugb vdd 0 tgate wn=3 wp=8
+xdcmdummy d d pugb pug vdd 0 tgate wn=1.5 wp=3.5
 cd d 0 816f
-rrefd refdsrc refd 7k
+rrefd refdsrc refd 3.9k
 crefd refd 0 10p
 vrefd refdsrc 0 {vdd/2}
 
 * s_j into vcm_s
 xj j refj pug pugb vdd 0 tgate wn=3 wp=8
 cj j 0 1.75p
-rrefj refjsrc refj 7k
+rrefj refjsrc refj 3.9k
 crefj refj 0 10p
 vrefj refjsrc 0 {vdd/2}
 

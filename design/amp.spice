@@ -14,8 +14,9 @@ xs_j j vcm_s pj pjb vdd vss tgate wn=3 wp=8
 xs_r_out r out p1 p1b vdd vss tgate wn=3 wp=8
 xs_r_cm r vcm_s p2 p2b vdd vss tgate wn=3 wp=8
 
-* second step
+* second step; the dummy on d takes back the charge of s_d_cm, its pfet trimmed to 3.5 um on the tgate bench
 xs_d_cm d vcm_s p1e p1eb vdd vss tgate wn=3 wp=8
+xs_d_cm_dummy d d p1eb p1e vdd vss tgate wn=1.5 wp=3.5
 xs_dx d x pdx pdxb vdd vss tgate wn=1 wp=3
 
 * unity-gain interval; the half-size dummy on x takes back the charge of s_ug

@@ -54,3 +54,7 @@ The transfer bench stepped the photodiode current by a fixed 0.2 uA, which gave 
 vcm_s residue read at the wrong edges
 -------------------------------------
 The transfer bench counted phase edges from power-up, and the first edges are not whole periods, so the phase-1 residue of the +6 mV end was read in the overload sample that follows it (352 uV at ss_hot). Each edge is now found in a window of its own sample, and the unity-gain figure is read as s_j opens, where j takes its charge, instead of when s_ug opens.
+
+Charge of s_d_cm on d
+---------------------
+s_d_cm opens first at the end of phase 1, and the charge it left on d went from -0.92 fC at ss_cold to +1.48 fC at ff_cold against 0.5 fC (tgate bench). The net charge of a transmission gate is the difference of its two channels, and the balance moved with the corner. A dummy gate on d, clocked in antiphase, now takes the charge back. With half the switch's nfet and a 3.5 um pfet the residue is -0.07 to -0.11 fC at the four corners (tgate bench); a 4 um pfet left -0.49 fC at ff_cold.
