@@ -69,7 +69,7 @@ Second review
    * - 1. Any overload latches the amplifier at a rail: with the unity-gain interval at the start of phase 2, a clipped output leaves about 0.32 V on x, frozen on Co, and the next phase 1 clips again.
      - misses function
      - The unity-gain interval now closes phase 2: after out is sampled, s_dx opens and s_ug closes with s1 on set and j and r on vcm_s, then s_j opens, then s_ug, before phase 1.
-     - transfer bench at tt: laser off for five samples (output at the upper rail), then pd at 0.7 V (lower rail); recovery_high and recovery_low print the error of the next sample
+     - transfer bench at every corner: laser off for five samples (output at the upper rail), and later a sample driven to the lower rail; the rows recovery_high and recovery_low hold the error of the next sample to 1 % of 384 mV
    * - 2. Noise makes the production test reject good dies: one auto-zeroed sample against one later sample carries about 235 uV rms against a window of +-188 uV, so a good die passes both checks with a probability near 0.62.
      - loses test yield
      - Not built yet. The sequencer's description (doc/sequencer.rst) carries the rule: each check repeats auto-zero, step and comparison a selectable number of times and decides by majority; the transistor run uses one repetition, and the logic bench adds the noise in the model.
