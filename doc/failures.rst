@@ -17,7 +17,7 @@ The first loop bench gave a loop gain below 1 at 1 kHz in every network (loop be
 
 Solver ringing read as gain error
 ---------------------------------
-The first whole-circuit transfer runs gave a gain error near -2.7 % at tt, and the charge put on x as s_ug opened changed from sample to sample. The cause was the solver, not the circuit: trapezoidal integration rang at every time step (a period of two maximum steps) on out, x and j, and with reltol 1e-3 the floating x and j islands kept a few hundred uV of error. The whole-circuit benches (transfer, offset, testmode) now integrate with gear at reltol 1e-4, vntol 1e-8, abstol 1e-14 and chgtol 1e-17. A transfer run at reltol 1e-5 gave the same figures within 0.02 mV, and the gain error at tt fell to -0.51 % (transfer bench, tt).
+The first whole-circuit transfer runs gave a gain error near -2.7 % at tt, and the charge put on x as s_ug opened changed from sample to sample. The cause was the solver, not the circuit: trapezoidal integration rang at every time step (a period of two maximum steps) on out, x and j, and with reltol 1e-3 the floating x and j islands kept a few hundred uV of error. The whole-circuit benches (transfer, offset, testmode) now integrate with gear at reltol 1e-4, vntol 1e-8, abstol 1e-14 and chgtol 1e-17. A transfer run at reltol 1e-5 gave the same figures within 0.02 mV, and the gain error at tt fell to -0.51 % (transfer bench, tt, before the vcm_s change below).
 
 Ladder units too slow to settle
 -------------------------------
@@ -33,7 +33,7 @@ The first gain-boosting amplifiers of the OTA cascodes rang: their own loops had
 
 Threshold mux moving under the test-mode checks
 -----------------------------------------------
-In the first testmode bench the high-window select rose only after the second auto-zero, so the second check compared against the wrong tap; hi_sel was moved before the auto-zero. The bench then still read a step of 1.235 V in the low-window check, and the high-window check failed a good die (testmode bench, tt: check_high = 1). The comparator's threshold mux moved with the az_sel fall, 0.4 us after the phase-2 end, which is where s_j opens and freezes the set tap on C1. Moving th by 0.74 V with its 0.6 pF pulled every ladder tap about 8 mV low for some hundreds of ns, and the first sample after the step took an input error of about 9 mV, clipped at the lower rail. The comparator now latches its selects while pdx is high, so the mux moves only at a phase-2 start, when the amplifier samples no tap until its unity-gain interval ends 1.4 us later. The selects change in phase 1. Both checks then decide right (testmode bench, tt: check_low = 1, check_high = 0, step error -0.118 %).
+In the first testmode bench the high-window select rose only after the second auto-zero, so the second check compared against the wrong tap; hi_sel was moved before the auto-zero. The bench then still read a step of 1.235 V in the low-window check, and the high-window check failed a good die (testmode bench, tt: check_high = 1). The comparator's threshold mux moved with the az_sel fall, 0.4 us after the phase-2 end, which is where s_j opens and freezes the set tap on C1. Moving th by 0.74 V with its 0.6 pF pulled every ladder tap about 8 mV low for some hundreds of ns, and the first sample after the step took an input error of about 9 mV, clipped at the lower rail. The comparator now latches its selects while pdx is high, so the mux moves only at a phase-2 start, when the amplifier samples no tap until its unity-gain interval ends 1.4 us later. The selects change in phase 1. Both checks then decide right at the four corners (testmode bench).
 
 Noise of the frozen unity-gain charge
 -------------------------------------
@@ -41,11 +41,11 @@ The noise estimate is 349 uV rms at the input at 85 C (noise bench, tt, with the
 
 Loop and noise networks out of step with the amplifier
 ------------------------------------------------------
-The loop and noise benches share a copy of the core wiring (benches/network.inc). It still held the s_ug T-switch after the T-switch was taken out of the amplifier, so the phase margin of 69.7 deg at ss_cold and the noise estimate were figures of a circuit that no longer existed. The copy now has the amplifier's switches, a unit test compares the two switch lists, and the loop bench also breaks the loop in the last part of the unity-gain interval, after s_j has opened. The worst margin at ss_cold fell to 61.4 deg, in that last network (loop bench, ss_cold).
+The loop and noise benches share a copy of the core wiring (benches/network.inc). It still held the s_ug T-switch after the T-switch was taken out of the amplifier, so the phase margin of 69.7 deg at ss_cold and the noise estimate were figures of a circuit that no longer existed. The copy now has the amplifier's switches, a unit test compares the two switch lists, and the loop bench also breaks the loop in the last part of the unity-gain interval, after s_j has opened. The worst margin fell to 61.2 deg, in that last network (loop bench, ss_cold).
 
 vcm_s recovery after an overload
 --------------------------------
-At ss_hot the sample after each overload kept about 7 mV at out (recovery 1.6 % and 1.7 % of 384 mV), and the function row was missed at 1.67 % (transfer bench, ss_hot). After a clipped phase 2, d is left up to 0.43 V away from vcm_s, and s_d_cm dumps about 350 fC into vcm_s at the phase-1 start. The unity-gain interval also kicks vcm_s through Co while j is still on it. With a Thevenin resistance of 6.6 kohm (7.7 kohm at ss_hot) vcm_s still held 0.3 mV at the phase-1 edge and 0.2 mV as s_j opened. The vcm_s divider now has two units per half instead of four, which halves its resistance and its time constant for 68 uA more supply current. The recovery errors at ss_hot fell to 0.22 % and 0.31 % (transfer bench, ss_hot).
+At ss_hot the sample after each overload kept about 7 mV at out (recovery 1.6 % and 1.7 % of 384 mV), and the function row was missed at 1.67 % (transfer bench, ss_hot). After a clipped phase 2, d is left up to 0.43 V away from vcm_s, and s_d_cm dumps about 350 fC into vcm_s at the phase-1 start. The unity-gain interval also kicks vcm_s through Co while j is still on it. With a Thevenin resistance of 6.6 kohm (7.7 kohm at ss_hot) vcm_s still held 0.3 mV at the phase-1 edge and 0.2 mV as s_j opened. The vcm_s divider now has two units per half instead of four, which halves its resistance and its time constant for 68 uA more supply current. The recovery errors at ss_hot fell to 0.18 % and 0.31 %, and the worst error there to 0.88 % (transfer bench, ss_hot). The rest of the ss_hot error is at the upper end of the stair, where x has not quite settled when s_ug opens after a large output; x still settles with a tail of about 110 ns there, which a run by hand with the booster capacitors halved left unchanged; its cause is not found yet.
 
 Stair wider than the input range
 --------------------------------
