@@ -20,20 +20,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * cases: phase 1 and 2 at the low, middle and high output, the unity-gain interval at the middle
-* with s_j closed and after s_j opened
+* with s_j closed and after s_j opened; idc sets the output level
+set phases = ( 1 1 1 2 2 2 3 4 )
+set currents = ( -0.48n 0 0.48n -0.48n 0 0.48n 0 0 )
 foreach case 1 2 3 4 5 6 7 8
-  let phase = floor(($case - 1) / 3) + 1
-  let level = $case - 3 * phase + 1
-  if $case = 7
-    let level = 0
-  end
-  if $case = 8
-    let phase = 4
-    let level = 0
-  end
-  let current = level * 0.48e-9
-  alterparam ph=$&phase
-  alterparam idc=$&current
+  alterparam ph=$phases[$case]
+  alterparam idc=$currents[$case]
   reset
   ac dec 40 1k 2g
   wrdata loop_{$case}.dat v(oa_a) i(va) v(oa_b) i(vb)

@@ -64,7 +64,7 @@ All figures are from the schematic (no layout is drawn yet) and come from one ru
 | charge on x as s_ug opens, mean and sigma | -0.033 fC, 0.039 fC | offset, ss_cold, 30 samples |
 | step of x as s_ug opens, mean and sigma | -0.055 mV, 0.065 mV | offset, ss_cold, 30 samples |
 | setpoint shunt mismatch at the input, sigma (printed apart from the offset) | 0.95 mV | offset, ss_cold, 30 samples |
-| output step in test mode, low and high window checks | -750.3 mV, pass and pass at every corner | testmode, tt |
+| output step in test mode; low and high window checks | -750.3 mV at tt; both checks pass at the four corners | testmode, tt and every corner |
 | noise terms at tt, 85 C: phase 1, phase 2, unity-gain freeze | 123, 32 and 325 uV | noise, tt |
 
 ### Block budgets (signoff/blocks.toml)
