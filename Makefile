@@ -1,6 +1,7 @@
 # majlo build and checks
 
-CELLS := $(basename $(notdir $(wildcard design/*.cell)))
+TYPED := $(basename $(notdir $(wildcard design/*.cell)))
+CELLS := $(sort $(TYPED) $(basename $(notdir $(wildcard design/*.sch))))
 CONFIG := signoff/majlo.toml
 CORNER ?= tt
 BENCH ?= transfer
@@ -12,21 +13,22 @@ all: netlist
 design/ladder.cell: tools/mkladder.py
 	python3 tools/mkladder.py
 
-design/cap_array.cell: tools/mkcaparray.py
+design/cap_array.sch: tools/mkcaparray.py
 	python3 tools/mkcaparray.py
 
-schematics: design/cap_array.cell design/ladder.cell
+schematics: design/cap_array.sch design/ladder.cell
 	python3 tools/mkschem.py design
 
 netlist: schematics
 	python3 tools/netlist.py $(CELLS)
 
-# the committed schematics must be what their device lists give
+# typed schematics must be what their device lists and scripts give
 check-schematics:
 	rm -rf build/schematics && mkdir -p build/schematics
 	cp design/*.cell build/schematics/
 	python3 tools/mkschem.py build/schematics
-	for cell in $(CELLS); do \
+	python3 tools/mkcaparray.py build/schematics
+	for cell in $(TYPED) cap_array; do \
 	  cmp -s build/schematics/$$cell.sch design/$$cell.sch && cmp -s build/schematics/$$cell.sym design/$$cell.sym \
 	    || { echo "design/$$cell.sch or .sym is stale: run make schematics"; exit 1; }; \
 	done

@@ -58,3 +58,29 @@ The transfer bench counted phase edges from power-up, and the first edges are no
 Charge of s_d_cm on d
 ---------------------
 s_d_cm opens first at the end of phase 1, and the charge it left on d went from -0.92 fC at ss_cold to +1.48 fC at ff_cold against 0.5 fC (tgate bench). The net charge of a transmission gate is the difference of its two channels, and the balance moved with the corner. A dummy gate on d, clocked in antiphase, now takes the charge back. With half the switch's nfet and a 3.5 um pfet the residue is -0.07 to -0.11 fC at the four corners (tgate bench); a 4 um pfet left -0.49 fC at ff_cold.
+
+Leaf cells that could not be read as circuits
+---------------------------------------------
+The ota and tgate schematics were grids of kit symbols joined only by net labels, typed by tools/mkschem.py from device lists, so the circuit could not be read from them (design review, finding 18). Both are now drawn in xschem, and the drawings are the source: ota.cell and tgate.cell are gone. The drawings keep every device name, model, W, L and nf, and the pin order of ota.sym and tgate.sym. Each bulk sits on its rail and is set by the body attribute of the kit's three-terminal symbols (nfet3, pfet3).
+
+Each redrawn cell was compared once with the netlist that its device list gave at commit 7ee7000 (build/netlist/CELL.spice, kept as old/CELL.spice). xschem comments out the .subckt and .ends lines of a top-level netlist, so both copies had them restored first:
+
+    netgen -batch lvs "old/CELL.spice CELL" "new/CELL.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs_CELL.out
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Nets
+     - Result
+   * - ota
+     - 36 and 36
+     - 25 and 25
+     - Circuits match uniquely.
+   * - tgate
+     - 2 and 2
+     - 6 and 6
+     - Circuits match uniquely.
+
+The ota and tgate benches printed the same figures from both netlists (signoff/blocks.toml, tt).

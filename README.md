@@ -21,7 +21,7 @@ The gain is two capacitor ratios of 8 in one switched-capacitor stage, in the ga
 |---|---|---|
 | ota | xschem leaf | single-ended folded cascode, gain-boosted cascodes, cascode bias from the 10 uA ibias |
 | tgate | xschem leaf | low-threshold CMOS transmission gate, sized per instance |
-| cap_array | xschem leaf | C1, CB, Ca, CA, Co and Cm as 102 fF cap_mim_m3_1 units, one instance each, with dummies (typed out by tools/mkcaparray.py) |
+| cap_array | xschem leaf | C1, CB, Ca, CA, Co and Cm as 150 fF cap_mim_m3_1 units, one instance each, with dummies (typed out by tools/mkcaparray.py) |
 | clkgen | xschem leaf | cross-coupled NOR non-overlap generator with delay chains |
 | vcm_gen | xschem leaf | vcm_q and vcm_s dividers, vcm_s decoupled by 10 pF |
 | shunts | xschem leaf | the matched 10 kohm res_high_po pair |
@@ -104,7 +104,7 @@ The project needs ngspice 45, xschem, Python 3, make and the `signoff` command, 
 
 | Path | Contents |
 |---|---|
-| design/ | leaf cells (.cell device lists, .sch and .sym made from them by tools/mkschem.py) and the SPICE levels |
+| design/ | leaf cells and the SPICE levels. ota and tgate are drawn in xschem, cap_array is typed by tools/mkcaparray.py, and the other cells are typed by tools/mkschem.py from their .cell device lists |
 | benches/ | ngspice decks and their measurement scripts |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
