@@ -5,7 +5,7 @@ CONFIG := signoff/majlo.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all schematics netlist check-schematics test sim check clean
+.PHONY: all schematics netlist check-schematics test sim check clean layout plot-layout
 
 all: netlist
 
@@ -30,6 +30,30 @@ check-schematics:
 	  cmp -s build/schematics/$$cell.sch design/$$cell.sch && cmp -s build/schematics/$$cell.sym design/$$cell.sym \
 	    || { echo "design/$$cell.sch or .sym is stale: run make schematics"; exit 1; }; \
 	done
+
+# drawn core and the schematic it is matched against
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds build/layout/core.spice
+
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	grep '^core ' build/layout/magic.log
+
+# the core without its estimated wire loads, and the array at the drawn 8.5 x 8.5 um unit
+build/layout/core.spice: design/core.spice netlist
+	mkdir -p build/layout
+	{ grep -E '^(\.subckt|x|\.ends)' design/core.spice; \
+	  for cell in ota cap_array; do \
+	    sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	      -e 's/W=7 L=7 /W=8.5 L=8.5 /' build/netlist/$$cell.spice; \
+	  done; } > $@
+
+# picture of the core for the documents, outside CI
+plot-layout: build/layout/core.gds
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core_layout.png
 
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
