@@ -44,13 +44,12 @@ build/layout/core.gds: layout/core.tcl
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	grep '^core ' build/layout/magic.log
 
-# the core without its estimated wire loads, and the array at the drawn 8.5 x 8.5 um unit
+# the core with its two children, for the match and the extracted runs
 build/layout/core.spice: design/core.spice netlist
 	mkdir -p build/layout
 	{ grep -E '^(\.subckt|x|\.ends)' design/core.spice; \
 	  for cell in ota cap_array; do \
-	    sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
-	      -e 's/W=7 L=7 /W=8.5 L=8.5 /' build/netlist/$$cell.spice; \
+	    sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$$cell.spice; \
 	  done; } > $@
 
 # picture of the core for the documents, outside CI

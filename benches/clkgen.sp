@@ -7,7 +7,7 @@ vvdd vdd 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
 rclk clk_source clk 1k
 
-xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb clkgen
+xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb pcmp pcmpb clkgen
 
 * switch gate loads
 cp1 p1 0 100f
@@ -22,15 +22,19 @@ cpj pj 0 100f
 cpjb pjb 0 100f
 cpug pug 0 100f
 cpugb pugb 0 100f
+cpcmp pcmp 0 20f
+cpcmpb pcmpb 0 20f
 
 .control
 set num_threads=1
-save clk p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb vvdd#branch
+save clk p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb pcmp pcmpb vvdd#branch
 tran 0.1n 13.05u
 
 * the ramps take a few periods to settle, so the last full period (clk rise at 11 us) is measured
-meas tran pdx_fall when v(pdx)=$&half fall=1 from=11u
+meas tran clk_rise when v(clk)=$&half rise=1 from=11u
+meas tran pcmp_fall when v(pcmp)=$&half fall=1 from=11u
 meas tran pug_rise when v(pug)=$&half rise=1 from=11u
+meas tran pdx_fall when v(pdx)=$&half fall=1 from=11u
 meas tran pj_fall when v(pj)=$&half fall=1 from=11u
 meas tran pug_fall when v(pug)=$&half fall=1 from=11u
 meas tran p2_fall when v(p2)=$&half fall=1 from=11u
@@ -43,24 +47,28 @@ meas tran p1_fall when v(p1)=$&half fall=1 from=11u
 meas tran p2_rise when v(p2)=$&half rise=1 from=11u
 meas tran pj_rise when v(pj)=$&half rise=1 from=11u
 meas tran pdx_rise when v(pdx)=$&half rise=1 from=11u
+meas tran pcmp_rise when v(pcmp)=$&half rise=1 from=11u
 
-let gap_dx_ug = 1e9*(pug_rise - pdx_fall)
+let gap_cmp_ug = 1e9*(pug_rise - pcmp_fall)
 let ug = 1e9*(pj_fall - pug_rise)
 let lead_j = 1e9*(pug_fall - pj_fall)
-let ug_p2 = 1e9*(p2_fall - pug_fall)
+let hold = 1e9*(pdx_fall - pug_fall)
+let freeze = 1e9*(pdx_fall - clk_rise)
+let lead_dx = 1e9*(p2_fall - pdx_fall)
 let gap21 = 1e9*(p1_rise - p2_fall)
 let gap21_p1e = 1e9*(p1e_rise - p2_fall)
 let lead_p1e = 1e9*(p1_fall - p1e_fall)
 let gap12 = 1e9*(p2_rise - p1_fall)
 let gap12_pj = 1e9*(pj_rise - p1_fall)
 let gap12_pdx = 1e9*(pdx_rise - p1_fall)
+let gap12_pcmp = 1e9*(pcmp_rise - p1_fall)
 let p1_high = 1e9*(p1_fall - p1_rise)
 
 * worst 10 to 90% edge
 * every loop measure starts from -1 and is counted as missing if it stays there
 let missing = 0
 let edge = 0
-foreach output p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb
+foreach output p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb pcmp pcmpb
   let rise_time = -1
   let fall_time = -1
   meas tran rise_time trig v($output) val=$&low rise=1 td=11u targ v($output) val=$&high rise=1 td=11u
@@ -77,7 +85,7 @@ let edge = 1e9*edge
 
 * worst output to complement misalignment
 let skew = 0
-foreach phase p1 p1e p2 pdx pj pug
+foreach phase p1 p1e p2 pdx pj pug pcmp
   let true_rise = -1
   let true_fall = -1
   let bar_rise = -1
@@ -101,16 +109,19 @@ let skew = 1e9*skew
 meas tran supply avg vvdd#branch from=11u to=13u
 let idd = -1e6*supply
 
-echo "gap_dx_ug_ns = $&gap_dx_ug"
+echo "gap_cmp_ug_ns = $&gap_cmp_ug"
 echo "ug_ns = $&ug"
 echo "lead_j_ns = $&lead_j"
-echo "ug_p2_ns = $&ug_p2"
+echo "hold_ns = $&hold"
+echo "freeze_ns = $&freeze"
+echo "lead_dx_ns = $&lead_dx"
 echo "gap21_ns = $&gap21"
 echo "gap21_p1e_ns = $&gap21_p1e"
 echo "lead_p1e_ns = $&lead_p1e"
 echo "gap12_ns = $&gap12"
 echo "gap12_pj_ns = $&gap12_pj"
 echo "gap12_pdx_ns = $&gap12_pdx"
+echo "gap12_pcmp_ns = $&gap12_pcmp"
 echo "p1_ns = $&p1_high"
 echo "idd_ua = $&idd"
 if missing > 0

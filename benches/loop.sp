@@ -1,5 +1,6 @@
 majlo loop: ota loop gain in phase 1, phase 2 and the unity-gain interval, Tian probe at the ota output
 
+.include ../design/core.spice
 .include network.inc
 
 vdd vdd 0 {vdd}
@@ -19,11 +20,11 @@ ib 0 oa_b dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* cases: phase 1 and 2 at the low, middle and high output, the unity-gain interval at the middle
-* with s_j closed and after s_j opened; idc sets the output level
-set phases = ( 1 1 1 2 2 2 3 4 )
-set currents = ( -0.48n 0 0.48n -0.48n 0 0.48n 0 0 )
-foreach case 1 2 3 4 5 6 7 8
+* cases: phase 1 and 2 at the low, middle and high output, the reset with s_j closed and after s_j
+* opened, and the hold after s_ug opened; idc sets the output level
+set phases = ( 1 1 1 2 2 2 3 4 5 )
+set currents = ( -0.48n 0 0.48n -0.48n 0 0.48n 0 0 0 )
+foreach case 1 2 3 4 5 6 7 8 9
   alterparam ph=$phases[$case]
   alterparam idc=$currents[$case]
   reset

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, margin, tian, worst  # noqa: E402
 
 NAMES = ["phase 1, low", "phase 1, middle", "phase 1, high", "phase 2, low", "phase 2, middle", "phase 2, high",
-         "unity gain", "unity gain, s_j open"]
+         "reset", "reset, s_j open", "hold"]
 
 
 def read_case(path):
@@ -38,7 +38,7 @@ def main():
     name, pm = worst(margins)
     print(f"worst network: {name}")
     print(f"pm_deg = {pm:.2f}")
-    print(f"unity_fu_mhz = {crossings['unity gain'] / 1e6:.2f}")
+    print(f"unity_fu_mhz = {crossings['reset'] / 1e6:.2f}")
 
 
 if __name__ == "__main__":

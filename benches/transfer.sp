@@ -32,7 +32,7 @@ xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo d
 .csparam vddc={vdd}
 .csparam half={vdd/2}
 
-.save v(out) v(pd) v(set) v(clk) v(xdut.vcm_s) v(xdut.p1e) v(xdut.pdx) v(xdut.pj) i(vdd)
+.save v(out) v(pd) v(set) v(clk) v(xdut.vcm_s) v(xdut.p1e) v(xdut.pdx) v(xdut.pcmp) v(xdut.xamp.x) i(vdd)
 * gear integration and reltol 1e-4: with trapezoidal steps and reltol 1e-3 the floating x and j
 * islands carried a few hundred uV of solver ringing and error, read as about 2 % of gain error
 .option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-17
@@ -63,29 +63,38 @@ while k <= 13
 end
 meas tran off_out find v(out) at=11u
 
-* vcm_s residue at the sampling edges: its change between the two stair ends (-6 and +6 mV),
-* the part that enters the gain; each edge is found in its own window, since the first phase edges
-* after power-up are not whole periods: for sample k, s_j opens near 1.4 + 2k us and freezes j,
-* phase 1 ends at the p1e fall near 2 + 2k us and phase 2 at the pdx fall near 3 + 2k us;
-* vcm_s is read 2 ns before each edge, ahead of the switch's own charge
-foreach k 5 11
-  let w_j = 1e-6 + 2e-6 * $k
+* vcm_s residue at the sampling edges: its change between the two stair ends (-6 and +6 mV), the part
+* that enters the gain; for sample k, x is frozen at the pdx fall near 1.4 + 2k us, phase 1 ends at the
+* p1e fall near 2 + 2k us and phase 2 at the pcmp fall at 3 + 2k us; each edge is found in a window of
+* its own sample, since the first edges after power-up are not whole periods, and vcm_s is read 2 ns
+* before it, ahead of the switch's own charge
+* x residue: how far x still moves in the last 20 ns before the freeze, the worst sample of the stair
+let x_residue_uv = 0
+foreach k 5 6 7 8 9 10 11
+  let w_x = 1e-6 + 2e-6 * $k
   let w_p1 = 1.5e-6 + 2e-6 * $k
   let w_p2 = 2.5e-6 + 2e-6 * $k
-  meas tran t_pj when v(xdut.pj)=half fall=1 from=$&w_j
+  meas tran t_pdx when v(xdut.pdx)=half fall=1 from=$&w_x
   meas tran t_p1e when v(xdut.p1e)=half fall=1 from=$&w_p1
-  meas tran t_pdx when v(xdut.pdx)=half fall=1 from=$&w_p2
-  let r_j = t_pj - 2n
+  meas tran t_pcmp when v(xdut.pcmp)=half fall=1 from=$&w_p2
+  let r_x = t_pdx - 2n
+  let r_x20 = t_pdx - 22n
   let r_p1 = t_p1e - 2n
-  let r_p2 = t_pdx - 2n
-  meas tran vs_ug_$k find v(xdut.vcm_s) at=$&r_j
+  let r_p2 = t_pcmp - 2n
+  meas tran vs_x_$k find v(xdut.vcm_s) at=$&r_x
   meas tran vs_p1_$k find v(xdut.vcm_s) at=$&r_p1
   meas tran vs_p2_$k find v(xdut.vcm_s) at=$&r_p2
-  unlet t_pj t_p1e t_pdx w_j w_p1 w_p2 r_j r_p1 r_p2
+  meas tran x_end find v(xdut.xamp.x) at=$&r_x
+  meas tran x_before find v(xdut.xamp.x) at=$&r_x20
+  let x_move = 1e6 * abs(x_end - x_before)
+  if x_move > x_residue_uv
+    let x_residue_uv = x_move
+  end
+  unlet t_pdx t_p1e t_pcmp w_x w_p1 w_p2 r_x r_x20 r_p1 r_p2 x_end x_before x_move
 end
 let vcms_residue_p1_uv = 1e6 * abs(vs_p1_11 - vs_p1_5)
 let vcms_residue_p2_uv = 1e6 * abs(vs_p2_11 - vs_p2_5)
-let vcms_residue_ug_uv = 1e6 * abs(vs_ug_11 - vs_ug_5)
+let vcms_residue_freeze_uv = 1e6 * abs(vs_x_11 - vs_x_5)
 
 * supply power over two whole periods, test mode off
 meas tran iavg avg i(vdd) from=21u to=25u
@@ -94,7 +103,8 @@ let power_mw = -iavg * vddc * 1e3
 echo "laser_off_out_v = $&off_out"
 echo "vcms_residue_p1_uv = $&vcms_residue_p1_uv"
 echo "vcms_residue_p2_uv = $&vcms_residue_p2_uv"
-echo "vcms_residue_ug_uv = $&vcms_residue_ug_uv"
+echo "vcms_residue_freeze_uv = $&vcms_residue_freeze_uv"
+echo "x_residue_uv = $&x_residue_uv"
 echo "power_mw = $&power_mw"
 .endc
 .end

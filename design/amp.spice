@@ -3,7 +3,7 @@
 .subckt amp vdd vss ibias vcm_q vcm_s pd set t_set t_pdlo t_pdhi out
 + p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb
 + pdn pdnb pdlo pdlob pdhi pdhib setn setnb sett settb
-xcore vdd vss ibias vcm_q j x d r out s1 core
+xcore vdd vss ibias vcm_q j x d r out out s1 core
 
 * input side
 xs_pd s1 pdsel p1 p1b vdd vss tgate wn=3 wp=8
@@ -17,11 +17,14 @@ xs_r_cm r vcm_s p2 p2b vdd vss tgate wn=3 wp=8
 * second step; the dummy on d takes back the charge of s_d_cm, its pfet trimmed to 3.5 um on the tgate bench
 xs_d_cm d vcm_s p1e p1eb vdd vss tgate wn=3 wp=8
 xs_d_cm_dummy d d p1eb p1e vdd vss tgate wn=1.5 wp=3.5
-xs_dx d x pdx pdxb vdd vss tgate wn=1 wp=3
 
-* unity-gain interval; the half-size dummy on x takes back the charge of s_ug
+* reset; the half-size dummy on x takes back most of the charge of s_ug before the hold
 xs_ug x out pug pugb vdd vss tgate wn=1 wp=3
 xs_ug_dummy x x pugb pug vdd vss tgate wn=0.5 wp=1.5
+
+* s_dx opens last and freezes x; its dummy on x is trimmed on the tgate bench with x and d floating
+xs_dx d x pdx pdxb vdd vss tgate wn=1 wp=3
+xs_dx_dummy x x pdxb pdx vdd vss tgate wn=0.5 wp=1.5
 
 * test-mode steering, selects change only while their phase switch is open
 xt_pd pdsel pd pdn pdnb vdd vss tgate wn=3 wp=8

@@ -5,11 +5,11 @@
 xamp vdd vss ibias vcm_q vcm_s pd set t_set t_pdlo t_pdhi out
 + p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb
 + pdn pdnb pdlo pdlob pdhi pdhib setn setnb sett settb amp
-xclk vdd vss clk p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb clkgen
+xclk vdd vss clk p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb pcmp pcmpb clkgen
 xvcm vdd vss vcm_q vcm_s vcm_gen
 xshunt pd set vss shunts
 
 * production test
 xladder vref vss ten tenb t_set t_pdlo t_pdhi t_ref t_lo t_hi ladder
-xcmp vdd vss ten out t_ref t_lo t_hi pdx az_sel hi_sel dout testcmp
+xcmp vdd vss ten out t_ref t_lo t_hi pcmp az_sel hi_sel dout testcmp
 .ends majlo

@@ -13,13 +13,13 @@ T {pmos cascode booster} 3000 -890 0 0 0.6 0.6 {}
 T {nmos cascode booster} 4080 -890 0 0 0.6 0.6 {}
 T {10 uA} 110 -280 0 0 0.3 0.3 {}
 T {5 uA} 360 -460 0 0 0.3 0.3 {}
-T {5 uA} 610 -360 0 0 0.3 0.3 {}
-T {5 uA} 860 -640 0 0 0.3 0.3 {}
-T {40 uA} 1260 -775 0 0 0.3 0.3 {}
-T {40 uA} 2140 -775 0 1 0.3 0.3 {}
-T {20 uA} 1260 -570 0 0 0.3 0.3 {}
-T {20 uA} 2140 -570 0 1 0.3 0.3 {}
-T {40 uA} 1720 -350 0 0 0.3 0.3 {}
+T {2.5 uA} 610 -360 0 0 0.3 0.3 {}
+T {3 uA} 860 -640 0 0 0.3 0.3 {}
+T {42 uA} 1260 -775 0 0 0.3 0.3 {}
+T {42 uA} 2140 -775 0 1 0.3 0.3 {}
+T {14 uA} 1260 -570 0 0 0.3 0.3 {}
+T {14 uA} 2140 -570 0 1 0.3 0.3 {}
+T {57 uA} 1720 -350 0 0 0.3 0.3 {}
 T {2 uA} 2810 -775 0 0 0.3 0.3 {}
 T {2 uA} 3690 -775 0 1 0.3 0.3 {}
 T {1 uA} 2810 -570 0 0 0.3 0.3 {}
@@ -33,31 +33,33 @@ every nmos copy} 90 -85 0 1 0.2 0.2 {}
 T {5 uA into the pmos diode} 360 -85 0 0 0.2 0.2 {}
 T {same density as the fold
 sources} 340 -785 0 1 0.2 0.2 {}
-T {5 uA for the pmos cascode
+T {2.5 uA for the pmos cascode
 bias} 610 -85 0 0 0.2 0.2 {}
 T {same density as mpc1 and
 mpc2} 590 -585 0 1 0.2 0.2 {}
-T {0.21 V at ss_hot, shares the
-headroom with mpc2 at out high} 615 -780 0 0 0.2 0.2 {}
-T {5 uA for the nmos cascode
+T {fold source vds, 0.2 V at ss_hot,
+leaves mpc2 its vdsat at out high} 615 -780 0 0 0.2 0.2 {}
+T {3 uA for the nmos cascode
 bias} 860 -785 0 0 0.2 0.2 {}
 T {same density as mnc1 and
 mnc2} 840 -345 0 1 0.2 0.2 {}
-T {0.18 V at ss_hot, shares the
-headroom with mnc2 at out low} 865 -85 0 0 0.2 0.2 {}
-T {40 uA, vds 0.1 V at ss_cold} 1720 -215 0 0 0.2 0.2 {}
-T {small for inn capacitance,
-standard vt for matching} 1580 -405 0 1 0.2 0.2 {}
+T {mirror vds, 0.22 V at ss_hot,
+leaves mnc2 its vdsat at out low} 865 -85 0 0 0.2 0.2 {}
+T {57 uA at 1 uA/sq, above a fold source,
+so a full swing collapses fp1 (vcm_q 40 pF)} 1720 -215 0 0 0.2 0.2 {}
+T {weak inversion for gm/id,
+90 fF at inn} 1580 -405 0 1 0.2 0.2 {}
 T {matched to m1} 1840 -405 0 0 0.2 0.2 {}
-T {40 uA, area for offset} 1240 -785 0 1 0.2 0.2 {}
+T {42 uA, vov 0.1 V keeps its
+noise well under the pair's} 1240 -785 0 1 0.2 0.2 {}
 T {matched to mp1} 2160 -785 0 0 0.2 0.2 {}
 T {long enough to keep its gain
 near the edge at out high} 1240 -585 0 1 0.2 0.2 {}
 T {boosted, matched to mpc1} 2160 -585 0 0 0.2 0.2 {}
 T {1 uA/sq keeps vgs low} 1240 -345 0 1 0.2 0.2 {}
 T {boosted, matched to mnc1} 2160 -345 0 0 0.2 0.2 {}
-T {area for offset, gate cap
-sets the mirror pole} 1240 -85 0 1 0.2 0.2 {}
+T {14 uA, vov 0.24 V keeps its
+noise low, small gate for the pole} 1240 -85 0 1 0.2 0.2 {}
 T {matched to mn1} 2160 -85 0 0 0.2 0.2 {}
 T {2 uA fold source} 2790 -785 0 1 0.2 0.2 {}
 T {matched to mbs1} 3710 -785 0 0 0.2 0.2 {}
@@ -229,25 +231,25 @@ C {ipin.sym} 1950 -440 0 1 {name=p5 lab=inn}
 C {opin.sym} 2400 -500 0 0 {name=p6 lab=out}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 120 -120 0 1 {name=mb0 W=10 L=1 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 330 -120 0 0 {name=mb1 W=5 L=1 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 370 -820 0 1 {name=mb2 W=12.5 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 580 -120 0 0 {name=mb3 W=5 L=1 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 620 -620 0 1 {name=mb4 W=15 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 600 -820 0 0 {name=rb1 W=0.35 L=34 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 830 -820 0 0 {name=mb5 W=12.5 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 870 -380 0 1 {name=mb6 W=5 L=0.5 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 850 -120 2 1 {name=rb2 W=0.35 L=30 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1690 -250 0 0 {name=mt W=40 L=1 nf=4 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1590 -440 0 0 {name=m1 W=24 L=0.6 nf=4 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1830 -440 0 1 {name=m2 W=24 L=0.6 nf=4 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1270 -820 0 1 {name=mp1 W=100 L=1 nf=10 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2130 -820 0 0 {name=mp2 W=100 L=1 nf=10 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 370 -820 0 1 {name=mb2 W=9.2 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 580 -120 0 0 {name=mb3 W=2.5 L=1 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 620 -620 0 1 {name=mb4 W=14.4 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 -820 0 0 {name=rb1 W=0.35 L=78 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 830 -820 0 0 {name=mb5 W=4.6 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 870 -380 0 1 {name=mb6 W=3.5 L=0.5 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 850 -120 2 1 {name=rb2 W=0.35 L=70 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1690 -250 0 0 {name=mt W=60 L=1 nf=6 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1590 -440 0 0 {name=m1 W=48 L=0.5 nf=8 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1830 -440 0 1 {name=m2 W=48 L=0.5 nf=8 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1270 -820 0 1 {name=mp1 W=80 L=1 nf=8 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2130 -820 0 0 {name=mp2 W=80 L=1 nf=8 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1270 -620 0 1 {name=mpc1 W=60 L=0.5 nf=6 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2130 -620 0 0 {name=mpc2 W=60 L=0.5 nf=6 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1270 -380 0 1 {name=mnc1 W=20 L=0.5 nf=2 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2130 -380 0 0 {name=mnc2 W=20 L=0.5 nf=2 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1270 -120 0 1 {name=mn1 W=20 L=1 nf=2 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2130 -120 0 0 {name=mn2 W=20 L=1 nf=2 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 4430 -820 0 0 {name=mbt1 W=5 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1270 -380 0 1 {name=mnc1 W=12 L=0.5 nf=2 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2130 -380 0 0 {name=mnc2 W=12 L=0.5 nf=2 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1270 -120 0 1 {name=mn1 W=5 L=1.5 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2130 -120 0 0 {name=mn2 W=5 L=1.5 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 4430 -820 0 0 {name=mbt1 W=3.6 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 4230 -560 0 0 {name=mbi1 W=4 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 4670 -560 0 1 {name=mbi2 W=4 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 4270 -120 0 1 {name=mbl1 W=1 L=2 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
@@ -256,8 +258,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4850 -240 0 0 {name=cgn W=5 L=5 MF=1 model=cap
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3240 -250 0 0 {name=mbt2 W=2 L=1 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 3140 -440 0 0 {name=mbi3 W=4 L=1 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 3380 -440 0 1 {name=mbi4 W=4 L=1 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2820 -820 0 1 {name=mbs1 W=5 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 3680 -820 0 0 {name=mbs2 W=5 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2820 -820 0 1 {name=mbs1 W=3.6 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 3680 -820 0 0 {name=mbs2 W=3.6 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2820 -620 0 1 {name=mbc1 W=3 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3680 -620 0 0 {name=mbc2 W=3 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2820 -120 0 1 {name=mbl3 W=1 L=4 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
@@ -300,3 +302,15 @@ C {lab_pin.sym} 4150 -560 0 0 {name=l34 lab=yn}
 C {lab_pin.sym} 4750 -560 0 1 {name=l35 lab=sn2}
 C {lab_wire.sym} 4320 -300 0 0 {name=l36 lab=bd1}
 C {lab_wire.sym} 4760 -300 0 0 {name=l37 lab=gn}
+C {sky130_fd_pr/nfet3_01v8.sym} 780 -720 0 0 {name=mcz W=8 L=8 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+N 660 -720 760 -720 {lab=zp}
+N 800 -750 800 -690 {lab=vss}
+C {lab_pin.sym} 800 -690 0 1 {name=l_mcz lab=vss}
+T {filters the noise
+of the zp reference} 690 -665 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1020 -250 0 0 {name=mcy W=8 L=8 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 910 -250 1000 -250 {lab=yn}
+N 1040 -280 1040 -220 {lab=vdd}
+C {lab_pin.sym} 1040 -220 0 1 {name=l_mcy lab=vdd}
+T {filters the noise
+of the yn reference} 1070 -210 0 0 0.2 0.2 {}
