@@ -10,8 +10,8 @@ from measure import MeasureError  # noqa: E402
 
 class FirstStepGain(unittest.TestCase):
     def test_known_value(self):
-        # 100 fF units: Cj = 1.73 pF, (1.73 pF x (1 + 75/800) - 0.8 pF) / 0.1 pF
-        self.assertAlmostEqual(noise.gain_k(100e-15), (1.73 * (1 + 0.075 / 0.8) - 0.8) / 0.1, places=9)
+        # 100 fF units: Cj = 1.73 pF, (1.73 pF x (1 + 110/800) - 0.8 pF) / 0.1 pF
+        self.assertAlmostEqual(noise.gain_k(100e-15), (1.73 * (1 + 0.110 / 0.8) - 0.8) / 0.1, places=9)
 
     def test_grows_with_smaller_units(self):
         self.assertGreater(noise.gain_k(90e-15), noise.gain_k(110e-15))
