@@ -6,7 +6,7 @@ CONFIG := signoff/majlo.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all schematics netlist check-schematics test sim check clean layout plot-layout
+.PHONY: all schematics netlist check-schematics test sim check clean layout plot-layout crossings mismatch
 
 all: netlist
 
@@ -60,11 +60,19 @@ test:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # one bench at one corner while designing: make sim BENCH=transfer CORNER=tt
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-check: check-schematics netlist test
+# runs outside CI, recorded in doc/corners.rst
+crossings: netlist layout
+	python3 tools/sweep.py crossings
+
+mismatch: netlist layout
+	python3 tools/sweep.py mismatch
+
+check: check-schematics netlist layout test
 	signoff run signoff/majlo.toml
+	signoff run signoff/majlo_core.toml
 	signoff run signoff/blocks.toml
 
 clean:

@@ -16,7 +16,7 @@ xs_d_cm_dummy d d p1b p1 vdd vss tgate wn=1.5 wp=3.5
 xs_ug x out pug pugb vdd vss tgate wn=1 wp=3
 xs_ug_dummy x x pugb pug vdd vss tgate wn=0.5 wp=1.5
 xs_dx d x pdx pdxb vdd vss tgate wn=1 wp=3
-xs_dx_dummy x x pdxb pdx vdd vss tgate wn=0.5 wp=1.5
+xs_dx_dummy x x pdxb pdx vdd vss tgate wn=0.5 wp=1.45
 
 * dc paths for the capacitive loops; idc sets the output level, 1 nA per volt
 rdc out x 1e9 noisy=0

@@ -36,7 +36,9 @@ PARASITIC_X = 110e-15
 BAND = "dec 20 1k 10g"
 # sampling instants after the clock rise: x freeze, end of phase 1, end of phase 2
 INSTANTS = {"freeze": 0.28e-6, "phase1": 1.0e-6, "phase2": 2.0e-6}
-OTA = ".xota."
+# the core holds the ota and capacitors alone, so every noise source in it is the ota's,
+# in the extracted core too, whose devices lose the ota's own level
+OTA = ".xcore."
 DEVICE = re.compile(r"^onoise\.m\.[\w.]+\.msky130_fd_pr__\w+$|^onoise_r\.[\w.]+\.(rbody|rhead)$")
 
 

@@ -25,7 +25,7 @@ xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo d
 
 .csparam vddc={vdd}
 .csparam half={vdd/2}
-.save v(out) v(pd) v(set) v(xdut.xamp.x) v(xdut.pug)
+.save v(out) v(pd) v(set) v(xdut.xamp.x) v(xdut.pdx)
 * gear integration and reltol 1e-4: with trapezoidal steps and reltol 1e-3 the floating x and j
 * islands carried a few hundred uV of solver ringing and error, read as about 2 % of gain error
 .option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-17
@@ -40,14 +40,14 @@ meas tran m_pd find v(pd) at=8.98u
 let input_mv = 1e3 * ((m_out - vddc / 2) / 64 - (m_set - m_pd))
 let setpoint_mv = 1e3 * (m_set - m_pd)
 
-* charge that s_ug leaves on x, from the step of x as it opens (x is about 0.6 pF then)
-meas tran t_ug when v(xdut.pug)=half fall=4
-let t_before = t_ug - 3e-9
-let t_after = t_ug + 2e-9
+* charge that s_dx leaves on x as it freezes x, from the step of x in the last sample (x is about 0.88 pF)
+meas tran t_dx when v(xdut.pdx)=half fall=1 from=7u
+let t_before = t_dx - 3e-9
+let t_after = t_dx + 2e-9
 meas tran x_before find v(xdut.xamp.x) at=$&t_before
 meas tran x_after find v(xdut.xamp.x) at=$&t_after
 let x_step_mv = 1e3 * (x_after - x_before)
-let q_x_fc = x_step_mv * 0.6
+let q_x_fc = x_step_mv * 0.88
 
 echo "input_mv = $&input_mv"
 echo "setpoint_mv = $&setpoint_mv"

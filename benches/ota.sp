@@ -1,4 +1,4 @@
-ota open-loop gain, loop gain, slew, offset, input capacitance and supply current
+ota open-loop gain, slew, offset, input capacitance and supply current
 
 vsup vdd 0 {vdd}
 vcma va 0 {vdd/2} ac 1
@@ -25,54 +25,14 @@ xg3 vdd va gaincell shift=0
 xg4 vdd va gaincell shift=0.24
 xg5 vdd va gaincell shift=0.48
 
-* unity-gain interval through s_ug and its dummy, also offset and supply current
+* unity gain for offset and supply current
 * The bias source hangs on vddu so that idd includes ibias.
-.subckt unitycell vdd vq on off ibias inp inn out node wn=1 wp=3
-rq vq inp 1Meg
-cq inp 0 10p
-xdut vdd 0 ibias inp inn out ota
-xsw node inn on off vdd 0 tgate wn={wn} wp={wp}
-xdummy inn inn off on vdd 0 tgate wn={wn/2} wp={wp/2}
-cx inn vq 20f
-cl node 0 0.8p
-.ends
-
-* s_ug as in amp, with 0.8 pF on out
 vddu vdd vddu 0
 ibu vddu ibu 10u
-xu vddu vq on off ibu inpu innu ou nu unitycell
-vpu nu ou dc 0 ac 1
-ipu 0 nu dc 0 ac 0
-
-* the same with s_ug at twice the size, printed only
-ibw vdd ibw 10u
-xw vdd vq on off ibw inpw innw ow nw unitycell wn=2 wp=6
-vpw nw ow dc 0 ac 1
-ipw 0 nw dc 0 ac 0
-
-* phase 1, feedback factor 0.08
-iba vdd iba 10u
-rqa vq inpa 1Meg
-cqa inpa 0 10p
-xa vdd 0 iba inpa inna oa ota
-vpa na oa dc 0 ac 1
-ipa 0 na dc 0 ac 0
-cfa na inna 0.102p
-rfa na inna 1G
-cia inna vq 1.1p
-cla na 0 2p
-
-* phase 2, feedback factor 0.057
-ibb vdd ibb 10u
-rqb vq inpb 1Meg
-cqb inpb 0 10p
-xb vdd 0 ibb inpb innb ob ota
-vpb nb ob dc 0 ac 1
-ipb 0 nb dc 0 ac 0
-cfb nb innb 0.102p
-rfb nb innb 1G
-cib innb vq 1.6p
-clb nb 0 1.2p
+rqu vq inpu 1Meg
+cqu inpu 0 10p
+xu vddu 0 ibu inpu ou ou ota
+clu ou 0 1.5p
 
 * inn capacitance, output held at mid-supply by an inductor loop
 ibn vdd ibn 10u
@@ -131,70 +91,9 @@ meas ac ugf when a3db=0 fall=1
 let ugfm = ugf/1e6
 let cinv = 1e15*abs(i(vn))/(2*pi*frequency)
 meas ac cin find cinv at=1e6
-let tvu = -v(ou)/v(nu)
-let tvw = -v(ow)/v(nw)
-let tva = -v(oa)/v(na)
-let tvb = -v(ob)/v(nb)
 echo "gain_db = $&gmin"
 echo "ugf_mhz = $&ugfm"
 echo "cin_ff = $&cin"
-set vplot = $curplot
-
-* current injection
-alter vpu acmag=0
-alter vpw acmag=0
-alter vpa acmag=0
-alter vpb acmag=0
-alter ipu acmag=1
-alter ipw acmag=1
-alter ipa acmag=1
-alter ipb acmag=1
-ac dec 40 0.1 2G
-let tiu = i(vpu)/(1-i(vpu))
-let tiw = i(vpw)/(1-i(vpw))
-let tia = i(vpa)/(1-i(vpa))
-let tib = i(vpb)/(1-i(vpb))
-let tu = ({$vplot}.tvu*tiu-1)/({$vplot}.tvu+tiu+2)
-let tw = ({$vplot}.tvw*tiw-1)/({$vplot}.tvw+tiw+2)
-let ta = ({$vplot}.tva*tia-1)/({$vplot}.tva+tia+2)
-let tb = ({$vplot}.tvb*tib-1)/({$vplot}.tvb+tib+2)
-let tudb = db(tu)
-let twdb = db(tw)
-let tadb = db(ta)
-let tbdb = db(tb)
-let tuph = 180*cph(tu)/pi
-let twph = 180*cph(tw)/pi
-let taph = 180*cph(ta)/pi
-let tbph = 180*cph(tb)/pi
-meas ac fu when tudb=0 fall=1
-meas ac fw when twdb=0 fall=1
-meas ac fa when tadb=0 fall=1
-meas ac fb when tbdb=0 fall=1
-meas ac phu find tuph at=fu
-meas ac phw find twph at=fw
-meas ac pha find taph at=fa
-meas ac phb find tbph at=fb
-let pmu = 180+phu
-let pmw = 180+phw
-let pma = 180+pha
-let pmb = 180+phb
-let pm = pmu
-if pma < pm
-  let pm = pma
-end
-if pmb < pm
-  let pm = pmb
-end
-let fum = fu/1e6
-let fwm = fw/1e6
-echo "fu_unity_mhz = $&fum"
-echo "fu_unity_wide_mhz = $&fwm"
-echo "pm_unity = $&pmu"
-echo "pm_unity_wide = $&pmw"
-echo "pm_phase1 = $&pma"
-echo "pm_phase2 = $&pmb"
-echo "pm_deg = $&pm"
-
 * slew, 0.4 V down then 0.8 V up, timed from 20% to 80%
 * The 1 F and 1 GH parts stall the transient step control, so they are shrunk first.
 alter l.xg1.lf = 1e-9

@@ -1,11 +1,11 @@
 testcmp trip point by bisection, and supply current
 
 .param astep=0.768 hisel=0 enable=1
-xdut vdd 0 en a t_ref t_lo t_hi pdx az_sel hi_sel dout testcmp
+xdut vdd 0 en a t_ref t_lo t_hi pcmp az_sel hi_sel dout testcmp
 vdd vdd 0 {vdd}
 
 * amplifier output, high during the auto-zero sample, then stepped down; it is valid
-* only until s_ug closes 3 ns after each pdx fall and sits at vdd/2 for 400 ns after that
+* only until s_ug closes 3 ns after each pcmp fall and sits at vdd/2 for 400 ns after that
 va asrc 0 pwl(0 {vdd/2+0.384} 1.203u {vdd/2+0.384} 1.205u {vdd/2} 1.603u {vdd/2}
 + 1.65u {vdd/2+0.384-astep} 3.203u {vdd/2+0.384-astep} 3.205u {vdd/2})
 ra asrc a 2k
@@ -24,7 +24,7 @@ vpdx pdxsrc 0 pwl(0 0 0.2u 0 0.201u {vdd} 1.2u {vdd} 1.201u 0 2.2u 0 2.201u {vdd
 vazsel azselsrc 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 vhisel hiselsrc 0 {hisel*vdd}
 ren ensrc en 1k
-rpdx pdxsrc pdx 1k
+rpdx pdxsrc pcmp 1k
 razsel azselsrc az_sel 1k
 rhisel hiselsrc hi_sel 1k
 

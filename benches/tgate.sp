@@ -17,25 +17,25 @@ emx mxsense 0 m 0 1
 vmxsense mxsense mx 1m
 vm m 0 {vdd/2}
 
-* s_ug with its half-size dummy, x floating, the sizes of the amp level
-xug x out pug pugb vdd 0 tgate wn=1 wp=3
-xugdummy x x pugb pug vdd 0 tgate wn=0.5 wp=1.5
-cx x 0 600f
-rout outsrc out 2k
-cout out 0 1.5p
-vout outsrc 0 {vdd/2}
+* s_dx with its dummy on x, x and d both floating, the sizes of the amp level
+* x is Co in series with the j island plus the ota input, d is Ca and CA
+.param wn_dummy=0.5 wp_dummy=1.45
+xdx d_dx x pug pugb vdd 0 tgate wn=1 wp=3
+xdxdummy x x pugb pug vdd 0 tgate wn={wn_dummy} wp={wp_dummy}
+cx x 0 880f
+cd_dx d_dx 0 1.3p
 
 * s_d_cm with its dummy into vcm_s (3.9 kohm, 10 pF), the sizes of the amp level
 xdcm d refd pug pugb vdd 0 tgate wn=3 wp=8
 xdcmdummy d d pugb pug vdd 0 tgate wn=1.5 wp=3.5
-cd d 0 816f
+cd d 0 1.2p
 rrefd refdsrc refd 3.9k
 crefd refd 0 10p
 vrefd refdsrc 0 {vdd/2}
 
 * s_j into vcm_s
 xj j refj pug pugb vdd 0 tgate wn=3 wp=8
-cj j 0 1.75p
+cj j 0 2.7p
 rrefj refjsrc refj 3.9k
 crefj refj 0 10p
 vrefj refjsrc 0 {vdd/2}
@@ -74,18 +74,22 @@ echo "ron_mid_kohm = $&ron_mid_kohm"
 
 tran 0.05n 250n
 meas tran vx0 find v(x) at=49n
+meas tran vdx0 find v(d_dx) at=49n
 meas tran vx1 find v(x) at=240n
+meas tran vdx1 find v(d_dx) at=240n
 meas tran vd0 find v(d) at=49n
 meas tran vd1 find v(d) at=240n
 meas tran vj0 find v(j) at=49n
 meas tran vj1 find v(j) at=240n
 meas tran ihi find i(vxhi) at=240n
 meas tran ilo find i(vxlo) at=240n
-let q_x = 600e-15*(vx1-vx0)*1e15
-let q_d = 816e-15*(vd1-vd0)*1e15
-let q_j = 1.75e-12*(vj1-vj0)*1e15
+let q_x = 880e-15*(vx1-vx0)*1e15
+let q_dx = 1.3e-12*(vdx1-vdx0)*1e15
+let q_d = 1.2e-12*(vd1-vd0)*1e15
+let q_j = 2.7e-12*(vj1-vj0)*1e15
 let leak = max(abs(ihi), abs(ilo))*1e12
 echo "q_x_fc = $&q_x"
+echo "q_dx_d_fc = $&q_dx"
 echo "q_d_fc = $&q_d"
 echo "q_j_fc = $&q_j"
 echo "leak_pa = $&leak"

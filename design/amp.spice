@@ -22,9 +22,9 @@ xs_d_cm_dummy d d p1eb p1e vdd vss tgate wn=1.5 wp=3.5
 xs_ug x out pug pugb vdd vss tgate wn=1 wp=3
 xs_ug_dummy x x pugb pug vdd vss tgate wn=0.5 wp=1.5
 
-* s_dx opens last and freezes x; its dummy on x is trimmed on the tgate bench with x and d floating
+* s_dx opens last and freezes x; its dummy pfet is trimmed to 1.45 um on the tgate bench with x and d floating
 xs_dx d x pdx pdxb vdd vss tgate wn=1 wp=3
-xs_dx_dummy x x pdxb pdx vdd vss tgate wn=0.5 wp=1.5
+xs_dx_dummy x x pdxb pdx vdd vss tgate wn=0.5 wp=1.45
 
 * test-mode steering, selects change only while their phase switch is open
 xt_pd pdsel pd pdn pdnb vdd vss tgate wn=3 wp=8

@@ -29,9 +29,9 @@ T {t_lo} -56 34.0 0 0 0.2 0.2 {}
 B 5 77.5 -62.5 82.5 -57.5 {name=t_hi dir=in}
 L 4 80 -60.0 60 -60.0 {}
 T {t_hi} 56 -66.0 0 1 0.2 0.2 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=pdx dir=in}
+B 5 77.5 -42.5 82.5 -37.5 {name=pcmp dir=in}
 L 4 80 -40.0 60 -40.0 {}
-T {pdx} 56 -46.0 0 1 0.2 0.2 {}
+T {pcmp} 56 -46.0 0 1 0.2 0.2 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=az_sel dir=in}
 L 4 80 -20.0 60 -20.0 {}
 T {az_sel} 56 -26.0 0 1 0.2 0.2 {}

@@ -45,5 +45,75 @@ class Values(unittest.TestCase):
             noise.values(self.write("phase1 0\nfreeze 2e-4\n"), ["phase1", "freeze"])
 
 
+class FreezeWeights(unittest.TestCase):
+    def test_first_step_terms_dominate(self):
+        weight = noise.freeze_weights(150e-15)
+        self.assertAlmostEqual(weight["x"], noise.gain_k(150e-15) / 8, delta=0.1)
+        self.assertGreater(weight["x"], noise.gain_k(150e-15) / 8)
+        self.assertGreater(weight["s1"], 1)
+        self.assertLess(weight["s1"], 1.1)
+        self.assertGreater(weight["r"], 1 / 8)
+
+
+class Correlated(unittest.TestCase):
+    FREQ = [1e3 * 10 ** (k / 20) for k in range(121)]
+
+    def flat(self, density):
+        return [density] * len(self.FREQ)
+
+    def test_one_sample_is_its_own_power(self):
+        spectra = [(self.flat(1e-8), self.flat(0.3), 0.0)]
+        self.assertAlmostEqual(noise.correlated(self.FREQ, spectra),
+                               noise.trapezoid(self.FREQ, self.flat(1e-16)), delta=1e-22)
+
+    def test_opposite_samples_cancel_at_low_frequency(self):
+        # equal and opposite transfers half a microsecond apart: a high-pass, so low bands cancel
+        freq = [100 * k for k in range(1, 101)]
+        spectra = [([1e-8] * 100, [0.0] * 100, 0.0), ([1e-8] * 100, [3.141592653589793] * 100, 0.5e-6)]
+        self.assertLess(noise.correlated(freq, spectra), 1e-3 * noise.trapezoid(freq, [2e-16] * 100))
+
+    def test_in_phase_samples_add_in_amplitude(self):
+        spectra = [(self.flat(1e-8), self.flat(0.0), 0.0), (self.flat(1e-8), self.flat(0.0), 0.0)]
+        self.assertAlmostEqual(noise.correlated(self.FREQ, spectra),
+                               4 * noise.trapezoid(self.FREQ, self.flat(1e-16)), delta=1e-21)
+
+
+class Rawfile(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".raw", delete=False)
+        handle.write(text)
+        handle.close()
+        return Path(handle.name)
+
+    HEAD = "Title: t\nPlotname: p\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tv(freeze)\tvoltage\nValues:\n"
+
+    def test_reads_complex(self):
+        path = self.write(self.HEAD + " 0\t1e3,0\n\t-1,2\n 1\t1e4,0\n\t3,-4\n")
+        vectors = noise.raw(path)
+        self.assertEqual(vectors["freeze"], [complex(-1, 2), complex(3, -4)])
+        self.assertEqual(vectors["frequency"][1].real, 1e4)
+
+    def test_short_file_fails(self):
+        with self.assertRaises(MeasureError):
+            noise.raw(self.write(self.HEAD + " 0\t1e3,0\n\t-1,2\n 1\t1e4,0\n"))
+
+    def test_garbled_number_fails(self):
+        with self.assertRaises(MeasureError):
+            noise.raw(self.write(self.HEAD + " 0\t1e3,0\n\tabc\n 1\t1e4,0\n\t3,-4\n"))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            noise.raw(Path("/nonexistent/noise.raw"))
+
+
+class DeviceNames(unittest.TestCase):
+    def test_device_totals_only(self):
+        self.assertTrue(noise.DEVICE.match("onoise.m.xn.xcore.xota.xm1.msky130_fd_pr__nfet_01v8"))
+        self.assertTrue(noise.DEVICE.match("onoise_r.xn.xcore.xota.xrb1.rbody"))
+        self.assertFalse(noise.DEVICE.match("onoise.m.xn.xcore.xota.xm1.msky130_fd_pr__nfet_01v8.id"))
+        self.assertFalse(noise.DEVICE.match("onoise_r.xn.xcore.xota.xrb1.rbody_thermal"))
+        self.assertFalse(noise.DEVICE.match("onoise_spectrum"))
+
+
 if __name__ == "__main__":
     unittest.main()
