@@ -1,28 +1,28 @@
 # majlo core, the ota and the capacitor array drawn as one cell
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 
-# ota transistors, as in design/ota.cell
+# ota transistors, as in design/ota.sch
 #   name  model          drain gate  source w    l    nf
 set mos {
     mb0   nfet_01v8_lvt  ibias ibias vss    10   1    1
     mb1   nfet_01v8_lvt  vbp   ibias vss    5    1    1
-    mb2   pfet_01v8      vbp   vbp   vdd    12.5 1    1
-    mb3   nfet_01v8_lvt  vcp   ibias vss    5    1    1
-    mb4   pfet_01v8_lvt  vcp   vcp   zp     15   0.5  1
-    mb5   pfet_01v8      vcn   vbp   vdd    12.5 1    1
-    mb6   nfet_01v8_lvt  vcn   vcn   yn     5    0.5  1
-    mt    nfet_01v8_lvt  tail  ibias vss    40   1    4
-    m1    nfet_01v8      fp1   inp   tail   24   0.6  4
-    m2    nfet_01v8      fp2   inn   tail   24   0.6  4
-    mp1   pfet_01v8      fp1   vbp   vdd    100  1    10
-    mp2   pfet_01v8      fp2   vbp   vdd    100  1    10
+    mb2   pfet_01v8      vbp   vbp   vdd    9.2  1    1
+    mb3   nfet_01v8_lvt  vcp   ibias vss    2.5  1    1
+    mb4   pfet_01v8_lvt  vcp   vcp   zp     14.4 0.5  1
+    mb5   pfet_01v8      vcn   vbp   vdd    4.6  1    1
+    mb6   nfet_01v8_lvt  vcn   vcn   yn     3.5  0.5  1
+    mt    nfet_01v8_lvt  tail  ibias vss    60   1    6
+    m1    nfet_01v8      fp1   inp   tail   48   0.5  8
+    m2    nfet_01v8      fp2   inn   tail   48   0.5  8
+    mp1   pfet_01v8      fp1   vbp   vdd    80   1    8
+    mp2   pfet_01v8      fp2   vbp   vdd    80   1    8
     mpc1  pfet_01v8_lvt  d1    vcp   fp1    60   0.5  6
     mpc2  pfet_01v8_lvt  out   gp    fp2    60   0.5  6
-    mnc1  nfet_01v8_lvt  d1    vcn   sn1    20   0.5  2
-    mnc2  nfet_01v8_lvt  out   gn    sn2    20   0.5  2
-    mn1   nfet_01v8      sn1   d1    vss    20   1    2
-    mn2   nfet_01v8      sn2   d1    vss    20   1    2
-    mbt1  pfet_01v8      tb1   vbp   vdd    5    1    1
+    mnc1  nfet_01v8_lvt  d1    vcn   sn1    12   0.5  2
+    mnc2  nfet_01v8_lvt  out   gn    sn2    12   0.5  2
+    mn1   nfet_01v8      sn1   d1    vss    5    1.5  1
+    mn2   nfet_01v8      sn2   d1    vss    5    1.5  1
+    mbt1  pfet_01v8      tb1   vbp   vdd    3.6  1    1
     mbi1  pfet_01v8      bd1   yn    tb1    4    1    1
     mbi2  pfet_01v8      gn    sn2   tb1    4    1    1
     mbl1  nfet_01v8      bd1   bd1   vss    1    2    1
@@ -30,19 +30,24 @@ set mos {
     mbt2  nfet_01v8_lvt  tb2   ibias vss    2    1    1
     mbi3  nfet_01v8      bf1   zp    tb2    4    1    1
     mbi4  nfet_01v8      bf2   fp2   tb2    4    1    1
-    mbs1  pfet_01v8      bf1   vbp   vdd    5    1    1
-    mbs2  pfet_01v8      bf2   vbp   vdd    5    1    1
+    mbs1  pfet_01v8      bf1   vbp   vdd    3.6  1    1
+    mbs2  pfet_01v8      bf2   vbp   vdd    3.6  1    1
     mbc1  pfet_01v8_lvt  bo1   vcp   bf1    3    0.5  1
     mbc2  pfet_01v8_lvt  gp    vcp   bf2    3    0.5  1
     mbl3  nfet_01v8      bo1   bo1   vss    1    4    1
     mbl4  nfet_01v8      gp    bo1   vss    1    4    1
+    mcz   nfet_01v8      vss   zp    vss    8    8    1
+    mcy   pfet_01v8      vdd   yn    vdd    8    8    1
 }
 
 # ota res_high_po resistors (body on vss) and mim capacitors (bottom plate on vss)
-#   name  ends     w     l
+# A resistor is drawn as a stack of equal sections joined in series, first end at the bottom.
+# Each section brings its own contact heads, so three sections simulate about 2.5% above one
+# straight device of the same length. One straight rb1 would set the ota width at 82 um.
+#   name  ends     w     l   sections
 set resistors {
-    rb1   zp vdd   0.35  34
-    rb2   yn vss   0.35  30
+    rb1   vdd zp   0.35  78  3
+    rb2   vss yn   0.35  70  3
 }
 #   name  top  w  l
 set ota_caps {
@@ -50,14 +55,15 @@ set ota_caps {
     cgp   gp   6  6
 }
 
-# ota rows, bottom to top. A pair is interdigitated, with a common centroid where nf allows
+# ota rows, bottom to top. A pair is interdigitated, with a common centroid where nf allows.
+# The mos capacitors mcz and mcy sit beside the first device whose gate takes their net
 set nmos_rows {
-    {{single mt} {pair m1 m2} {pair mn1 mn2} {single mnc1} {single mnc2}}
-    {{single mb0} {single mb1} {single mb3} {single mbt2} {single mb6} {pair mbl1 mbl2} {pair mbi3 mbi4} {pair mbl3 mbl4}}
+    {{single mt} {pair m1 m2} {pair mn1 mn2} {single mnc1} {single mnc2} {pair mbl1 mbl2}}
+    {{single mb0} {single mb1} {single mb3} {single mbt2} {single mb6} {cap mcz} {pair mbi3 mbi4} {pair mbl3 mbl4}}
     {{res rb1} {res rb2}}
 }
 set pmos_rows {
-    {{pair mbs1 mbs2} {pair mbi1 mbi2} {single mbc1} {single mbc2} {single mb2} {single mb5} {single mb4} {single mbt1}}
+    {{pair mbs1 mbs2} {cap mcy} {pair mbi1 mbi2} {single mbc1} {single mbc2} {single mb2} {single mb5} {single mb4} {single mbt1}}
     {{single mpc1} {single mpc2} {pair mp1 mp2}}
 }
 
@@ -77,9 +83,9 @@ set floorplan {
 set columns 7
 
 # ota net names seen from the core
-set alias {inp vcm_q inn x}
+set alias {inp vcm_q inn x out oa}
 set shielded {x j}
-set bus_order {vss x vss j vss d r out s1}
+set bus_order {vss x vss j vss d r s1 out}
 
 file mkdir build/layout
 
@@ -171,6 +177,7 @@ proc fingers {spec} {
     if {$kind eq "single"} {
         return [concat - [lrepeat $nf $a] -]
     }
+    if {$kind eq "cap"} {return [lrepeat $nf $a]}
     if {[dict get $device $b nf] != $nf} {error "$a and $b differ in fingers"}
     set units [expr {$nf >= 4 && $nf % 2 == 0 ? $nf / 2 : $nf}]
     set order [concat {*}[lrepeat [expr {$units / 2}] [list $a $b $b $a]]]
@@ -201,18 +208,34 @@ proc segment {spec} {
     global device resistors
     lassign $spec kind a
     if {$kind eq "res"} {
-        set r [lsearch -index 0 -inline [lmap {n e1 e2 w l} $resistors {list $n $e1 $e2 $w $l}] $a]
-        lassign $r name end1 end2 w l
+        set r [lsearch -index 0 -inline [lmap {n e1 e2 w l k} $resistors {list $n $e1 $e2 $w $l $k}] $a]
+        lassign $r name end1 end2 w l sections
         set gen "res_high_po_[string map {. p} [format %.2f $w]]"
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$gen w $w l $l guard 0]
-        # drawn on its side, ends left and right
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$gen w $w \
+            l [expr {round(200.0 * $l / $sections) / 200.0}] nx $sections guard 0]
+        # drawn on its side, sections stacked bottom to top with their ends left and right
         lassign [measure $cell metal1] x1 y1 x2 y2
+        lassign [measure $cell xhrpoly] p1 -> p2
         set box [cellbox $cell]
         set reach [expr {$y2 - 0.6}]
+        set step [expr {$sections > 1 ? ($p2 - $p1 - $w) / ($sections - 1) : 0}]
+        set lines {}
+        for {set k 0} {$k < $sections} {incr k} {
+            lappend lines [expr {($k - ($sections - 1) / 2.0) * $step}]
+        }
+        set joins {}
+        for {set k 0} {$k < $sections - 1} {incr k} {
+            set x [expr {$k % 2 ? -$reach : $reach}]
+            lappend joins [list [expr {$x - 0.3}] [expr {[lindex $lines $k] - 0.125}] \
+                [expr {$x + 0.3}] [expr {[lindex $lines [expr {$k + 1}]] + 0.125}]]
+        }
+        # the far end of the top section leaves upward on a gate track
+        set xend [expr {$sections % 2 ? $reach : -$reach}]
         return [dict create kind res cell $cell orient 90 \
             box [list [lindex $box 1] [lindex $box 0] [lindex $box 3] [lindex $box 2]] \
-            top [lindex $box 2] bottom [lindex $box 0] \
-            cx [list [expr {-$reach}] $reach] cnet [list [net $end1] [net $end2]] gx {} gnet {}]
+            top [lindex $box 2] bottom [lindex $box 0] joins $joins \
+            cx [list [expr {-$reach}]] cy [list [lindex $lines 0]] cnet [list [net $end1]] \
+            gx [list $xend] pad [lindex $lines end] gnet [list [net $end2]]]
     }
     set order [fingers $spec]
     set first [dict get $device $a]
@@ -242,7 +265,8 @@ proc segment {spec} {
     for {set k 0} {$k <= $nf} {incr k} {lappend cx [expr {$dl + 0.145 + $k * $pitch}]}
     set gx [lmap x [lrange $cx 0 end-1] {expr {$x + $pitch / 2.0}}]
     return [dict create kind mos cell $cell orient 0 box [cellbox $cell] top $dt bottom $db \
-        pad [expr {($py1 + $py2) / 2.0}] cx $cx cnet $cnet gx $gx gnet $gnet]
+        pad [expr {($py1 + $py2) / 2.0}] cx $cx cy [lrepeat [llength $cx] [expr {$db + 0.2}]] \
+        cnet $cnet gx $gx gnet $gnet joins {}]
 }
 
 # a row of segments, aligned on the top of their diffusions
@@ -298,12 +322,14 @@ proc draw_row {plan x0 y0 width rail} {
         set ox [expr {$x0 + [dict get $s dx]}]
         set oy [expr {$ytop - [dict get $s top]}]
         place [dict get $s cell] $ox $oy [dict get $s orient]
-        set ybottom [expr {$oy + [dict get $s bottom]}]
-        foreach cx [dict get $s cx] n [dict get $s cnet] {
+        foreach join [dict get $s joins] {
+            lassign $join x1 y1 x2 y2
+            rect m1 [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]
+        }
+        foreach cx [dict get $s cx] cy [dict get $s cy] n [dict get $s cnet] {
             set x [expr {$ox + $cx}]
             set y [dict get $sdy $n]
-            set ystart [expr {[dict get $s kind] eq "res" ? $oy : $ybottom + 0.2}]
-            vwire m1 $x [expr {$y - 0.2}] $ystart 0.26
+            vwire m1 $x [expr {$y - 0.2}] [expr {$oy + $cy}] 0.26
             via 1 $x $y
             dict lappend reach $n $x
         }
@@ -361,11 +387,12 @@ set ytop [draw_group $nplans $ota_x0 $ota_y0 $ota_width vss]
 set ytop [draw_group $pplans $ota_x0 [expr {$ytop + 2.0}] $ota_width vdd]
 
 
-# trunk, one m3 track a net right of the ota. The last vss takes the bottom plates of cgn and cgp
+# trunk, one m3 track a net right of the ota. The last vss takes the bottom plates of cgn and cgp.
+# The oa track runs between vdd and the x shields, down to the bottom edge for its pin
 set pitch3 0.75
 set width3 0.4
 set ota_nets [lsort -unique [lmap t $channel {lindex $t 0}]]
-set head {out vss x vss gp gn vss}
+set head {vdd oa vss x vss gp gn vss}
 set trunk [concat [lmap n $ota_nets {if {$n in $head} continue; set n}] $head]
 set trunk_x0 [expr {$ota_x0 + $ota_width + 3.0}]
 set trunk_x {}
@@ -539,10 +566,14 @@ foreach n $trunk x $trunk_x {
     }
     if {$n eq "vss"} {
         vwire m3 $x $ylow [expr {$ymax - 1.5}] $width3
+    } elseif {$n eq "oa"} {
+        vwire m3 $x $ylow [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] $width3
     } else {
         vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] $width3
     }
 }
+# the out row, lowest of the bus, reaches left to just short of the oa track
+dict lappend bus_reach out [expr {[trunk_of oa] + 0.8}]
 set k 0
 foreach n $bus_order y $bus_y {
     set xs [dict get $bus_reach $n]
@@ -564,8 +595,10 @@ foreach n {vdd ibias vcm_q} {
     set y [tcl::mathfunc::max {*}[dict get $trunk_y $n]]
     lappend ports [list $n metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
 }
+set x [trunk_of oa]
+lappend ports [list oa metal3 [expr {$x - 0.2}] $ylow [expr {$x + 0.2}] [expr {$ylow + 0.4}]]
 set index 1
-foreach p {vdd vss ibias vcm_q j x d r out s1} {
+foreach p {vdd vss ibias vcm_q j x d r oa out s1} {
     lassign [lsearch -index 0 -inline $ports $p] n layer x1 y1 x2 y2
     setbox $x1 $y1 $x2 $y2
     label $n c $layer
