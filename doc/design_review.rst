@@ -82,3 +82,71 @@ Second review
      - misses offset
      - s_j opens at least 21 ns before s_ug, the switch that now freezes x, at every corner (the phase-2 loop with the unity-gain network closed is faster than the 75 ns of the case); s_j has its own charge limit.
      - block rows lead_j (clkgen bench) and charge_j (tgate bench); offset bench at ss_cold for the sum
+
+First-circuit review
+--------------------
+
+The landed amplifier was rebuilt from a clean clone and its transfer run at ss_hot and an OTA .noise run were read. The table keeps each finding, the fix that was built and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 11. Noise 312 to 393 uV at 85 C against 250 uV. The OTA gave about 13 kT/C in unity gain into 0.5 pF, and x was frozen as s_ug opened, in the widest loop of the cycle.
+     - misses noise
+     - Both levers. x is now frozen as s_dx opens, in the phase-2 loop (feedback factor about 0.07). The OTA carries 57 uA in its input pair and 14 uA in each cascode branch, with its fold sources and mirror in strong inversion, and MOS capacitors filter the zp and yn references (about 8 kT/C in the same test, and far less in the narrow loops that matter). The unit grew to 150 fF. The estimate treats the OTA noise as one signal sampled at the freeze, the end of phase 1 and the end of phase 2, so its low-frequency part cancels between the first two.
+     - noise bench at 85 C on every corner, which prints each term and the OTA's sampled sum
+   * - 11a, 13, 14, 15. The new order of the end of phase 2, its s_dx charge, the comparator's sampling edge and the length of the reset.
+     - misses offset, test verdict, settling
+     - Built as reviewed below: pcmp keeps the old pdx edge for the comparator, s_ug closes at least 3 ns after it, s_dx has an x-side dummy trimmed on the tgate bench, and the clkgen bench has rows for the hold, the s_dx lead over p2 and the pcmp to pug gap. The reset could not shrink to 200 ns (review of the sequence, case 1), so phase 1 lasts 0.43 to 0.62 us.
+     - tgate bench (charge_x), clkgen bench, offset and testmode benches
+   * - 12. x still settling as s_ug opened at ss_hot, the tail scaling with the output before it.
+     - loses margin on function and gain
+     - x is frozen in the phase-2 loop after a hold of at least 40 ns, and the transfer bench prints how far x moves in the last 20 ns before the freeze at every corner. The figure that remained above 0.6 % at ss_hot was traced to phase 1 instead (design failure notes, phase 1 at ss_hot).
+     - transfer bench (x_residue_uv, function)
+   * - 16. 61.2 deg in the unity-gain network at ss_cold, and an ota bench network that the amplifier does not have.
+     - loses margin on phase margin
+     - The ota_pm block row now reads the loop bench, whose networks are the amplifier's own, including the reset after s_j opens and the hold.
+     - loop bench on the schematic (blocks) and on the extracted core (majlo_core)
+   * - 17. vcm_s takes 0.25 mW, more than the OTA.
+     - blocks the noise fix
+     - No change to vcm_s. The noise fix needed no extra current (the OTA stays under its 120 uA), and the review of the sequence showed that a higher vcm_s impedance misses the gain and recovery rows (case 1 below). A buffer was not tried.
+     - transfer bench (power, recovery rows)
+   * - 18. Leaf cells typed from device lists, not drawn.
+     - misses the drawing requirement
+     - ota and tgate are drawn in xschem and were shown equal to the netlists they replace with netgen; cap_array is typed as a regular array by tools/mkcaparray.py, which writes the .sch itself. clkgen, testcmp, vcm_gen, shunts and the ladder are still typed from their device lists.
+     - netgen comparison in the design failure notes; LVS of the drawn core against the drawn OTA
+
+Review of the new sequence
+--------------------------
+
+The end of phase 2 as first proposed (reset of about 200 ns, s_j, s_ug, a 40 ns hold, then s_dx) was read by a reviewer with the specification, the plan and the change, who worked it by hand and with ngspice runs driving the amplifier from bench phase sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1. The reset moves out from its answer to mid-supply while r and j sit on vcm_s, and kicks vcm_s (about 21 mV after the laser-off overload). With the freeze 261 ns after the clock rise the carry-over was -1.16 % at ss_hot, and the recovery rows reached 10 to 13 %. A vcm_s of higher impedance made it worse.
+     - misses gain, function and recovery
+     - Confirmed with the real clock generator (an ideal vcm_s removed the error). The kick is held on j when s_j opens, and that charge reaches the phase-2 output through Co with a weight of about Co/CA = 8. s_j therefore opens at the ramp crossing, at least 230 ns after the clock rise at every corner (six vcm_s time constants), and the freeze follows after s_ug and the hold. vcm_s keeps its divider.
+     - transfer bench at every corner; clkgen row unity_interval
+   * - 2. After the lower-rail overload at ss_cold the OTA had not recovered by a 261 ns freeze (recovery_low 1.9 %).
+     - misses recovery_low
+     - The freeze now comes 300 to 540 ns after the clock rise.
+     - transfer bench, recovery_low
+   * - 3. Without the s_ug dummy the s_ug step is still settling on x at the freeze (66 uV of offset).
+     - minor
+     - The half-size s_ug dummy is kept.
+     - offset bench at ss_cold
+   * - 4. The noise method counted the charge frozen on j, which cancels in the new order.
+     - low, pessimistic estimate
+     - The noise bench takes set, r and x at the freeze and has no j term, and the transfer bench reads vcm_s at the pdx fall.
+     - noise bench; transfer bench vcm_s residues

@@ -13,9 +13,9 @@ GROUPS = [
     ("Ca", "cs", 7, "d", "r", "sampling, (Ca + CA)/CA = 8"),
     ("CA", "cf", 1, "d", "out", "second-step feedback"),
     ("Co", "co", 8, "x", "j", "offset storage, top plate on x"),
-    ("Cm", "cm", 1, "r", "out", "deglitch across the gaps"),
+    ("Cm", "cm", 3, "r", "out", "deglitch across the gaps, and load on out in the reset"),
 ]
-DUMMIES = 30
+DUMMIES = 28
 DUMMY_ROW = 10
 
 PITCH_X, PITCH_Y = 160, 220
