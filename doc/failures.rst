@@ -37,7 +37,9 @@ In the first testmode bench the high-window select rose only after the second au
 
 Noise of the frozen unity-gain charge
 -------------------------------------
-The noise estimate is 349 uV rms at the input at 85 C (noise bench, tt, with the loop network corrected), against 250 uV. Of that, 325 uV is the noise on x frozen when s_ug opens, which the next phase 1 carries to the output with the first-step gain K of about 10.9, so it reaches the input as 1.36 times the x noise. Moving the unity-gain interval to the end of phase 2 (second review, case 1) is what gives it this weight, where the plan's interval at the phase-2 start had the phase-2 loop behind it. The term is broadband, 291 uV of it above 10 MHz, and in a device breakdown of the freeze network (the noise bench's deck at tt, 85 C, rerun by hand with per-device output outside CI) the OTA's mirror (mn1, mn2), input pair (m1, m2) and fold sources (mp1, mp2) give about 130, 120 and 97 uV each, s_ug about 60 uV and the set shunt about 84 uV. The phase-1 network adds 123 uV. The fold sources and the mirror work near weak inversion at 1.62 V headroom, so their transconductance is close to that of the input pair. No fix is in yet, and the row is pending. The ways open are a lower noise factor in the OTA, a narrower unity-gain loop just before s_ug opens, and larger units.
+The noise estimate was 349 uV rms at the input at 85 C (noise bench, tt), against 250 uV. The OTA noise on x was frozen as s_ug opened, in the unity-gain loop, the widest of the cycle, and reached the input with the first-step gain K over 8 (about 1.36). The OTA gave about 13 kT/C in unity gain into 0.5 pF, most of it from its mirror, input pair and fold sources, which ran near weak inversion. Three changes were made together: x is now frozen as s_dx opens, in the phase-2 loop; the unit grew to 150 fF; and the OTA was resized so that the input pair carries 57 uA and the mirror and fold sources run in strong inversion (about 8 kT/C in the same unity-gain test). The estimate now samples the OTA noise at the freeze, the end of phase 1 and the end of phase 2 as one signal. Its first version took the OTA noise in each network as uncorrelated and left the charge of x out of the phase-2 output; both were corrected before any figure was recorded.
+
+A first resize with only 7 uA in each cascode branch reached 6.7 kT/C but lost 14 dB of gain at out high at ss_hot, where the fold sources left the cascode no headroom, and slewed at 5 V/us because the mirror output could not carry the slewing current at its drain voltage. The fold sources were widened to vov 0.1 V and the branches raised to 14 uA.
 
 Loop and noise networks out of step with the amplifier
 ------------------------------------------------------
@@ -84,3 +86,19 @@ Each redrawn cell was compared once with the netlist that its device list gave a
      - Circuits match uniquely.
 
 The ota and tgate benches printed the same figures from both netlists (signoff/blocks.toml, tt).
+
+Reset kick held on j
+--------------------
+With the end of phase 2 reordered as first proposed (a reset of about 200 ns, then s_j, s_ug, a 40 ns hold and s_dx), the gain error reached -0.86 % at tt and -1.19 % at ss_hot, and both recovery rows were missed at 1.4 to 1.8 % (transfer bench, tt and ss_hot). The reset moves out from the last answer to mid-supply while r and j sit on vcm_s, so Cm and, after an overload, the x and d island kick vcm_s (21 mV after the laser-off overload at tt). The review of the sequence pointed at the freeze. The transfer deck rerun by hand with an ideal vcm_s showed the step exact, and the saved waveforms showed vcm_s still 764 uV off when s_j opened. That charge is held on j and reaches the phase-2 output through Co with a weight of Co/CA = 8. s_j now opens at the crossing of the slower ramp, 270 to 360 ns after the clock rise, six or more time constants of vcm_s, and the unity_interval row holds at least 230 ns.
+
+Overload charge on vcm_q
+------------------------
+After the laser-off start the output steps of the stair were 0.3 to 0.6 % short, and the saved waveforms showed vcm_q 1.7 mV high and drifting back with its 10 us time constant, so x moved between the freeze and the end of phase 2. The resized OTA has more tail current (57 uA) than one fold source (42 uA): in an overload that steers the pair fully, fp1 collapses, and the gate-drain charge of m1 kicks vcm_q by about 4 mV. With an ideal vcm_q the steps were exact. The drift rate goes as the kick over R C squared, so vcm_q now has 40 pF of MOS decoupling instead of 10 pF, which cut the gain error at ss_hot from -0.83 % to -0.55 % (transfer bench, schematic).
+
+Phase 1 at ss_hot
+-----------------
+function is 0.70 to 0.85 % at ss_hot against the aim of 0.6 % (the row's limit is 1 %). The output steps shrink as the output rises, and the waveforms show out1 still moving 130 uV in the last 50 ns of phase 1, with pd and x settling at about 65 ns. Each phase-1 start draws C1 times the input difference from the photodiode node, whose 2 pF and shunt set that time constant. Three attempts were recorded, all on the schematic at ss_hot: the freeze at 425 to 600 ns after the clock rise gave 0.71 %; a shorter reset (ramp segments of 150 rather than 240 um) gave 0.70 %; a still shorter reset with a shorter hold gave 0.76 %, with the recovery rows worse. Cm at three units (for the extracted phase margin) moved it to 0.77 %. The figure stays above the aim.
+
+Extracted reset loop
+--------------------
+On the first extracted core the loop bench gave 54.7 deg at ss_cold in the reset after s_j opens, against 76 deg on the schematic (majlo_core, loop). The reset loop crosses over at 40 to 75 MHz, close to the OTA's inner poles, which the extraction lowered. A larger s_ug made it worse (50.3 deg), since the x and d island then loads the OTA less at high frequency. Cm is a load on out in the reset and phase 2 and is shorted in phase 1, so it was grown from one unit to three: 68 deg at ss_cold with the extracted core (two units gave 63 deg, four gave 73.5 deg).
