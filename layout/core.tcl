@@ -73,11 +73,11 @@ set kinds {d {vss vss} 1 {j s1} b {j r} a {d r} A {d out} o {x j} m {r out}}
 set floorplan {
     d d d d d d d
     d d 1 a 1 d d
-    d 1 o m o a d
+    d 1 o a o a d
     d a o A o 1 d
     d 1 o b o a d
     d a o a o 1 d
-    d d 1 a 1 d d
+    d 1 m m m 1 d
     d d d d d d d
 }
 set columns 7
@@ -466,6 +466,9 @@ for {set c 0} {$c < $columns} {incr c} {
     dict set column_x $c $cx
     set bottom [order_tracks [column_nets $c bottom]]
     set top [expr {$c + 1 < $columns ? [order_tracks [column_nets [expr {$c + 1}] top]] : {}}]
+    # Cm's top plate r takes the place nearest the column, behind one more vss track, so that
+    # its plate wires cross no x or j track
+    if {"r" in $top && "vss" in $top} {set top [concat [lsearch -all -inline -not $top r] r vss]}
     set edge [expr {$cx + $m3x2 + 0.5}]
     set k 0
     foreach n $bottom {
@@ -484,9 +487,28 @@ for {set c 0} {$c < $columns} {incr c} {
     set cx [expr {$edge + 1.34 + 0.1 - $capx1}]
 }
 
+# row heights, bottom up. Where a Cm unit sits next to a Co unit, the gap between the rows is
+# widened for a vss strip on m3 and m4, because the m3 must keep 1.2 um from either bottom
+# plate. A bare gap couples about 1 fF from out to j, which is in parallel with CB in phase 1.
+set strip_room 1.4
+proc strip_columns {r} {
+    global columns rows
+    set found {}
+    for {set c 0} {$r + 1 < $rows && $c < $columns} {incr c} {
+        if {[lsort [list [kind_at $r $c] [kind_at [expr {$r + 1}] $c]]] eq {m o}} {lappend found $c}
+    }
+    return $found
+}
+set row_y {}
+set y $ay0
+for {set r 0} {$r < $rows} {incr r} {
+    lappend row_y $y
+    set y [expr {$y + $row_pitch + ([llength [strip_columns $r]] ? $strip_room : 0)}]
+}
+
 set units_placed 0
 for {set r 0} {$r < $rows} {incr r} {
-    set cy [expr {$ay0 + $r * $row_pitch}]
+    set cy [lindex $row_y $r]
     for {set c 0} {$c < $columns} {incr c} {
         set x [dict get $column_x $c]
         set kind [kind_at $r $c]
@@ -507,7 +529,19 @@ for {set r 0} {$r < $rows} {incr r} {
         }
     }
 }
-set array_top [expr {$ay0 + ($rows - 1) * $row_pitch + $m3y2}]
+
+# vss strips between the rows of a Cm and a Co unit
+for {set r 0} {$r < $rows} {incr r} {
+    set y [expr {[lindex $row_y $r] + $m3y2 + ($row_pitch + $strip_room - $m3y2 + $m3y1) / 2.0}]
+    foreach c [strip_columns $r] {
+        set xs [dict get $tx $c vss]
+        set x2 [expr {[dict get $column_x $c] + $m3x2}]
+        hwire m3 $y [expr {$xs - 0.2}] $x2 0.4
+        hwire m4 $y [expr {$xs - 0.2}] $x2 0.6
+        via 3 $xs $y
+    }
+}
+set array_top [expr {[lindex $row_y end] + $m3y2}]
 
 # vertical tracks from the bus up to their last unit, m3 shields as high as their neighbours
 foreach t $array_tracks {
