@@ -409,7 +409,22 @@ set trunk_y [dict create]
 foreach t $channel {
     lassign $t n y x
     set xt [trunk_of $n]
-    hwire m2 $y [expr {$x - 0.25}] [expr {$xt + 0.25}] $width2
+    if {$n eq "x"} {
+        # x passes the oa trunk on m1, under an m2 vss patch joined to its two shield tracks
+        set xo [trunk_of oa]
+        hwire m2 $y [expr {$x - 0.25}] [expr {$xo - 1.2}] $width2
+        hwire m1 $y [expr {$xo - 1.2}] [expr {$xo + 1.2}] 0.3
+        via 1 [expr {$xo - 1.2}] $y
+        via 1 [expr {$xo + 1.2}] $y
+        rect m2 [expr {$xo - 0.8}] [expr {$y - $pitch2}] [expr {$xo + 0.8}] [expr {$y + $pitch2}]
+        hwire m2 $y [expr {$xo + 1.2}] [expr {$xt + 0.25}] $width2
+        # the via1 and via2 pads sit 0.3 um apart here; one m2 piece fills the notch between them
+        if {$xt - $xo - 1.2 < 0.6} {
+            rect m2 [expr {$xo + 1.2 - 0.13}] [expr {$y - 0.19}] [expr {$xt + 0.14}] [expr {$y + 0.19}]
+        }
+    } else {
+        hwire m2 $y [expr {$x - 0.25}] [expr {$xt + 0.25}] $width2
+    }
     via 2 $xt $y
     dict lappend trunk_y $n $y
 }
@@ -428,6 +443,12 @@ set width4 0.4
 set bus_y {}
 set k 0
 foreach n $bus_order {lappend bus_y [expr {-$k * $pitch4}]; incr k}
+# the band of the bus from its top row to the vss row below the last x or j row, which other
+# tracks cross on m2 under m3 vss covers
+set band_last [expr {[tcl::mathfunc::max {*}[lmap n $shielded {lindex [lsearch -all $bus_order $n] end}]] + 1}]
+set band_top [expr {[lindex $bus_y 0] + 1.0}]
+set band_bottom [expr {[lindex $bus_y $band_last] - 0.1}]
+set band_hop [expr {$band_top + 0.6}]
 proc bus_rows {n} {
     global bus_order bus_y
     return [lmap k [lsearch -all $bus_order $n] {lindex $bus_y $k}]
@@ -461,6 +482,7 @@ proc column_nets {c side} {
 # and then top-plate tracks on m3
 set cx [expr {$trunk_right + 1.5 - $capx1}]
 set array_tracks {}
+set track_groups {}
 set reach_y [dict create]
 for {set c 0} {$c < $columns} {incr c} {
     dict set column_x $c $cx
@@ -469,20 +491,29 @@ for {set c 0} {$c < $columns} {incr c} {
     # Cm's top plate r takes the place nearest the column, behind one more vss track, so that
     # its plate wires cross no x or j track
     if {"r" in $top && "vss" in $top} {set top [concat [lsearch -all -inline -not $top r] r vss]}
+    # A vss track leads the top-plate tracks. Without it the Co bottom plates (j) of this column
+    # couple sideways on m3 to the first track across the channel (d, about 1 fF).
+    if {[llength $top] && [lindex $top 0] ne "vss"} {set top [concat vss $top]}
     set edge [expr {$cx + $m3x2 + 0.5}]
     set k 0
+    set xs {}
     foreach n $bottom {
         dict set bx $c $n [expr {$edge + 0.2 + $k * $pitch2a}]
         lappend array_tracks [list m2 $n [dict get $bx $c $n] $c]
+        lappend xs [dict get $bx $c $n]
         incr k
     }
+    lappend track_groups [list $c bottom $bottom $xs]
     set edge [expr {$edge + [llength $bottom] * $pitch2a + 0.3}]
     set k 0
+    set xs {}
     foreach n $top {
         dict set tx [expr {$c + 1}] $n [expr {$edge + 0.2 + $k * $pitch3}]
         lappend array_tracks [list m3 $n [dict get $tx [expr {$c + 1}] $n] $c]
+        lappend xs [dict get $tx [expr {$c + 1}] $n]
         incr k
     }
+    lappend track_groups [list $c top $top $xs]
     if {[llength $top]} {set edge [expr {$edge + [llength $top] * $pitch3}]}
     set cx [expr {$edge + 1.34 + 0.1 - $capx1}]
 }
@@ -523,7 +554,7 @@ for {set r 0} {$r < $rows} {incr r} {
             rect m4 [expr {$x + $tpx2 - 0.2}] [expr {$cy - 1.0}] [expr {$x + $m3x2 - 0.1}] [expr {$cy + 1.0}]
         } else {
             set xt [dict get $tx $c $top]
-            hwire m4 $cy [expr {$xt - 0.3}] [expr {$x + $tpx1 + 0.2}] 0.5
+            hwire m4 $cy [expr {$xt - 0.2}] [expr {$x + $tpx1 + 0.2}] 0.5
             via 3 $xt $cy
             dict lappend reach_y m3,$xt $cy
         }
@@ -538,6 +569,32 @@ for {set r 0} {$r < $rows} {incr r} {
         set x2 [expr {[dict get $column_x $c] + $m3x2}]
         hwire m3 $y [expr {$xs - 0.2}] $x2 0.4
         hwire m4 $y [expr {$xs - 0.2}] $x2 0.6
+        via 3 $xs $y
+    }
+}
+
+# m4 vss strips in the plain row gap where a top plate on x or j faces another signal's top
+# plate, or an x plate faces another signal's bottom plate. Facing top plates of C1 (j) and
+# Ca (d) couple about 0.4 fF a gap, and a Co plate under a C1 unit 0.02 fF to s1.
+proc signal {n} {
+    global shielded
+    return [expr {$n ni [concat $shielded vss]}]
+}
+proc facing {near far} {
+    global kinds shielded
+    lassign [dict get $kinds $near] top
+    lassign [dict get $kinds $far] far_top far_bottom
+    if {$top ni $shielded} {return 0}
+    return [expr {[signal $far_top] || ($top eq "x" && [signal $far_bottom])}]
+}
+for {set r 0} {$r + 1 < $rows} {incr r} {
+    set y [expr {([lindex $row_y $r] + $m3y2 + [lindex $row_y [expr {$r + 1}]] + $m3y1) / 2.0}]
+    for {set c 0} {$c < $columns} {incr c} {
+        if {$c in [strip_columns $r]} continue
+        if {![facing [kind_at $r $c] [kind_at [expr {$r + 1}] $c]] &&
+            ![facing [kind_at [expr {$r + 1}] $c] [kind_at $r $c]]} continue
+        set xs [dict get $tx $c vss]
+        hwire m4 $y [expr {$xs - 0.2}] [expr {[dict get $column_x $c] + $m3x2}] 0.5
         via 3 $xs $y
     }
 }
@@ -558,7 +615,14 @@ foreach t $array_tracks {
     }
     set ys [bus_rows $n]
     set ylow [tcl::mathfunc::min {*}$ys]
-    rect $layer [expr {$x - 0.2}] [expr {$ylow - 0.3}] [expr {$x + 0.2}] [dict get $track_top $layer,$x]
+    set yhigh [dict get $track_top $layer,$x]
+    if {$layer eq "m3" && $n ni [concat $shielded vss]} {
+        rect m3 [expr {$x - 0.2}] [expr {$band_hop - 0.2}] [expr {$x + 0.2}] $yhigh
+        via 2 $x $band_hop
+        set layer m2
+        set yhigh [expr {$band_hop + 0.2}]
+    }
+    rect $layer [expr {$x - 0.2}] [expr {$ylow - 0.3}] [expr {$x + 0.2}] $yhigh
     foreach y $ys {
         if {$layer eq "m2"} {
             via 2 $x $y
@@ -566,6 +630,74 @@ foreach t $array_tracks {
         }
         via 3 $x $y
         dict lappend bus_reach $n $x
+    }
+}
+
+# m3 vss covers over every other track where it passes under the x and j rows, each run of
+# such tracks covered from the vss before it to the vss after it. The m2 of those vss tracks
+# keeps the outer m2 edges of the run from fringing past the cover onto the rows.
+proc band_guard {x} {
+    global band_bottom band_top
+    vwire m2 $x $band_bottom $band_top 0.4
+    via 2 $x [expr {$band_top - 0.3}]
+}
+foreach group $track_groups {
+    lassign $group c side nets xs
+    set pitch [expr {$side eq "bottom" ? $pitch2a : $pitch3}]
+    set start -1
+    for {set k 0} {$k < [llength $nets]} {incr k} {
+        set n [lindex $nets $k]
+        if {[signal $n]} {
+            if {$start < 0} {set start $k}
+            continue
+        }
+        if {$start < 0} continue
+        if {$n ne "vss"} {error "no vss after [lrange $nets $start [expr {$k - 1}]]"}
+        if {$start > 0 && [lindex $nets [expr {$start - 1}]] eq "vss"} {
+            set x1 [lindex $xs [expr {$start - 1}]]
+        } else {
+            set x1 [expr {[lindex $xs $start] - $pitch}]
+        }
+        set x2 [lindex $xs $k]
+        rect m3 [expr {$x1 - 0.2}] $band_bottom [expr {$x2 + 0.2}] $band_top
+        band_guard $x1
+        if {$side eq "top"} {band_guard $x2}
+        set start -1
+    }
+    if {$start >= 0} {error "no vss after [lrange $nets $start end]"}
+}
+
+# m4 vss walls beside every channel that holds x or j, one at the right edge of the column and
+# one over the first top-plate track. They stop the m4 fringe of the bottom-plate contacts and
+# of the top-plate wire ends, which otherwise reaches m3 and m2 of other nets 2 to 5 um away.
+set walled [dict create]
+foreach group $track_groups {
+    lassign $group c side nets xs
+    if {![llength [lmap n $nets {if {$n ni $shielded} continue; set n}]]} continue
+    dict set walled $c 1
+    if {$side eq "top"} {
+        vwire m4 [lindex $xs 0] [lindex $bus_y 0] [tcl::mathfunc::max {*}[dict get $channel_top m3,$c]] 0.4
+    }
+}
+foreach c [dict keys $walled] {
+    vwire m4 [expr {[dict get $column_x $c] + $m3x2 + 0.5}] [lindex $bus_y 0] $array_top 0.4
+}
+
+# m3 vss blocks over a j bottom-plate track and its two shields, at each row of another signal.
+# The plate edge and the contact of such a unit (out of Cm) otherwise fringe onto the track.
+foreach group $track_groups {
+    lassign $group c side nets xs
+    if {$side ne "bottom"} continue
+    foreach k [lsearch -all $nets j] {
+        set left [lindex $xs [expr {$k - 1}]]
+        set right [lindex $xs [expr {$k + 1}]]
+        for {set r 0} {$r < $rows} {incr r} {
+            if {![signal [lindex [dict get $kinds [kind_at $r $c]] 1]]} continue
+            set cy [lindex $row_y $r]
+            rect m3 [expr {$left - 0.19}] [expr {$cy + $m3y1}] [expr {$right + 0.19}] [expr {$cy + $m3y2}]
+            via 2 $left $cy
+            via 2 $right $cy
+        }
     }
 }
 
