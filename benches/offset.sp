@@ -26,6 +26,10 @@ xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo d
 .csparam vddc={vdd}
 .csparam half={vdd/2}
 .save v(out) v(pd) v(set) v(xdut.xamp.x) v(xdut.pdx)
+* vcm_q and vcm_s start at mid-supply, the DC value of their dividers. Without the hint the
+* operating point at sf, 1.98 V, -40 C fell back to a transient op that left vcm_q 0.3 V low on
+* its 40 us time constant (design failure notes, start of the benches at a crossing)
+.nodeset v(xdut.vcm_q)={vdd/2} v(xdut.vcm_s)={vdd/2}
 * gear integration and reltol 1e-4: with trapezoidal steps and reltol 1e-3 the floating x and j
 * islands carried a few hundred uV of solver ringing and error, read as about 2 % of gain error
 .option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-17

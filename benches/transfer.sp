@@ -32,7 +32,11 @@ xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo d
 .csparam vddc={vdd}
 .csparam half={vdd/2}
 
-.save v(out) v(pd) v(set) v(clk) v(xdut.vcm_s) v(xdut.p1e) v(xdut.pdx) v(xdut.pcmp) v(xdut.xamp.x) i(vdd)
+.save v(out) v(pd) v(set) v(clk) v(xdut.vcm_s) v(xdut.p1e) v(xdut.pdx) v(xdut.pcmp) v(xdut.xamp.x) v(xdut.vcm_q) i(vdd)
+* vcm_q and vcm_s start at mid-supply, the DC value of their dividers. Without the hint the
+* operating point at sf, 1.98 V, -40 C fell back to a transient op that left vcm_q 0.3 V low on
+* its 40 us time constant (design failure notes, start of the benches at a crossing)
+.nodeset v(xdut.vcm_q)={vdd/2} v(xdut.vcm_s)={vdd/2}
 * gear integration and reltol 1e-4: with trapezoidal steps and reltol 1e-3 the floating x and j
 * islands carried a few hundred uV of solver ringing and error, read as about 2 % of gain error
 .option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-17
@@ -106,5 +110,11 @@ echo "vcms_residue_p2_uv = $&vcms_residue_p2_uv"
 echo "vcms_residue_freeze_uv = $&vcms_residue_freeze_uv"
 echo "x_residue_uv = $&x_residue_uv"
 echo "power_mw = $&power_mw"
+
+* vcm_q against vdd/2 at the start of the run, before the first clock edge: the operating point
+* must be the dividers' own, not a transient op that stopped on vcm_q's 40 us time constant
+meas tran vcmq_start find v(xdut.vcm_q) at=10n
+let vcmq_error_mv = 1e3 * (vcmq_start - half)
+echo "vcmq_error_mv = $&vcmq_error_mv"
 .endc
 .end

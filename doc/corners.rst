@@ -64,8 +64,80 @@ Run: ``make crossings``, block part (build/sweeps/crossings_blocks), on the sche
 
 The phase margin of the amplifier's networks on the schematic was 74.7 deg or more at every crossing (with Cm at one unit; the extracted figures are below), and the clock generator's rows all held, the reset lasting 272 ns at its shortest (ss_hot_low_rc).
 
+Whole circuit
+~~~~~~~~~~~~~
+
+Run: ``python3 tools/sweep.py crossings --config majlo`` (build/sweeps/crossings_majlo), the transfer and loop benches at the seven crossings with the drawn core of commit 3fc3b0c extracted and the other cells as schematics, and with the operating-point hint on vcm_q and vcm_s that the transfer deck gained after the first run (design failure notes, start of the benches at a crossing). The first run, without the hint, gave function 22.8 % at sf_cold_high; the figures below are from the rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ff_hot_low
+     - sf_hot_low
+     - fs_hot_low
+     - sf_cold_high
+     - fs_cold_high
+     - ss_hot_low_rc
+     - ff_cold_high_rc
+   * - function (1 %)
+     - 0.599
+     - 0.331
+     - 0.816
+     - **1.613**
+     - 0.420
+     - 0.600
+     - 0.238
+   * - gain_error (+-1 %)
+     - 0.094
+     - -0.045
+     - 0.112
+     - -0.021
+     - 0.137
+     - -0.103
+     - 0.090
+   * - recovery_high (1 %)
+     - 0.599
+     - 0.157
+     - 0.816
+     - 0.503
+     - 0.420
+     - 0.564
+     - 0.238
+   * - recovery_low (1 %)
+     - 0.232
+     - 0.122
+     - 0.109
+     - **1.613**
+     - 0.099
+     - 0.261
+     - 0.175
+   * - phase_margin (60 deg)
+     - 72.2
+     - 71.2
+     - 70.2
+     - 70.3
+     - 70.1
+     - 66.6
+     - 73.9
+   * - power (0.55 mW)
+     - 0.389
+     - 0.385
+     - 0.385
+     - 0.538
+     - 0.535
+     - 0.412
+     - 0.506
+
+The one miss is the first sample after the lower-rail overload at sf, 1.98 V, -40 C: 6.2 mV at out (1.61 % of 384 mV), where ss_cold, the worst corner of the specification, leaves 0.60 %. It is listed in signoff/pending as crossings:recovery_low and not mended here. In the same rerun vcm_q stood 1.0 to 1.5 mV below vdd/2 at the first input of the stair at sf_hot_low, sf_cold_high, fs_cold_high and ff_cold_high_rc, left by the laser-off overload before it (design failure notes, overload charge on vcm_q), and drifting back with its 40 us time constant.
+
 Mismatch
 --------
+
+Capacitor ratios
+~~~~~~~~~~~~~~~~
+
+Run: ``python3 tools/sweep.py mismatch --config majlo`` (build/sweeps/mismatch_majlo), the transfer bench with 30 fixed-seed mismatch samples at tt, the drawn core of commit 3fc3b0c extracted and every device of the circuit mismatched. The sigma of the gain error was 0.099 %, so 0.296 % at 3 sigma, against the 0.3 % that the test window assumes for the capacitor ratios (row gain_spread, at most 0.1 % sigma, met). The spread holds every mismatch of the run, not the MIM ratios alone, and the margin is small.
 
 Ladder and comparator
 ~~~~~~~~~~~~~~~~~~~~~

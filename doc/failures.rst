@@ -102,3 +102,13 @@ function is 0.70 to 0.85 % at ss_hot against the aim of 0.6 % (the row's limit i
 Extracted reset loop
 --------------------
 On the first extracted core the loop bench gave 54.7 deg at ss_cold in the reset after s_j opens, against 76 deg on the schematic (majlo_core, loop). The reset loop crosses over at 40 to 75 MHz, close to the OTA's inner poles, which the extraction lowered. A larger s_ug made it worse (50.3 deg), since the x and d island then loads the OTA less at high frequency. Cm is a load on out in the reset and phase 2 and is shorted in phase 1, so it was grown from one unit to three: 68 deg at ss_cold with the extracted core (two units gave 63 deg, four gave 73.5 deg).
+
+Couplings onto x and j in the drawn core
+----------------------------------------
+The first drawn core with Cm at three units passed DRC, LVS and the extracted loop bench, but the whole circuit with it extracted missed three rows: function_typ 1.09 % at tt, function 1.47 % and gain_error -1.07 % at ss_hot (signoff run of signoff/majlo.toml at commit 6854003; the schematic gave 0.49 %, 0.77 % and -0.44 %). x and j float in phase 2, so any coupling from them to a node that moves between the freeze and the end of phase 2 takes charge from the answer. Extracted coupling capacitances read from the extracted core netlist, and the transfer deck run by hand at tt with single couplings added to the schematic core, gave r-x 0.20 fF alone 0.28 % of gain, x to out, s1 and d (0.05, 0.10 and 0.11 fF) about 0.15 % together, and j to out and d (0.14 and 4.5 fF) about 0.09 %. The sources were the ends of the x and j wires beside the bottom-plate tracks of the left column, the m4 bottom-plate contacts and m3 plate edges fringing 2 to 5 um onto the j and x tracks, m2 signal tracks under the bus band with an open outer edge, x plates facing the s1 bottom plates of C1 in the row above, and the x gate track under the oa trunk.
+
+The core now has m4 vss walls beside every channel that carries x or j, a vss track leading each top-plate channel, m3 vss covers over the tracks where they pass under the x and j rows of the bus, m4 vss strips in the row gap where x or j plates face another signal's plate, m3 vss blocks over the j tracks at the rows of other signals, and x crossing the oa trunk on m1 under an m2 vss patch. The couplings fell to r-x 0.008 fF, oa-x 0.024 fF, j-d 0.43 fF and j-out 0.002 fF; x-s1, x-d and x-out are no longer extracted. The core grew from 207.14 to 209.39 um wide. With it, function_typ is 0.32 %, function 0.75 % and gain_error -0.33 % at ss_hot (signoff run of signoff/majlo.toml at commit 3fc3b0c).
+
+Start of the benches at a crossing
+----------------------------------
+The whole-circuit crossings at sf, 1.98 V, -40 C gave function 22.8 % and gain_error 15.6 % (make crossings, majlo part, commit 3fc3b0c). The operating point did not converge there; ngspice fell back to a transient operating point, which stops when the circuit looks still, and vcm_q with its 1 Mohm and 40 pF (40 us) was still 0.3 V low and rising 6 mV/us through the stair. The x freeze then followed a moving vcm_q. An operating point run by hand with a node hint of vdd/2 on vcm_q and vcm_s converged on the divider's value. The transfer, offset and testmode decks now set that hint, and the transfer bench prints vcm_q against vdd/2 at the start of the run, before the first clock edge, which the project's row vcm_q_start holds within 1 mV at every corner. The crossings rerun with the hint converged at all seven crossings (true gmin stepping). Its first version of the figure read vcm_q at the first input of the stair, 10.98 us, where the laser-off overload had already pulled vcm_q 1.5 mV low at the cold, high-supply crossings, so it judged the overload kick rather than the start; it was moved to the start before it gated anything. After power-up vcm_q needs about seven time constants, some 300 us, to come within 1 mV of vdd/2; the specification names no start-up time.

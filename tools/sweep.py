@@ -126,6 +126,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("kind", choices=["crossings", "mismatch"])
     parser.add_argument("-j", type=int, default=6, help="cores for signoff sim")
+    parser.add_argument("--config", choices=["blocks", "majlo"], help="run one configuration only")
     args = parser.parse_args()
     cores = ["-j", str(args.j)]
 
@@ -134,10 +135,14 @@ def main():
         corners = "".join(corner(*c) for c in CROSSINGS)
         names = ",".join(c[0] for c in CROSSINGS)
         for config, benches in (("blocks", BLOCK_BENCHES), ("majlo", CIRCUIT_BENCHES)):
+            if args.config and config != args.config:
+                continue
             text = drop_tables(flat(config), "corner") + "\n" + corners
             status |= run(f"crossings_{config}", text, benches, ["--corner", names, "--samples", "0", *cores])
     else:
         for config, (benches, rows) in MISMATCH_ROWS.items():
+            if args.config and config != args.config:
+                continue
             status |= run(f"mismatch_{config}", flat(config) + rows, benches.split(), ["--samples", "30", *cores])
     return status
 

@@ -4,30 +4,31 @@ Majlo is the monitor-photodiode error amplifier of a laser-power control loop, b
 
     out = vdd/2 + 64 (v(set) - v(pd))      valid at the falling edge of phase 2
 
-The gain is two capacitor ratios of 8 in one switched-capacitor stage, in the gain- and offset-compensated two-step form (Lin, Edwards and Shamma, "Area-efficient switched capacitor non-filtering circuits: sum-gain amplifiers", section 5). One folded-cascode OTA with gain-boosted cascodes is used twice per sample. Phase 1 amplifies the input by C1/CB and samples the result on Ca and CA. Phase 2 moves that charge onto CA alone for the second factor of 8. The offset-storage capacitor Co keeps the OTA offset and most of its finite-gain error out of the result, and a unity-gain interval at the end of every phase 2 restores the charge on x, so the amplifier leaves an overload within one sample. A production test mode switches ladder taps into the input and judges the output step with an auto-zeroed comparator.
+The gain is two capacitor ratios of 8 in one switched-capacitor stage, in the gain- and offset-compensated two-step form (Lin, Edwards and Shamma, "Area-efficient switched capacitor non-filtering circuits: sum-gain amplifiers", section 5). One folded-cascode OTA with gain-boosted cascodes is used twice per sample. Phase 1 amplifies the input by C1/CB and samples the result on Ca and CA. Phase 2 moves that charge onto CA alone for the second factor of 8. The offset-storage capacitor Co keeps the OTA offset and most of its finite-gain error out of the result. After out has been taken at the clock rise, a reset joins x, d and out in unity gain, which restores the charge on x after an overload. s_j then opens, then s_ug, and after a hold of at least 40 ns s_dx opens last, so x is frozen in the narrow phase-2 loop with its low noise. A production test mode switches ladder taps into the input and judges the output step with an auto-zeroed comparator.
 
 ## Block diagram
 
     set --[shunt 10k]--+                     +---------------- core ----------------+
     pd  --[shunt 10k]--+-- s_set / s_pd -- s1 -- C1 (8) -- j -- Co (8) -- x -- OTA --+-- out
                        |   (test steering)   |   CB (1) j-r, Ca (7) d-r, CA (1) d-out  |
+                       |                     |   Cm (3) r-out, OTA output oa joined to out above the core |
     vref --[ladder]----+                     +----------------------------------------+
                  |                    switches s_j, s_r_out, s_r_cm, s_d_cm, s_dx, s_ug
                  +-- window taps --> testcmp (auto-zeroed) <-- out           --> dout
-    clk --> clkgen --> p1, p1e, p2, pj, pdx, pug and complements
+    clk --> clkgen --> p1, p1e, p2, pj, pdx, pug, pcmp and complements
     vcm_gen --> vcm_q (OTA input only), vcm_s (every switch return)
 
 | Cell | Kind | Contents |
 |---|---|---|
-| ota | xschem leaf | single-ended folded cascode, gain-boosted cascodes, cascode bias from the 10 uA ibias |
-| tgate | xschem leaf | low-threshold CMOS transmission gate, sized per instance |
-| cap_array | xschem leaf | C1, CB, Ca, CA, Co and Cm as 150 fF cap_mim_m3_1 units, one instance each, with dummies (typed out by tools/mkcaparray.py) |
-| clkgen | xschem leaf | cross-coupled NOR non-overlap generator with delay chains |
-| vcm_gen | xschem leaf | vcm_q and vcm_s dividers, vcm_s decoupled by 10 pF |
+| ota | xschem leaf, drawn | single-ended folded cascode, gain-boosted cascodes, cascode bias from the 10 uA ibias, filtered cascode references |
+| tgate | xschem leaf, drawn | low-threshold CMOS transmission gate, sized per instance |
+| cap_array | xschem leaf | C1 8, CB 1, Ca 7, CA 1, Co 8 and Cm 3 units of 150 fF cap_mim_m3_1, one instance each, with 28 dummies (typed out by tools/mkcaparray.py) |
+| clkgen | xschem leaf | cross-coupled NOR non-overlap generator, an RC ramp pair that ends the reset, delay chains for the s_j lead and the hold |
+| vcm_gen | xschem leaf | vcm_q and vcm_s dividers, vcm_s decoupled by 10 pF and vcm_q by 40 pF |
 | shunts | xschem leaf | the matched 10 kohm res_high_po pair |
 | ladder | xschem leaf | 200 identical res_high_po units from vref, enabled in test mode (typed out by tools/mkladder.py) |
 | testcmp | xschem leaf | three-stage auto-zeroed inverter comparator with its threshold mux and output latch, powered in test mode |
-| core | SPICE | ota and cap_array with estimated wire capacitance on j, x, d and out |
+| core | SPICE, drawn | ota and cap_array, drawn by layout/core.tcl in Magic and extracted into every row of the whole circuit |
 | amp | SPICE | core, phase switches and test-mode steering |
 | majlo | SPICE | the top level |
 
