@@ -34,59 +34,77 @@ The gain is two capacitor ratios of 8 in one switched-capacitor stage, in the ga
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and come from one run of .ci/run on a clean clone of commit 5f83723, which ran `signoff run` on both configurations. Each figure names its bench and corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. Both runs ended SIGNOFF OPEN: nothing is signed off, and every item that failed is in signoff/pending.
+The figures come from one run of .ci/run on a clean clone of commit f9e025c, which ran `signoff run` on the three configurations. In signoff/majlo.toml the core (ota and cap_array with their wiring) is drawn by layout/core.tcl, extracted by Magic with its coupling capacitances, and simulated in place of its schematic in every row. The other cells are simulated from their schematics, which signoff marks as "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. Every run ended SIGNOFF OPEN: nothing is signed off, and every item that failed is in signoff/pending. The whole run of .ci/run took 24 minutes on 8 cores.
 
 ### Specification rows
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| function_typ | worst error at most 1 % of 384 mV | 0.533 % | transfer, tt | met |
-| function | the same at every corner | 0.878 % (0.098 to 0.878 %) | transfer, ss_hot worst | met |
-| gain_error | within +-1 %, extracted core | -0.518 % (-0.518 to -0.001 %) | transfer, ss_hot worst | met on the schematic; the core is not drawn |
-| offset | within +-2 mV, mean +- 3 sigma | -0.98 to +1.05 mV | offset, ss_cold, 30 samples | met |
-| offset_stretch | within +-1 mV | -0.98 to +1.05 mV | offset, ss_cold, 30 samples | missed (stretch) |
-| noise | at most 250 uV rms, an estimate | 349 uV (312 to 393 uV) | noise at 85 C, tt (ff_cold worst) | missed |
-| phase_margin | at least 60 deg | 61.2 deg (61.2 to 63.0 deg) | loop, ss_cold worst | met |
-| test_step | within +-2 % | -0.245 % (-0.245 to -0.029 %) | testmode, ss_hot worst | met |
-| power | at most 0.55 mW at tt | 0.458 mW | transfer, tt | met |
+| function_typ | worst error at most 1 % of 384 mV | 0.318 % | transfer, tt | met, extracted core |
+| function | the same at every corner | 0.745 % (0.318 to 0.745 %) | transfer, ss_hot worst | met, extracted core; above the design review's aim of 0.6 % |
+| gain_error | within +-1 %, extracted core | -0.331 % (-0.331 to +0.288 %) | transfer, ss_hot worst | met, extracted core |
+| offset | within +-2 mV, mean +- 3 sigma | -0.71 to +0.62 mV | offset, ss_cold, 30 samples | met, extracted core |
+| offset_stretch | within +-1 mV | -0.71 to +0.62 mV | offset, ss_cold, 30 samples | met (stretch) |
+| noise | at most 250 uV rms, an estimate | 163 uV (139 to 163 uV) | noise at 85 C, ff_cold worst | met, extracted core; an estimate from .noise |
+| phase_margin | at least 60 deg | 68.5 deg (68.5 to 71.3 deg) | loop, ff_cold worst | met, extracted core |
+| test_step | within +-2 % | -0.672 % (-0.672 to +0.348 %) | testmode, ss_hot worst | met, extracted core |
+| power | at most 0.55 mW at tt | 0.459 mW | transfer, tt | met |
 | test_verdict | the sequencer reports pass | no verdict | testmode | pending, no sequencer |
 | model_agreement | within +-0.5 % | none | none | pending, no model |
 | logic_bench, logic_reset | 0 | none | none | pending, no sequencer |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | none | pending, no flow |
 
+### Drawn core (signoff/majlo_core.toml)
+
+| Check | Result |
+|---|---|
+| DRC (Magic and KLayout decks of the kit) | no errors |
+| LVS against the ota and cap_array schematics (netgen) | match |
+| area | 209.39 x 124.72 um (26115 um2) |
+| core_phase_margin, extracted core with the surrounding cells as schematics | 68.45 deg worst (ff_cold), met; the row itself stays pending because the switches, references and shunts around the core are not drawn |
+| planted layout fault (CB's top plate on x) | caught by LVS |
+
 ### Project rows and printed figures
 
 | Figure | Value | Bench, corner |
 |---|---|---|
-| recovery after the upper-rail overload (row recovery_high, at most 1 %) | 0.014 % tt, 0.184 % ss_hot worst | transfer |
-| recovery after the lower-rail overload (row recovery_low, at most 1 %) | 0.081 % tt, 0.305 % ss_hot worst | transfer |
-| output with the laser off | 1.794 V | transfer, tt |
-| vcm_s residue between the stair ends, at the phase-1, phase-2 and s_j edges | 0.9, 0.1 and 0.4 uV at tt, 24.4, 0.2 and 1.6 uV at ss_hot | transfer |
-| charge on x as s_ug opens, mean and sigma | -0.033 fC, 0.039 fC | offset, ss_cold, 30 samples |
-| step of x as s_ug opens, mean and sigma | -0.055 mV, 0.065 mV | offset, ss_cold, 30 samples |
-| setpoint shunt mismatch at the input, sigma (printed apart from the offset) | 0.95 mV | offset, ss_cold, 30 samples |
-| output step in test mode; low and high window checks | -750.3 mV at tt; both checks pass at the four corners | testmode, tt and every corner |
-| noise terms at tt, 85 C: phase 1, phase 2, unity-gain freeze | 123, 32 and 325 uV | noise, tt |
+| recovery after the upper-rail overload (row recovery_high, at most 1 %) | 0.318 % tt, 0.467 % ff_cold worst | transfer |
+| recovery after the lower-rail overload (row recovery_low, at most 1 %) | 0.009 % tt, 0.603 % ss_cold worst | transfer |
+| vcm_q against vdd/2 at the start of the run (row vcm_q_start, within 1 mV) | 0.0 mV at the four corners | transfer |
+| output with the laser off | 1.798 V | transfer, tt |
+| residue on x in the last 20 ns before the freeze | 1.2 uV tt, 2.1 uV ff_cold worst | transfer |
+| vcm_s residue between the stair ends, at the freeze, the phase-1 and the phase-2 edges | 0.8, 1.5 and 0.3 uV at tt, 4.6, 44.9 and 3.7 uV at ss_hot | transfer |
+| charge on x as s_dx opens, mean and sigma | -0.003 fC, 0.040 fC | offset, ss_cold, 30 samples |
+| step of x as s_dx opens, mean and sigma | -0.003 mV, 0.046 mV | offset, ss_cold, 30 samples |
+| setpoint shunt mismatch at the input, sigma (printed apart from the offset) | 0.73 mV | offset, ss_cold, 30 samples |
+| output step in test mode, low and high window checks | -752.4 mV at tt, both checks right at the four corners | testmode |
+| noise terms at tt, 85 C: phase 1, phase 2 and freeze (switches and references), the OTA sampled at all three | 30.5, 5.0, 86.6 and 118.1 uV | noise, tt |
+| gain error spread over 30 mismatch samples (outside CI) | 0.099 % sigma, 0.296 % at 3 sigma against 0.3 % | transfer, tt (doc/corners.rst) |
+
+The crossings of the specification's ranges and the mismatch of the ladder and the comparator are recorded in doc/corners.rst, with their misses.
 
 ### Block budgets (signoff/blocks.toml)
 
+Each leaf cell on its own bench, from its schematic.
+
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| ota_gain, DC gain over vdd/2 +- 0.48 V | at least 84 dB | 85.8 dB | ss_hot | met |
-| ota_ugf, into 1.5 pF | at least 30 MHz | 32.5 MHz | ss_hot | met |
-| ota_pm, on the ota bench | at least 60 deg | 50.8 deg | ss_cold | missed |
-| booster_pm, each booster loop | at least 60 deg | 70.3 deg | ff_cold | met |
-| ota_slew | at least 10 V/us | 13.4 V/us | ss_hot | met |
-| ota_offset, 30 samples | within +-5 mV | -7.01 mV | ss_cold | missed |
-| ota_cin | at most 150 fF | 55.8 fF | ss_cold | met |
-| ota_current | at most 120 uA | 113 uA | tt | met |
+| ota_gain, DC gain over vdd/2 +- 0.48 V | at least 84 dB | 84.54 dB | ss_hot | met |
+| ota_ugf, into 1.5 pF | at least 30 MHz | 49.0 MHz | ss_hot | met |
+| ota_pm, in the amplifier's own networks (loop bench) | at least 60 deg | 78.0 deg | ff_cold | met |
+| booster_pm, each booster loop | at least 60 deg | 71.9 deg | ff_cold | met |
+| ota_slew | at least 10 V/us | 14.5 V/us | ss_cold | met |
+| ota_offset, 30 samples | within +-5 mV | -4.03 to +4.22 mV | ss_cold | met |
+| ota_cin | at most 150 fF | 91.3 fF | ss_cold | met |
+| ota_current | at most 120 uA | 112.3 uA | tt | met |
 | tgate_ron | at most 5 kohm | 12.7 kohm (x switches) | ss_cold | missed |
-| charge_x, charge_d, charge_j | 0.1, 0.5, 2 fC | -0.097, -0.111, 1.59 fC | ff_cold, ss_hot, ff_cold | met |
+| charge_x, charge_d, charge_j | 0.1, 0.5, 2 fC | -0.029, -0.102, 1.63 fC | ff_cold, ss_hot, ff_cold | met |
 | leakage_x | at most 1 pA | 2.66 pA | ss_hot | missed |
-| gap_12, gap_21 | 3 to 20 ns | 4.84, 4.87 ns | ff_cold | met |
-| lead_p1e, lead_j | at least 2, 21 ns | 3.41, 28.5 ns | ff_cold | met |
-| unity_interval | at least 150 ns | 368 ns | ff_cold | met |
-| edges | at most 2 ns | 1.24 ns | ss_cold | met |
+| gap_12, gap_21 | 3 to 20 ns | 4.87, 4.88 ns | ff_cold | met |
+| lead_p1e, lead_j, lead_dx | at least 2, 21, 2 ns | 3.41, 27.5, 3.27 ns | ff_cold | met |
+| unity_interval, hold | at least 230, 40 ns | 270, 46.1 ns | ff_cold | met |
+| gap_cmp_ug | at least 3 ns | 4.8 ns | ff_cold | met |
+| edges | at most 2 ns | 1.26 ns | ss_hot | met |
 | vcms_rth, vcms_cap, vcms_tau | 12 kohm, 10 pF, 120 ns | 3.83 kohm, 10.1 pF, 38.2 ns | ss_hot | met |
 | ladder_source, ladder_off | 125 kohm, 10 nA | 12.9 kohm, 0.05 nA | ss_hot | met |
 | ladder windows | 63 and 65 within 0.25 % | 63, 65 | tt | met |
@@ -96,12 +114,15 @@ The reasons for each miss are in signoff/pending and in doc/failures.rst.
 
 ## Running
 
-The project needs ngspice 45, xschem, Python 3, make and the `signoff` command, which runs the benches at every corner of the specification and judges each figure. `signoff` is a tool that the project needs, not part of it; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, Python 3, make and the `signoff` command, which runs the benches at every corner of the specification and judges each figure. `signoff` is a tool that the project needs, not part of it; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending.
 
-    make sim BENCH=transfer CORNER=tt     # the typical transfer bench, about 3 minutes
-    make check                            # every check: schematics, unit tests, both sign-off configurations
+    make sim BENCH=transfer CORNER=tt     # the typical transfer bench, about 5 minutes
+    make layout                           # the drawn core, build/layout/core.gds
+    make check                            # every check: schematics, layout, unit tests, the three sign-off configurations
+    make crossings                        # outside CI, recorded in doc/corners.rst
+    make mismatch                         # outside CI, recorded in doc/corners.rst
 
-`make check` is what .ci/run calls. It regenerates and compares the schematics, netlists the leaf cells with xschem, runs the unit tests of the measurement scripts, and runs `signoff run` on signoff/majlo.toml (the specification's rows, whole circuit) and signoff/blocks.toml (the plan's block budgets, each leaf cell on its own bench). A whole run of .ci/run took about 12 minutes on 8 cores.
+`make check` is what .ci/run calls. It regenerates and compares the schematics, netlists the leaf cells with xschem, draws the core with Magic, runs the unit tests of the measurement scripts, and runs `signoff run` on signoff/majlo.toml (the specification's rows, whole circuit with the core extracted), signoff/majlo_core.toml (DRC, LVS and the extracted phase margin of the drawn core) and signoff/blocks.toml (the plan's block budgets, each leaf cell on its own bench).
 
 | Path | Contents |
 |---|---|
@@ -109,4 +130,6 @@ The project needs ngspice 45, xschem, Python 3, make and the `signoff` command, 
 | benches/ | ngspice decks and their measurement scripts |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review, design failure notes, sequencer rules |
+| layout/ | the Magic script that draws the core |
+| tools/ | the scripts that type the regular arrays, the schematic checks and the sweeps outside CI |
+| doc/ | design review, design failure notes, crossings and mismatch, sequencer rules, the layout plot |
