@@ -6,7 +6,7 @@ CONFIG := signoff/majlo.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all schematics netlist check-schematics test sim check clean layout plot-layout crossings mismatch
+.PHONY: flow all schematics netlist check-schematics test sim check clean layout plot-layout crossings mismatch
 
 all: netlist
 
@@ -62,6 +62,10 @@ test:
 # one bench at one corner while designing: make sim BENCH=transfer CORNER=tt
 sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the sequencer's stock flow, also run by signoff as the bench flow
+flow:
+	python3 flow/flow.py
 
 # runs outside CI, recorded in doc/corners.rst
 crossings: netlist layout
