@@ -20,4 +20,4 @@ Constraints
    * - derate
      - 0.95 early, 1.05 late
 
-The bench flow prints route_violations (detailed-route DRC errors plus antenna violations), setup_slack_ns and hold_slack_ns (the worst over both corners and every path group). The set side of the selects is a falling-edge register, so its paths to the output see the 430 ns high time, not the period.
+The bench flow prints route_violations (detailed-route DRC errors plus antenna violations), setup_slack_ns and hold_slack_ns (the worst over both corners and every path group).
