@@ -6,7 +6,7 @@ CONFIG := signoff/majlo.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: flow all schematics netlist check-schematics test sim check clean layout plot-layout crossings mismatch
+.PHONY: plots flow all schematics netlist check-schematics test sim check clean layout plot-layout crossings mismatch
 
 all: netlist
 
@@ -62,6 +62,11 @@ test:
 # one bench at one corner while designing: make sim BENCH=transfer CORNER=tt
 sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# datasheet plots from the last signoff run of signoff/majlo.toml, outside CI (needs matplotlib)
+RUN ?= $(shell git rev-parse --short HEAD)
+plots: plot-layout
+	python3 doc/plots.py build/signoff/majlo/spec "run: signoff run signoff/majlo.toml at $(RUN)"
 
 # the sequencer's stock flow, also run by signoff as the bench flow
 flow:

@@ -140,7 +140,6 @@ def deck(header, netlist, body):
         "majlo noise estimate",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'design' / 'core.spice'}",
         f".include {ROOT / 'benches' / 'network.inc'}",
         "vdd vdd 0 {vdd}",
         "ibias vdd ibias 10u",
