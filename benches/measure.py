@@ -35,20 +35,25 @@ def read_rows(path, tag, width):
     return rows
 
 
-def transfer(vin, vout, zero):
-    """Gain error of the fitted slope and the worst deviation of the output change from 64 times
-    the input change, both against the sample at index zero, in percent."""
+def slope(vin, vout):
+    """Least-squares slope of the output against the input."""
     if len(vin) != len(vout) or len(vin) < 3:
-        raise MeasureError("transfer needs at least three samples of input and output")
+        raise MeasureError("a slope needs at least three samples of input and output")
     mean_in, mean_out = sum(vin) / len(vin), sum(vout) / len(vout)
     spread = sum((x - mean_in) ** 2 for x in vin)
     if spread == 0:
         raise MeasureError("the input did not change")
-    slope = sum((x - mean_in) * (y - mean_out) for x, y in zip(vin, vout)) / spread
+    return sum((x - mean_in) * (y - mean_out) for x, y in zip(vin, vout)) / spread
+
+
+def transfer(vin, vout, zero):
+    """Gain error of the fitted slope and the worst deviation of the output change from 64 times
+    the input change, both against the sample at index zero, in percent."""
+    gain = slope(vin, vout)
     deviation = [(y - vout[zero]) - GAIN * (x - vin[zero]) for x, y in zip(vin, vout)]
     worst = max(deviation, key=abs)
     return {
-        "gain_error_pct": (slope / GAIN - 1) * 100,
+        "gain_error_pct": (gain / GAIN - 1) * 100,
         "worst_error_pct": abs(worst) / FULL_SCALE * 100,
         "deviation_pct": [d / FULL_SCALE * 100 for d in deviation],
     }
