@@ -1,7 +1,7 @@
 # majlo build and checks
 
-TYPED := $(basename $(notdir $(wildcard design/*.cell)))
-CELLS := $(sort $(TYPED) $(basename $(notdir $(wildcard design/*.sch))))
+CELLS := $(basename $(notdir $(wildcard design/*.sch)))
+TYPED := cap_array ladder
 CONFIG := signoff/majlo.toml
 CORNER ?= tt
 BENCH ?= transfer
@@ -10,25 +10,23 @@ BENCH ?= transfer
 
 all: netlist
 
-design/ladder.cell: tools/mkladder.py
+design/ladder.sch: tools/mkladder.py
 	python3 tools/mkladder.py
 
 design/cap_array.sch: tools/mkcaparray.py
 	python3 tools/mkcaparray.py
 
-schematics: design/cap_array.sch design/ladder.cell
-	python3 tools/mkschem.py design
+schematics: design/cap_array.sch design/ladder.sch
 
 netlist: schematics
 	python3 tools/netlist.py $(CELLS)
 
-# typed schematics must be what their device lists and scripts give
+# typed arrays must be what their scripts give
 check-schematics:
 	rm -rf build/schematics && mkdir -p build/schematics
-	cp design/*.cell build/schematics/
-	python3 tools/mkschem.py build/schematics
 	python3 tools/mkcaparray.py build/schematics
-	for cell in $(TYPED) cap_array; do \
+	python3 tools/mkladder.py build/schematics
+	for cell in $(TYPED); do \
 	  cmp -s build/schematics/$$cell.sch design/$$cell.sch && cmp -s build/schematics/$$cell.sym design/$$cell.sym \
 	    || { echo "design/$$cell.sch or .sym is stale: run make schematics"; exit 1; }; \
 	done
