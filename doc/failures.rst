@@ -63,29 +63,73 @@ s_d_cm opens first at the end of phase 1, and the charge it left on d went from 
 
 Leaf cells that could not be read as circuits
 ---------------------------------------------
-The ota and tgate schematics were grids of kit symbols joined only by net labels, typed by tools/mkschem.py from device lists, so the circuit could not be read from them (design review, finding 18). Both are now drawn in xschem, and the drawings are the source: ota.cell and tgate.cell are gone. The drawings keep every device name, model, W, L and nf, and the pin order of ota.sym and tgate.sym. Each bulk sits on its rail and is set by the body attribute of the kit's three-terminal symbols (nfet3, pfet3).
+The leaf schematics were grids of kit symbols joined only by net labels, typed by tools/mkschem.py from device lists, so the circuit could not be read from them (design review, finding 18). ota and tgate were drawn in xschem first, and clkgen, testcmp, vcm_gen and shunts followed. The drawings are the source, and the .cell device lists and tools/mkschem.py are gone. The drawings keep every device name, model, W, L and nf, and the pin order of each .sym. Each bulk sits on its rail and is set by the body attribute of the kit's three-terminal symbols (nfet3, pfet3).
 
-Each redrawn cell was compared once with the netlist that its device list gave at commit 7ee7000 (build/netlist/CELL.spice, kept as old/CELL.spice). xschem comments out the .subckt and .ends lines of a top-level netlist, so both copies had them restored first:
+Each cell is laid out by stage, with the supply rail at the top and ground at the bottom. Gates and inverters are wired within themselves and along a chain, and a signal that passes between stages is joined by its net label. The vcm_gen divider strings and decoupling units are drawn too. Only the regular arrays are still typed, each by the script committed beside it: cap_array.sch by tools/mkcaparray.py, and ladder.sch and ladder.sym by tools/mkladder.py. make check-schematics fails when either differs from what its script writes.
+
+Each redrawn cell, and the retyped ladder, was compared once with the netlist that its device list gave before (build/netlist/CELL.spice at the commit in the table, kept as old/CELL.spice). xschem comments out the .subckt and .ends lines of a top-level netlist, so both copies had them restored first:
 
     netgen -batch lvs "old/CELL.spice CELL" "new/CELL.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs_CELL.out
+
+Netgen merges series resistors and parallel devices before it counts, so the counts are those after the merge. Apart from the names of unlabelled internal nodes (string taps, stack midpoints), the netlist text is unchanged.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Old netlist
      - Devices
      - Nets
      - Result
    * - ota
+     - 7ee7000
      - 36 and 36
      - 25 and 25
      - Circuits match uniquely.
    * - tgate
+     - 7ee7000
      - 2 and 2
      - 6 and 6
      - Circuits match uniquely.
+   * - clkgen
+     - 997c636
+     - 141 and 141
+     - 74 and 74
+     - Circuits match uniquely.
+   * - testcmp
+     - 997c636
+     - 120 and 120
+     - 61 and 61
+     - Circuits match uniquely.
+   * - vcm_gen
+     - 997c636
+     - 6 and 6
+     - 4 and 4
+     - Circuits match uniquely.
+   * - shunts
+     - 997c636
+     - 2 and 2
+     - 3 and 3
+     - Circuits match uniquely.
+   * - ladder
+     - 997c636
+     - 8 and 8
+     - 10 and 10
+     - Circuits match uniquely.
 
-The ota and tgate benches printed the same figures from both netlists (signoff/blocks.toml, tt).
+The ota and tgate benches printed the same figures from both netlists, and the clkgen, vcm_gen and testcmp benches printed the same output, figure for figure (signoff/blocks.toml, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at tt, before and after
+   * - clkgen
+     - gap_12 7.1 ns, gap_21 7.1 ns, lead_p1e 5.02 ns, lead_j 42.35 ns, unity_interval 318.04 ns, hold 72.28 ns, lead_dx 5.09 ns, gap_cmp_ug 7.01 ns, edges 1.016 ns
+   * - vcm_gen
+     - vcms_rth 3.268 kohm, vcms_cap 10.457 pF, vcms_tau 33.674 ns, vcmq_accuracy and vcms_accuracy 1.2e-14 %
+   * - testcmp
+     - comparator_error 0.4395 mV, comparator_off 0.576 nA
 
 Reset kick held on j
 --------------------
