@@ -119,7 +119,7 @@ Netgen merges series resistors and parallel devices before it counts, so the cou
 
 testcmp carries two names twice, as its device list did: mhin and mhip are both the hl latch inverter and the t_hi switch of the threshold mux. ngspice accepts this only because each pair uses different kit models, and the kit wraps every model in its own subcircuit, so the flattened device names still differ. Two devices of one model under one name stop ngspice with "device already exists". The names were kept here so that the netlists compare unchanged, and the mux pair should be renamed when the cell is next changed.
 
-The ota and tgate benches printed the same figures from both netlists, and the clkgen, vcm_gen and testcmp benches printed the same output, figure for figure (signoff/blocks.toml, tt).
+The ota and tgate benches printed the same figures from both netlists, and the clkgen, vcm_gen, testcmp and ladder benches printed the same output, figure for figure (signoff/blocks.toml, tt).
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,8 @@ The ota and tgate benches printed the same figures from both netlists, and the c
      - vcms_rth 3.268 kohm, vcms_cap 10.457 pF, vcms_tau 33.674 ns, vcmq_accuracy and vcms_accuracy 1.2e-14 %
    * - testcmp
      - comparator_error 0.4395 mV, comparator_off 0.576 nA
+   * - ladder
+     - ladder_source 10.98 kohm, ladder_off 0.0021 nA, ladder_low_window 63, ladder_high_window 65
 
 Reset kick held on j
 --------------------
