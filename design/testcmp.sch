@@ -454,8 +454,8 @@ C {lab_pin.sym} 200 4400 0 1 {name=la5 lab=sel_lo}
 T {as t_ref} -460 4235 0 0 0.2 0.2 {}
 T {as t_ref} -460 4330 0 0 0.2 0.2 {}
 N 100 4560 170 4560 {lab=t_hi}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 4620 3 0 {name=mhin W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 4500 1 0 {name=mhip W=2 L=0.35 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 4620 3 0 {name=mthin W=1 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 4500 1 0 {name=mthip W=2 L=0.35 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 N 170 4520 170 4600 {lab=t_hi}
 N 230 4520 230 4600 {lab=th}
 N 230 4560 300 4560 {lab=th}

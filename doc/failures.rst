@@ -117,7 +117,7 @@ Netgen merges series resistors and parallel devices before it counts, so the cou
      - 10 and 10
      - Circuits match uniquely.
 
-testcmp carries two names twice, as its device list did: mhin and mhip are both the hl latch inverter and the t_hi switch of the threshold mux. ngspice accepts this only because each pair uses different kit models, and the kit wraps every model in its own subcircuit, so the flattened device names still differ. Two devices of one model under one name stop ngspice with "device already exists". The names were kept here so that the netlists compare unchanged, and the mux pair should be renamed when the cell is next changed.
+testcmp carries two names twice, as its device list did: mhin and mhip are both the hl latch inverter and the t_hi switch of the threshold mux. ngspice accepts this only because each pair uses different kit models, and the kit wraps every model in its own subcircuit, so the flattened device names still differ. Two devices of one model under one name stop ngspice with "device already exists". The names were kept for the netgen comparison, and the mux pair was then renamed mthin and mthip.
 
 The ota and tgate benches printed the same figures from both netlists, and the clkgen, vcm_gen, testcmp and ladder benches printed the same output, figure for figure (signoff/blocks.toml, tt).
 
