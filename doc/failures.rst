@@ -112,3 +112,7 @@ The core now has m4 vss walls beside every channel that carries x or j, a vss tr
 Start of the benches at a crossing
 ----------------------------------
 The whole-circuit crossings at sf, 1.98 V, -40 C gave function 22.8 % and gain_error 15.6 % (make crossings, majlo part, commit 3fc3b0c). The operating point did not converge there; ngspice fell back to a transient operating point, which stops when the circuit looks still, and vcm_q with its 1 Mohm and 40 pF (40 us) was still 0.3 V low and rising 6 mV/us through the stair. The x freeze then followed a moving vcm_q. An operating point run by hand with a node hint of vdd/2 on vcm_q and vcm_s converged on the divider's value. The transfer, offset and testmode decks now set that hint, and the transfer bench prints vcm_q against vdd/2 at the start of the run, before the first clock edge, which the project's row vcm_q_start holds within 1 mV at every corner. The crossings rerun with the hint converged at all seven crossings (true gmin stepping). Its first version of the figure read vcm_q at the first input of the stair, 10.98 us, where the laser-off overload had already pulled vcm_q 1.5 mV low at the cold, high-supply crossings, so it judged the overload kick rather than the start; it was moved to the start before it gated anything. After power-up vcm_q needs about seven time constants, some 300 us, to come within 1 mV of vdd/2; the specification names no start-up time.
+
+Sequencer clock counted twice
+-----------------------------
+In the first testmode run with the sequencer in Icarus the test ran at two states per sample: pd went to the low tap together with the ladder, and the verdict was a fail with no output step (testmode bench, tt: step_error_pct = -100, verdict = 0). The bridge from phase 1 into Icarus had separate low and high thresholds (0.4 and 0.6 of vdd), so every rising edge passed through an unknown level, and Icarus counts both 0 to x and x to 1 as rising edges. Every bridge into the sequencer now has one threshold at vdd/2, behind a kit buffer that gives it a clean edge.
