@@ -2,6 +2,7 @@ majlo test mode: entry from normal operation, ladder step, both window checks
 .include ../design/core.spice
 .include ../design/amp.spice
 .include ../design/majlo.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply, clock, bias and reference
 vdd vdd 0 {vdd}
@@ -16,47 +17,49 @@ iset 0 set 50u
 ipd 0 pd 50u
 cpd pd 0 2p
 
-* selects from bench sources until the sequencer drives them; az_sel and hi_sel change only in phase 1,
-* and the comparator latches them into its threshold mux at the next phase 2 start
-* ladder on at 4.5 us, set side at the phase 2 start at 6 us, pd side low tap at the phase 1 start at 7 us
-* low-window check: az_sel up at 11.5 us, auto-zero on the low level in the phase 2 of sample 5, step to the
-* high tap at 13 us, az_sel down at 13.4 us, threshold on the low window tap from 14 us, decision latched at 15 us
-* high-window check: back to the low tap at 17 us, az_sel and hi_sel up at 17.5 us, auto-zero in sample 8,
-* step at 19 us, az_sel down at 19.4 us, threshold on the high window tap from 20 us, decision latched at 21 us
-.param e=2n
-vten ten_s 0 pwl(0 0 4.5u 0 {4.5u+e} {vdd})
-vtenb tenb_s 0 pwl(0 {vdd} 4.5u {vdd} {4.5u+e} 0)
-vsetn setn_s 0 pwl(0 {vdd} 6u {vdd} {6u+e} 0)
-vsetnb setnb_s 0 pwl(0 0 6u 0 {6u+e} {vdd})
-vsett sett_s 0 pwl(0 0 6u 0 {6u+e} {vdd})
-vsettb settb_s 0 pwl(0 {vdd} 6u {vdd} {6u+e} 0)
-vpdn pdn_s 0 pwl(0 {vdd} 7u {vdd} {7u+e} 0)
-vpdnb pdnb_s 0 pwl(0 0 7u 0 {7u+e} {vdd})
-vpdlo pdlo_s 0 pwl(0 0 7u 0 {7u+e} {vdd} 13u {vdd} {13u+e} 0 17u 0 {17u+e} {vdd} 19u {vdd} {19u+e} 0)
-vpdlob pdlob_s 0 pwl(0 {vdd} 7u {vdd} {7u+e} 0 13u 0 {13u+e} {vdd} 17u {vdd} {17u+e} 0 19u 0 {19u+e} {vdd})
-vpdhi pdhi_s 0 pwl(0 0 13u 0 {13u+e} {vdd} 17u {vdd} {17u+e} 0 19u 0 {19u+e} {vdd})
-vpdhib pdhib_s 0 pwl(0 {vdd} 13u {vdd} {13u+e} 0 17u 0 {17u+e} {vdd} 19u {vdd} {19u+e} 0)
-vaz az_s 0 pwl(0 0 11.5u 0 {11.5u+e} {vdd} 13.4u {vdd} {13.4u+e} 0 17.5u 0 {17.5u+e} {vdd} 19.4u {vdd} {19.4u+e} 0)
-vhi hi_s 0 pwl(0 0 17.5u 0 {17.5u+e} {vdd})
-rten ten_s ten 1k
-rtenb tenb_s tenb 1k
-rsetn setn_s setn 1k
-rsetnb setnb_s setnb 1k
-rsett sett_s sett 1k
-rsettb settb_s settb 1k
-rpdn pdn_s pdn 1k
-rpdnb pdnb_s pdnb 1k
-rpdlo pdlo_s pdlo 1k
-rpdlob pdlob_s pdlob 1k
-rpdhi pdhi_s pdhi 1k
-rpdhib pdhib_s pdhib 1k
-raz az_s az_sel 1k
-rhi hi_s hi_sel 1k
+* sequencer pins from the bench; test_en is taken at the end of the phase 1 near 4 us, so the ladder
+* is switched in at the next phase-1 start, about 0.45 us after the clock rise at 5 us
+vrst rst_s 0 pwl(0 0 0.5u 0 {0.5u+2n} {vdd})
+vtest test_s 0 pwl(0 0 3.5u 0 {3.5u+2n} {vdd})
+
+* sequencer in Icarus, clocked by the amplifier's phase 1 through a kit buffer; repeats = 1
+* because the devices are silent in transient
+xclkbuf xdut.p1 0 0 vdd vdd p1_buf sky130_fd_sc_hd__buf_1
+xdoutbuf dout 0 0 vdd vdd dout_buf sky130_fd_sc_hd__buf_1
+ain [dout_buf test_s rst_s p1_buf] [dout_d test_d rst_d clk_d] sense
+* one threshold for both edges: a band between in_low and in_high passes through x, which
+* Icarus counts as a second rising edge of the clock
+.model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+aseq [dout_d test_d rst_d clk_d] [pass_d done_d hi_d az_d pdhi_d pdlo_d set_d ten_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=100p
+aout [ten_d set_d pdlo_d pdhi_d az_d hi_d done_d pass_d] [ten_a set_a pdlo_a pdhi_a az_a hi_a done_a pass_a] drive
+* the sequencer is held in reset from the start, so its outputs are taken as low at the operating point
+.model drive dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=500p t_fall=500p
+
+* select lines and their complements from kit cells
+xtenbuf ten_a 0 0 vdd vdd ten sky130_fd_sc_hd__buf_2
+xteninv ten_a 0 0 vdd vdd tenb sky130_fd_sc_hd__inv_2
+xsettbuf set_a 0 0 vdd vdd sett sky130_fd_sc_hd__buf_2
+xsettinv set_a 0 0 vdd vdd settb sky130_fd_sc_hd__inv_2
+xsetninv set_a 0 0 vdd vdd setn sky130_fd_sc_hd__inv_2
+xsetnbuf set_a 0 0 vdd vdd setnb sky130_fd_sc_hd__buf_2
+xpdlobuf pdlo_a 0 0 vdd vdd pdlo sky130_fd_sc_hd__buf_2
+xpdloinv pdlo_a 0 0 vdd vdd pdlob sky130_fd_sc_hd__inv_2
+xpdhibuf pdhi_a 0 0 vdd vdd pdhi sky130_fd_sc_hd__buf_2
+xpdhiinv pdhi_a 0 0 vdd vdd pdhib sky130_fd_sc_hd__inv_2
+xpdnnor pdlo_a pdhi_a 0 0 vdd vdd pdn sky130_fd_sc_hd__nor2_2
+xpdnor pdlo_a pdhi_a 0 0 vdd vdd pdnb sky130_fd_sc_hd__or2_2
+xazbuf az_a 0 0 vdd vdd az_sel sky130_fd_sc_hd__buf_2
+xhibuf hi_a 0 0 vdd vdd hi_sel sky130_fd_sc_hd__buf_2
+xdonebuf done_a 0 0 vdd vdd test_done sky130_fd_sc_hd__buf_2
+xpassbuf pass_a 0 0 vdd vdd test_pass sky130_fd_sc_hd__buf_2
+cdone test_done 0 1p
+cpass test_pass 0 1p
 
 xdut vdd 0 clk ibias pd set vref out ten tenb pdn pdnb pdlo pdlob pdhi pdhib setn setnb sett settb az_sel hi_sel dout majlo
 
 .csparam vddc={vdd}
-.save v(out) v(dout) v(xdut.t_pdlo) v(xdut.t_pdhi) v(xdut.t_set) i(vdd)
+.save v(out) v(dout) v(test_done) v(test_pass) v(xdut.t_pdlo) v(xdut.t_pdhi) v(xdut.t_set) i(vdd)
 * vcm_q and vcm_s start at mid-supply, the DC value of their dividers. Without the hint the
 * operating point at sf, 1.98 V, -40 C fell back to a transient op that left vcm_q 0.3 V low on
 * its 40 us time constant (design failure notes, start of the benches at a crossing)
@@ -66,7 +69,8 @@ xdut vdd 0 clk ibias pd set vref out ten tenb pdn pdnb pdlo pdlob pdhi pdhib set
 .option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-17
 .control
 set num_threads=1
-tran 2n 21.2u 0 5n
+shell iverilog -g2012 -o sequencer.vvp $ROOT/rtl/majlo_sequencer.sv $ROOT/benches/testmode_sequencer.sv
+tran 2n 21.95u 0 5n
 
 * output step between the settled low-tap and high-tap samples, against 64 times the tap step
 meas tran out_first find v(out) at=13u
@@ -91,9 +95,20 @@ if cmp_high > vddc / 2
   let check_high = 1
 end
 
+* verdict, taken at the phase-1 start after the high-window decision at 21 us
+meas tran done_v find v(test_done) at=21.9u
+meas tran pass_v find v(test_pass) at=21.9u
+let verdict = 0
+if done_v > vddc / 2
+  if pass_v > vddc / 2
+    let verdict = 1
+  end
+end
+
 echo "step_error_pct = $&step_error_pct"
 echo "step_mv = $&step_mv"
 echo "check_low = $&check_low"
 echo "check_high = $&check_high"
+echo "verdict = $&verdict"
 .endc
 .end
