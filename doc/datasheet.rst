@@ -100,3 +100,138 @@ Operating conditions
 
 Characteristics
 ---------------
+
+The analog figures below are from one run of .ci/run on a clean clone of commit f9e025c. The test-mode figures are from ``signoff sim signoff/majlo.toml testmode`` at commit fd50dff, where the sequencer first ran in the transistor run, and the model figures from ``signoff sim signoff/majlo.toml model`` at commit 5a09aef. The core (ota and cap_array with their wiring) is drawn and extracted with its coupling capacitances; the other cells are simulated from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. Noise is taken at 85 C on each corner.
+
+.. list-table:: Specification rows
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - From
+   * - gain error
+     - within +-1 %
+     - 0.060 %
+     - 0.025 %
+     - -0.331 %
+     - 0.288 %
+     - extracted core
+   * - function, worst error over +-6 mV
+     - at most 1 % of 384 mV
+     - 0.318 %
+     - 0.603 %
+     - 0.745 %
+     - 0.467 %
+     - extracted core
+   * - offset, mean +- 3 sigma (30 samples)
+     - within +-2 mV (stretch +-1 mV)
+     -
+     - -0.71 to +0.62 mV
+     -
+     -
+     - extracted core, device mismatch of the other cells
+   * - input noise, an estimate from .noise
+     - at most 250 uV rms
+     - 150 uV
+     - 139 uV
+     - 139 uV
+     - 163 uV
+     - extracted core
+   * - phase margin, worst network
+     - at least 60 deg
+     - 70.7 deg
+     - 69.3 deg
+     - 71.3 deg
+     - 68.5 deg
+     - extracted core
+   * - test-mode output step against 64 times the ladder step
+     - within +-2 %
+     - 0.245 %
+     - -0.188 %
+     - -0.555 %
+     - 0.347 %
+     - schematic of the test cells, extracted core, sequencer RTL in Icarus
+   * - test verdict of a good die
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - the same run
+   * - power, test mode off
+     - at most 0.55 mW
+     - 0.459 mW
+     -
+     -
+     -
+     - extracted core
+   * - model gain against the transistor gain
+     - within +-0.5 %
+     - +0.121 %
+     - +0.196 %
+     - +0.428 %
+     - +0.189 %
+     - model against a short transistor stair with the extracted core
+
+.. list-table:: Other figures
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - From
+   * - recovery after the laser-off overload at the upper rail
+     - 0.467 % of 384 mV at ff_cold, the worst corner
+     - extracted core
+   * - recovery after an overload at the lower rail
+     - 0.603 % of 384 mV at ss_cold, the worst corner
+     - extracted core
+   * - output with the laser off
+     - 1.798 V at tt
+     - extracted core
+   * - setpoint shunt mismatch at the input, sigma
+     - 0.73 mV at ss_cold (not amplifier offset)
+     - schematic
+   * - gain error spread over 30 mismatch samples
+     - 0.099 % sigma at tt
+     - extracted core, outside CI
+   * - good-die pass rate of the test, 166 uV rms noise per sample
+     - 0.80 with one comparison, 1.00 with the majority of 31 (20 seeds each)
+     - model, logic bench
+   * - sequencer after place and route (sky130hd)
+     - 0 violations, setup slack 328 ns, hold slack 0.10 ns at the slow and fast corners with 5 % derate
+     - stock OpenROAD flow
+
+Curves
+------
+
+.. figure:: transfer.png
+
+   Output and its error against the input difference at the four corners, extracted core.
+
+.. figure:: loop_gain.png
+
+   Loop gain of the OTA in each of its feedback networks at ff_cold, the corner of the lowest margin.
+
+.. figure:: noise_terms.png
+
+   Input-referred noise terms at 85 C on each corner, an estimate from .noise.
+
+.. figure:: core_layout.png
+
+   The drawn core, 209.39 x 124.72 um: the OTA on the left and the capacitor array on the right.
+
+The plots are made by ``make plots`` (doc/plots.py and doc/plot_layout.py) from the last ``signoff run`` of signoff/majlo.toml, outside CI; each names its run in its title.
+
+Production test
+---------------
+
+With test_en high the sequencer (doc/sequencer.rst) switches the ladder in, holds set on the middle tap and steps pd from 6 mV below it to 6 mV above it, so a good die's output falls by 768 mV. The comparator auto-zeroes on the first output, then compares the step with the low window tap (63/64 of the nominal step) and with the high window tap (65/64). Each check is repeated and decided by majority, and test_pass is valid when test_done rises. The window is ratiometric to vref. The sequencer runs on the amplifier's phase 1.
+
+Limits not met
+--------------
+
+The aim of 0.6 % for function is missed at ss_hot (0.745 %); the specification's limit of 1 % is met. The x switches miss the plan's block budgets for on-resistance (12.7 kohm at ss_cold) and leakage (2.66 pA at ss_hot), and the crossings of the specification's ranges and the mismatch runs of the ladder and the comparator have the misses listed in signoff/pending and recorded in doc/corners.rst.

@@ -22,14 +22,16 @@ The gain is two capacitor ratios of 8 in one switched-capacitor stage, in the ga
 |---|---|---|
 | ota | xschem leaf, drawn | single-ended folded cascode, gain-boosted cascodes, cascode bias from the 10 uA ibias, filtered cascode references |
 | tgate | xschem leaf, drawn | low-threshold CMOS transmission gate, sized per instance |
-| cap_array | xschem leaf | C1 8, CB 1, Ca 7, CA 1, Co 8 and Cm 3 units of 150 fF cap_mim_m3_1, one instance each, with 28 dummies (typed out by tools/mkcaparray.py) |
-| clkgen | xschem leaf | cross-coupled NOR non-overlap generator, an RC ramp pair that ends the reset, delay chains for the s_j lead and the hold |
-| vcm_gen | xschem leaf | vcm_q and vcm_s dividers, vcm_s decoupled by 10 pF and vcm_q by 40 pF |
-| shunts | xschem leaf | the matched 10 kohm res_high_po pair |
-| ladder | xschem leaf | 200 identical res_high_po units from vref, enabled in test mode (typed out by tools/mkladder.py) |
-| testcmp | xschem leaf | three-stage auto-zeroed inverter comparator with its threshold mux and output latch, powered in test mode |
+| cap_array | xschem leaf, typed | C1 8, CB 1, Ca 7, CA 1, Co 8 and Cm 3 units of 150 fF cap_mim_m3_1, one instance each, with 28 dummies (typed out by tools/mkcaparray.py) |
+| clkgen | xschem leaf, drawn | cross-coupled NOR non-overlap generator, an RC ramp pair that ends the reset, delay chains for the s_j lead and the hold |
+| vcm_gen | xschem leaf, drawn | vcm_q and vcm_s dividers, vcm_s decoupled by 10 pF and vcm_q by 40 pF |
+| shunts | xschem leaf, drawn | the matched 10 kohm res_high_po pair |
+| ladder | xschem leaf, typed | 200 identical res_high_po units from vref, enabled in test mode (typed out by tools/mkladder.py) |
+| testcmp | xschem leaf, drawn | three-stage auto-zeroed inverter comparator with its threshold mux and output latch, powered in test mode |
 | core | SPICE, drawn | ota and cap_array, drawn by layout/core.tcl in Magic and extracted into every row of the whole circuit |
 | amp | SPICE | core, phase switches and test-mode steering |
+| sequencer | SystemVerilog | production-test steps and the majority verdict (rtl/majlo_sequencer.sv), placed and routed by the stock OpenROAD flow (flow/) |
+| model | SystemVerilog | real-number model from the charge equations (model/majlo_model.sv), parameters from block runs at the same corner |
 | majlo | SPICE | the top level |
 
 ## Results
@@ -49,10 +51,12 @@ The figures come from one run of .ci/run on a clean clone of commit f9e025c, whi
 | phase_margin | at least 60 deg | 68.5 deg (68.5 to 71.3 deg) | loop, ff_cold worst | met, extracted core |
 | test_step | within +-2 % | -0.672 % (-0.672 to +0.348 %) | testmode, ss_hot worst | met, extracted core |
 | power | at most 0.55 mW at tt | 0.459 mW | transfer, tt | met |
-| test_verdict | the sequencer reports pass | no verdict | testmode | pending, no sequencer |
-| model_agreement | within +-0.5 % | none | none | pending, no model |
-| logic_bench, logic_reset | 0 | none | none | pending, no sequencer |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | none | pending, no flow |
+| test_verdict | the sequencer reports pass | pass at the four corners | testmode with the sequencer in Icarus (d_cosim), commit fd50dff | met |
+| model_agreement | within +-0.5 % | +0.428 % (+0.121 to +0.428 %) | model, ss_hot worst, commit 5a09aef | met |
+| logic_bench, logic_reset | 0 | 0 failures of 27 checks, 0 unknown outputs | logic, commit 66b6f94 | met |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 328 ns, 0.10 ns | flow, commit 66b6f94 | met |
+
+The test_step figures above are from the run of f9e025c, before the sequencer drove the selects; with the sequencer they were 0.245, -0.188, -0.555 and 0.347 % at tt, ss_cold, ss_hot and ff_cold (commit fd50dff).
 
 ### Drawn core (signoff/majlo_core.toml)
 
@@ -114,7 +118,7 @@ The reasons for each miss are in signoff/pending and in doc/failures.rst.
 
 ## Running
 
-The project needs ngspice 45, xschem, Magic, netgen, KLayout, Python 3, make and the `signoff` command, which runs the benches at every corner of the specification and judges each figure. `signoff` is a tool that the project needs, not part of it; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its stock flow under FLOW_HOME, Python 3, make and the `signoff` command, which runs the benches at every corner of the specification and judges each figure. `signoff` is a tool that the project needs, not part of it; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending.
 
     make sim BENCH=transfer CORNER=tt     # the typical transfer bench, about 5 minutes
     make layout                           # the drawn core, build/layout/core.gds
@@ -122,14 +126,15 @@ The project needs ngspice 45, xschem, Magic, netgen, KLayout, Python 3, make and
     make crossings                        # outside CI, recorded in doc/corners.rst
     make mismatch                         # outside CI, recorded in doc/corners.rst
 
-`make check` is what .ci/run calls. It regenerates and compares the schematics, netlists the leaf cells with xschem, draws the core with Magic, runs the unit tests of the measurement scripts, and runs `signoff run` on signoff/majlo.toml (the specification's rows, whole circuit with the core extracted), signoff/majlo_core.toml (DRC, LVS and the extracted phase margin of the drawn core) and signoff/blocks.toml (the plan's block budgets, each leaf cell on its own bench).
+`make check` is what .ci/run calls. It regenerates and compares the schematics, netlists the leaf cells with xschem, draws the core with Magic, runs the unit tests of the measurement scripts, and runs `signoff run` on signoff/majlo.toml (the specification's rows, whole circuit with the core extracted), signoff/majlo_core.toml (DRC, LVS and the extracted phase margin of the drawn core) and signoff/blocks.toml (the plan's block budgets, each leaf cell on its own bench). In signoff/majlo.toml the bench model runs the real-number model against a short transistor stair, logic runs the sequencer bench and reset test in Icarus, and flow runs the stock OpenROAD flow on the sequencer. The datasheet is doc/datasheet.rst; `make plots` remakes its plots (needs matplotlib).
 
 | Path | Contents |
 |---|---|
-| design/ | leaf cells and the SPICE levels. ota and tgate are drawn in xschem, cap_array is typed by tools/mkcaparray.py, and the other cells are typed by tools/mkschem.py from their .cell device lists |
+| design/ | leaf cells and the SPICE levels. ota, tgate, clkgen, testcmp, vcm_gen and shunts are drawn in xschem; cap_array and the ladder are regular arrays typed by tools/mkcaparray.py and tools/mkladder.py |
 | benches/ | ngspice decks and their measurement scripts |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
 | layout/ | the Magic script that draws the core |
+| rtl/, model/, flow/ | the sequencer, the real-number model and the sequencer's flow |
 | tools/ | the scripts that type the regular arrays, the schematic checks and the sweeps outside CI |
 | doc/ | design review, design failure notes, crossings and mismatch, sequencer rules, the layout plot |
