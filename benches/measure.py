@@ -1,6 +1,7 @@
 """Figures that the benches compute from what ngspice wrote."""
 import cmath
 import math
+import subprocess
 from pathlib import Path
 
 FULL_SCALE = 0.384
@@ -64,19 +65,25 @@ def tian(v1, i1, v2, i2):
     return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 
 
+def unwrap(values):
+    """Phase of each complex value in radians, continuous from the first."""
+    phase, unwrapped, last = 0.0, [], cmath.phase(values[0])
+    for value in values:
+        step = cmath.phase(value) - last
+        step -= 2 * math.pi * round(step / (2 * math.pi))
+        phase += step
+        last = cmath.phase(value)
+        unwrapped.append(phase + cmath.phase(values[0]))
+    return unwrapped
+
+
 def margin(freq, loop):
     """Unity-gain frequency and phase margin of a loop gain that falls through 1 once."""
     if len(freq) != len(loop) or len(freq) < 2:
         raise MeasureError("loop gain needs matching frequency points")
     if abs(loop[0]) <= 1:
         raise MeasureError(f"loop gain {abs(loop[0]):.3g} is not above 1 at the lowest frequency")
-    phase, unwrapped, last = 0.0, [], cmath.phase(loop[0])
-    for value in loop:
-        step = cmath.phase(value) - last
-        step -= 2 * math.pi * round(step / (2 * math.pi))
-        phase += step
-        last = cmath.phase(value)
-        unwrapped.append(phase + cmath.phase(loop[0]))
+    unwrapped = unwrap(loop)
     for k in range(1, len(freq)):
         high, low = abs(loop[k - 1]), abs(loop[k])
         if high > 1 >= low:
@@ -85,6 +92,15 @@ def margin(freq, loop):
             angle = unwrapped[k - 1] + share * (unwrapped[k] - unwrapped[k - 1])
             return crossing, 180 + math.degrees(angle)
     raise MeasureError("loop gain never falls through 1")
+
+
+def run_ngspice(folder, name, text):
+    """Writes NAME.sp in folder, runs it in batch and keeps its log as NAME.log."""
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+        raise MeasureError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
 
 
 def worst(items):

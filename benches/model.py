@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import MeasureError, read_rows, slope  # noqa: E402
+from measure import MeasureError, read_rows, run_ngspice, slope  # noqa: E402
 import corenet  # noqa: E402
 
 # output levels against vdd/2 at which the ota gain is taken: the phase-1 swing and the phase-2 swing
@@ -37,14 +37,6 @@ EDGES = {
     "phase1_end_ns": ("p1", "fall", "fall"),
     "phase2_start_ns": ("p2", "rise", "fall"),
 }
-
-
-def run(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        raise MeasureError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
 
 
 def start(folder, name, text):
@@ -293,7 +285,7 @@ def main():
     # block runs and the transistor stair, side by side
     transfer = start(folder, "transfer", transfer_deck(header, netlist))
     try:
-        run(folder, "blocks", blocks_deck(header, netlist))
+        run_ngspice(folder, "blocks", blocks_deck(header, netlist))
     finally:
         finish(folder, "transfer", transfer)
     gains, named = read_blocks(folder / "blocks.dat")

@@ -21,13 +21,12 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, run_ngspice  # noqa: E402
 
 UNITS = {"c1": 8, "cb": 1, "co": 8, "ca": 1}
 WIRE_J = 30e-15
@@ -40,14 +39,6 @@ INSTANTS = {"freeze": 0.28e-6, "phase1": 1.0e-6, "phase2": 2.0e-6}
 # in the extracted core too, whose devices lose the ota's own level
 OTA = ".xcore."
 DEVICE = re.compile(r"^onoise\.m\.[\w.]+\.msky130_fd_pr__\w+$|^onoise_r\.[\w.]+\.(rbody|rhead)$")
-
-
-def run(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        raise MeasureError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
 
 
 def values(path, names):
@@ -167,7 +158,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     # unit capacitance at this corner
-    run(folder, "unit", deck(header, netlist, "\n".join([
+    run_ngspice(folder, "unit", deck(header, netlist, "\n".join([
         "vunit unit 0 dc 0 ac 1",
         "xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5",
         ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
@@ -188,7 +179,7 @@ def main():
     networks = {"phase1": 1, "phase2": 2, "freeze": 5}
     terms, spectra = {}, []
     for name, network in networks.items():
-        run(folder, name, deck(header, netlist, "\n".join(sources + [network_noise(folder, name, network)])))
+        run_ngspice(folder, name, deck(header, netlist, "\n".join(sources + [network_noise(folder, name, network)])))
         density = raw(folder / f"{name}_spectra.raw")
         integrated = raw(folder / f"{name}_total.raw")
         transfer = raw(folder / f"{name}_ac.raw")

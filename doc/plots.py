@@ -3,7 +3,6 @@
 
 Usage: doc/plots.py SPEC_FOLDER RUN_NAME. Each plot carries RUN_NAME in its title.
 """
-import cmath
 import math
 import re
 import sys
@@ -17,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from loop_post import NAMES, read_case  # noqa: E402
-from measure import read_rows, transfer  # noqa: E402
+from measure import read_rows, transfer, unwrap  # noqa: E402
 from transfer_post import SAMPLES, ZERO  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
@@ -56,13 +55,7 @@ def plot_loop(spec, run, corner, out):
     fig, (top, bottom) = figure(f"OTA loop gain in each network, {corner}, extracted core", run, 2)
     for case, name in enumerate(NAMES, 1):
         freq, loop = read_case(spec / "loop" / corner / f"loop_{case}.dat")
-        phase, unwrapped, last = 0.0, [], cmath.phase(loop[0])
-        for value in loop:
-            step = cmath.phase(value) - last
-            step -= 2 * math.pi * round(step / (2 * math.pi))
-            phase += step
-            last = cmath.phase(value)
-            unwrapped.append(math.degrees(phase + cmath.phase(loop[0])))
+        unwrapped = [math.degrees(angle) for angle in unwrap(loop)]
         top.semilogx(freq, [20 * math.log10(abs(value)) for value in loop], lw=1, label=name)
         bottom.semilogx(freq, unwrapped, lw=1)
     top.axhline(0, color="k", lw=0.5)

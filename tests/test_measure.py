@@ -111,6 +111,13 @@ class Loop(unittest.TestCase):
         self.assertAlmostEqual(crossing / (pole * math.sqrt(8.3333 ** 2 - 1)), 1.0, places=2)
         self.assertAlmostEqual(pm, 180 - math.degrees(math.atan(crossing / pole)), places=1)
 
+    def test_unwrap_runs_past_half_a_turn(self):
+        import cmath
+        angles = [-0.5 * k for k in range(12)]
+        phases = measure.unwrap([cmath.rect(2.0, angle) for angle in angles])
+        for want, got in zip(angles, phases):
+            self.assertAlmostEqual(got, want, places=9)
+
     def test_low_gain_fails(self):
         freq, loop = single_pole(0.5, 1e4)
         with self.assertRaises(measure.MeasureError):

@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+from xsymbol import symbol
+
 UNITS = 200
 TAPS = {25: "t_ref", 82: "t_pdlo", 83: "t_set", 84: "t_pdhi", 151: "t_lo", 155: "t_hi"}
 UNIT = "W=25 L=16"
@@ -66,29 +68,10 @@ def schematic():
     return "\n".join(lines) + "\n"
 
 
-def symbol():
-    half = (len(PORTS) + 1) // 2
-    top, bottom = -half / 2 * 20 - 20, half / 2 * 20 + 10
-    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
-             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
-             f"P 4 5 -60 {top} 60 {top} 60 {bottom} -60 {bottom} -60 {top} {{}}"]
-    for index, (name, direction) in enumerate(PORTS):
-        left = index < half
-        x = -80 if left else 80
-        y = ((index if left else index - half) - half / 2) * 20
-        inner = -60 if left else 60
-        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir={direction}}}")
-        lines.append(f"L 4 {x} {y} {inner} {y} {{}}")
-        lines.append(f"T {{{name}}} {inner + (4 if left else -4)} {y - 6} 0 {0 if left else 1} 0.2 0.2 {{}}")
-    lines.append(f"T {{@symname}} 0 {top - 20} 0 0 0.25 0.25 {{hcenter=true}}")
-    lines.append(f"T {{@name}} 0 {bottom + 4} 0 0 0.2 0.2 {{hcenter=true}}")
-    return "\n".join(lines) + "\n"
-
-
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent / "design"
     (folder / "ladder.sch").write_text(schematic())
-    (folder / "ladder.sym").write_text(symbol())
+    (folder / "ladder.sym").write_text(symbol(PORTS))
 
 
 if __name__ == "__main__":
