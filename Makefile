@@ -77,10 +77,17 @@ crossings: netlist layout
 mismatch: netlist layout
 	python3 tools/sweep.py mismatch
 
+# the core and block runs take the cores that the whole circuit leaves idle, so they run
+# beside it at the lowest priority and their reports follow its own
 check: check-schematics netlist layout test
-	signoff run signoff/majlo.toml
-	signoff run signoff/majlo_core.toml
-	signoff run signoff/blocks.toml
+	mkdir -p build/check
+	nice -n 19 signoff run signoff/majlo_core.toml > build/check/majlo_core.txt 2>&1 & core=$$!; \
+	nice -n 19 signoff run signoff/blocks.toml > build/check/blocks.txt 2>&1 & blocks=$$!; \
+	signoff run signoff/majlo.toml; majlo_status=$$?; \
+	wait $$core; core_status=$$?; wait $$blocks; blocks_status=$$?; \
+	echo "signoff run signoff/majlo_core.toml"; cat build/check/majlo_core.txt; \
+	echo "signoff run signoff/blocks.toml"; cat build/check/blocks.txt; \
+	test $$majlo_status -eq 0 -a $$core_status -eq 0 -a $$blocks_status -eq 0
 
 clean:
 	rm -rf build

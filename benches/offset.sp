@@ -35,17 +35,18 @@ xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo d
 .option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-17
 .control
 set num_threads=1
-tran 2n 9.1u 0 5n
+tran 2n 5.1u 0 5n
 
 * input-referred at the pins, with the shunt mismatch taken out and printed apart
-meas tran m_out find v(out) at=9u
-meas tran m_set find v(set) at=8.98u
-meas tran m_pd find v(pd) at=8.98u
+* read at the end of the second sample; the third and fourth read the same within 0.2 uV at ss_cold
+meas tran m_out find v(out) at=5u
+meas tran m_set find v(set) at=4.98u
+meas tran m_pd find v(pd) at=4.98u
 let input_mv = 1e3 * ((m_out - vddc / 2) / 64 - (m_set - m_pd))
 let setpoint_mv = 1e3 * (m_set - m_pd)
 
-* charge that s_dx leaves on x as it freezes x, from the step of x in the last sample (x is about 0.88 pF)
-meas tran t_dx when v(xdut.pdx)=half fall=1 from=7u
+* charge that s_dx leaves on x as it freezes x, from the step of x in the second sample (x is about 0.88 pF)
+meas tran t_dx when v(xdut.pdx)=half fall=1 from=3u
 let t_before = t_dx - 3e-9
 let t_after = t_dx + 2e-9
 meas tran x_before find v(xdut.xamp.x) at=$&t_before

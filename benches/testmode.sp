@@ -60,6 +60,7 @@ xdut vdd 0 clk ibias pd set vref out ten tenb pdn pdnb pdlo pdlob pdhi pdhib set
 
 .csparam vddc={vdd}
 .save v(out) v(dout) v(test_done) v(test_pass) v(xdut.t_pdlo) v(xdut.t_pdhi) v(xdut.t_set) i(vdd)
+.save v(ten) v(pdlo) v(pdhi) v(az_sel) v(hi_sel)
 * vcm_q and vcm_s start at mid-supply, the DC value of their dividers. Without the hint the
 * operating point at sf, 1.98 V, -40 C fell back to a transient op that left vcm_q 0.3 V low on
 * its 40 us time constant (design failure notes, start of the benches at a crossing)
@@ -110,5 +111,11 @@ echo "step_mv = $&step_mv"
 echo "check_low = $&check_low"
 echo "check_high = $&check_high"
 echo "verdict = $&verdict"
+
+* waveforms for the datasheet on the 2 ns grid, after the figures since linearize leaves the tran plot
+set wr_singlescale
+set wr_vecnames
+linearize v(out) v(dout) v(test_done) v(test_pass) v(ten) v(pdlo) v(pdhi) v(az_sel) v(hi_sel)
+wrdata testmode.dat v(out) v(dout) v(test_done) v(test_pass) v(ten) v(pdlo) v(pdhi) v(az_sel) v(hi_sel)
 .endc
 .end

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet plots from the folder that `signoff run signoff/majlo.toml` leaves (build/signoff/majlo/spec).
 
-Usage: doc/plots.py SPEC_FOLDER RUN_NAME. Each plot carries RUN_NAME in its title.
+Usage: doc/plots.py SPEC_FOLDER RUN_NAME [transfer|loop|noise|testmode ...], all four when none is named.
+Each plot carries RUN_NAME in its title.
 """
 import math
 import re
@@ -89,12 +90,63 @@ def plot_noise(spec, run, out):
     fig.savefig(out / "noise_terms.png", dpi=110)
 
 
+def read_columns(path):
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != len(names):
+            raise SystemExit(f"{path}: {len(words)} numbers where the header has {len(names)}")
+        for name, word in zip(names, words):
+            columns[name].append(float(word))
+    return columns
+
+
+def plot_testmode(spec, run, corner, out):
+    folder = spec / "testmode" / corner
+    data = read_columns(folder / "testmode.dat")
+    verdict = re.search(r"^verdict = ([0-9.]+)$", (folder / "run.log").read_text(), re.M)
+    if not verdict:
+        raise SystemExit(f"{folder}: no verdict in the testmode log")
+    time = [t * 1e6 for t in data["time"]]
+    vdd = max(data["v(ten)"])
+    fig, (top, bottom) = figure(f"test mode with the sequencer, {corner}, extracted core, "
+                                f"verdict {'pass' if float(verdict[1]) == 1 else 'fail'}", run, 2)
+    top.plot(time, data["v(out)"], lw=1)
+    for at, label in ((13.0, "low tap"), (17.0, "high tap")):
+        top.axvline(at, color="k", lw=0.5, ls=":")
+        top.text(at, max(data["v(out)"]), label, fontsize=7, ha="right", va="top", rotation=90)
+    top.set_ylabel("out (V)")
+    lines = [("v(ten)", "test_en"), ("v(pdlo)", "pd on low tap"), ("v(pdhi)", "pd on high tap"),
+             ("v(az_sel)", "auto-zero"), ("v(hi_sel)", "high window"), ("v(dout)", "comparator"),
+             ("v(test_done)", "test_done"), ("v(test_pass)", "test_pass")]
+    for index, (name, label) in enumerate(lines):
+        level = len(lines) - 1 - index
+        bottom.plot(time, [level * 1.5 + v / vdd for v in data[name]], lw=1)
+        bottom.text(-0.3, level * 1.5 + 0.3, label, fontsize=7, ha="right")
+    bottom.set_yticks([])
+    bottom.set_xlabel("time (us)")
+    bottom.set_xlim(-4.5, time[-1])
+    top.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "test_mode.png", dpi=110)
+
+
 def main():
     spec, run = Path(sys.argv[1]), sys.argv[2]
     out = ROOT / "doc"
-    plot_transfer(spec, run, out)
-    plot_loop(spec, run, "ff_cold", out)
-    plot_noise(spec, run, out)
+    plots = {
+        "transfer": lambda: plot_transfer(spec, run, out),
+        "loop": lambda: plot_loop(spec, run, "ff_cold", out),
+        "noise": lambda: plot_noise(spec, run, out),
+        "testmode": lambda: plot_testmode(spec, run, "tt", out),
+    }
+    chosen = sys.argv[3:] or list(plots)
+    for name in chosen:
+        if name not in plots:
+            raise SystemExit(f"no plot {name}; choose from {', '.join(plots)}")
+        plots[name]()
 
 
 if __name__ == "__main__":
