@@ -224,12 +224,16 @@ Curves
 
    The drawn core, 209.39 x 124.72 um: the OTA on the left and the capacitor array on the right.
 
-The plots are made by ``make plots`` (doc/plots.py and doc/plot_layout.py) from the last ``signoff run`` of signoff/majlo.toml, outside CI; each names its run in its title.
+The plots are made by ``make plots`` (doc/plots.py and doc/plot_layout.py) from the last ``signoff run`` of signoff/majlo.toml, outside CI; each names its run in its title. ``doc/plots.py FOLDER RUN testmode`` draws the test-mode plot alone from a ``signoff sim`` folder.
 
 Production test
 ---------------
 
 With test_en high the sequencer (doc/sequencer.rst) switches the ladder in, holds set on the middle tap and steps pd from 6 mV below it to 6 mV above it, so a good die's output falls by 768 mV. The comparator auto-zeroes on the first output, then compares the step with the low window tap (63/64 of the nominal step) and with the high window tap (65/64). Each check is repeated and decided by majority, and test_pass is valid when test_done rises. The window is ratiometric to vref. The sequencer runs on the amplifier's phase 1.
+
+.. figure:: test_mode.png
+
+   A test-mode sequence at tt with the sequencer in Icarus and its selects through kit cells: entry from normal operation, the ladder switched in, pd on the low tap, the auto-zero, the step to the high tap, the low-window and high-window decisions, and the verdict. The output step between the two marked samples is 64 times the tap step within 0.25 %.
 
 Limits not met
 --------------

@@ -114,7 +114,7 @@ def plot_testmode(spec, run, corner, out):
     fig, (top, bottom) = figure(f"test mode with the sequencer, {corner}, extracted core, "
                                 f"verdict {'pass' if float(verdict[1]) == 1 else 'fail'}", run, 2)
     top.plot(time, data["v(out)"], lw=1)
-    for at, label in ((13.0, "low tap"), (17.0, "high tap")):
+    for at, label in ((13.0, "before the step"), (17.0, "after the step")):
         top.axvline(at, color="k", lw=0.5, ls=":")
         top.text(at, max(data["v(out)"]), label, fontsize=7, ha="right", va="top", rotation=90)
     top.set_ylabel("out (V)")
