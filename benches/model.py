@@ -163,7 +163,7 @@ def transfer_deck(header, netlist):
         " v(xdut.pug) v(xdut.pcmp)",
         "* the same start and solver settings as the transfer bench, for the same reasons",
         ".nodeset v(xdut.vcm_q)={vdd/2} v(xdut.vcm_s)={vdd/2}",
-        ".option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-17",
+        ".option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-15",
         ".control",
         "set num_threads=1",
         "op",

@@ -31,8 +31,9 @@ xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo d
 * its 40 us time constant (design failure notes, start of the benches at a crossing)
 .nodeset v(xdut.vcm_q)={vdd/2} v(xdut.vcm_s)={vdd/2}
 * gear integration and reltol 1e-4: with trapezoidal steps and reltol 1e-3 the floating x and j
-* islands carried a few hundred uV of solver ringing and error, read as about 2 % of gain error
-.option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-17
+* islands carried a few hundred uV of solver ringing and error, read as about 2 % of gain error.
+* chgtol 1e-17 gave the same figures as 1e-15 within 10 uV at out, in twice the time
+.option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-15
 .control
 set num_threads=1
 tran 2n 5.1u 0 5n

@@ -164,3 +164,8 @@ The whole-circuit crossings at sf, 1.98 V, -40 C gave function 22.8 % and gain_e
 Sequencer clock counted twice
 -----------------------------
 In the first testmode run with the sequencer in Icarus the test ran at two states per sample: pd went to the low tap together with the ladder, and the verdict was a fail with no output step (testmode bench, tt: step_error_pct = -100, verdict = 0). The bridge from phase 1 into Icarus had separate low and high thresholds (0.4 and 0.6 of vdd), so every rising edge passed through an unknown level, and Icarus counts both 0 to x and x to 1 as rising edges. Every bridge into the sequencer now has one threshold at vdd/2, behind a kit buffer that gives it a clean edge.
+
+Run time of the whole-circuit benches
+-------------------------------------
+
+The clean-clone CI run of commit 33f8ae6 took 37 min 54 s on 8 cores, past the 30 minutes that CI aims at. The testmode bench alone took about 1060 s a corner, and the spec group of signoff/majlo.toml waited for it. Most time points of every whole-circuit run fell in the first tens of ns after each phase edge, where chgtol 1e-17 held the steps to tens of ps, and ngspice spent about 70 % of the run evaluating devices. chgtol is now 1e-15, ten times below ngspice's default, with gear, reltol 1e-4, vntol 1e-8 and abstol 1e-14 unchanged. Against 1e-17, the transfer bench at tt and at ss_hot gave the gain error within 0.001 % and the worst error and recovery figures within 0.003 % of 384 mV (about 10 uV at out) with half the time points, an offset sample at ss_cold gave the input offset within 0.1 uV, and the testmode bench at tt gave the step error within 0.001 % and the same verdict in 413 s instead of 865 s (runs by hand of the decks that signoff wrote for commit 33f8ae6 and 714133d, with signoff's ngspice settings). The offset bench now reads the end of the second sample instead of the fourth, which gave the same input offset within 0.2 uV on two mismatch samples at ss_cold (signoff sim signoff/majlo.toml offset --corner ss_cold --samples 2, commit 714133d). The core and block configurations run beside the whole circuit at the lowest priority, on the cores that its last benches leave idle.
