@@ -61,7 +61,8 @@ T {boosted, matched to mnc1} 2160 -345 0 0 0.2 0.2 {}
 T {14 uA, vov 0.24 V keeps its
 noise low, small gate for the pole} 1240 -85 0 1 0.2 0.2 {}
 T {matched to mn1} 2160 -85 0 0 0.2 0.2 {}
-T {2 uA fold source} 2790 -785 0 1 0.2 0.2 {}
+T {2 uA fold source, long so the
+booster keeps its gain at out high} 2790 -785 0 1 0.2 0.2 {}
 T {matched to mbs1} 3710 -785 0 0 0.2 0.2 {}
 T {1 uA at the mpc density} 2790 -585 0 1 0.2 0.2 {}
 T {matched to mbc1} 3710 -585 0 0 0.2 0.2 {}
@@ -258,8 +259,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4850 -240 0 0 {name=cgn W=5 L=5 MF=1 model=cap
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3240 -250 0 0 {name=mbt2 W=2 L=1 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 3140 -440 0 0 {name=mbi3 W=4 L=1 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 3380 -440 0 1 {name=mbi4 W=4 L=1 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2820 -820 0 1 {name=mbs1 W=3.6 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 3680 -820 0 0 {name=mbs2 W=3.6 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2820 -820 0 1 {name=mbs1 W=7.2 L=2 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 3680 -820 0 0 {name=mbs2 W=7.2 L=2 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2820 -620 0 1 {name=mbc1 W=3 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3680 -620 0 0 {name=mbc2 W=3 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2820 -120 0 1 {name=mbl3 W=1 L=4 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}

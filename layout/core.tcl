@@ -30,8 +30,8 @@ set mos {
     mbt2  nfet_01v8_lvt  tb2   ibias vss    2    1    1
     mbi3  nfet_01v8      bf1   zp    tb2    4    1    1
     mbi4  nfet_01v8      bf2   fp2   tb2    4    1    1
-    mbs1  pfet_01v8      bf1   vbp   vdd    3.6  1    1
-    mbs2  pfet_01v8      bf2   vbp   vdd    3.6  1    1
+    mbs1  pfet_01v8      bf1   vbp   vdd    7.2  2    1
+    mbs2  pfet_01v8      bf2   vbp   vdd    7.2  2    1
     mbc1  pfet_01v8_lvt  bo1   vcp   bf1    3    0.5  1
     mbc2  pfet_01v8_lvt  gp    vcp   bf2    3    0.5  1
     mbl3  nfet_01v8      bo1   bo1   vss    1    4    1
