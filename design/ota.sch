@@ -37,8 +37,8 @@ T {2.5 uA for the pmos cascode
 bias} 610 -85 0 0 0.2 0.2 {}
 T {same density as mpc1 and
 mpc2} 590 -585 0 1 0.2 0.2 {}
-T {fold source vds 0.23 V at ss_hot, on vcp
-with mb4 so it tracks the pmos overdrive} 615 -780 0 0 0.2 0.2 {}
+T {fold source vds, 0.2 V at ss_hot,
+leaves mpc2 its vdsat at out high} 615 -780 0 0 0.2 0.2 {}
 T {3 uA for the nmos cascode
 bias} 860 -785 0 0 0.2 0.2 {}
 T {same density as mnc1 and
@@ -61,8 +61,7 @@ T {boosted, matched to mnc1} 2160 -345 0 0 0.2 0.2 {}
 T {14 uA, vov 0.24 V keeps its
 noise low, small gate for the pole} 1240 -85 0 1 0.2 0.2 {}
 T {matched to mn1} 2160 -85 0 0 0.2 0.2 {}
-T {2 uA fold source, long so the
-booster keeps its gain at out high} 2790 -785 0 1 0.2 0.2 {}
+T {2 uA fold source} 2790 -785 0 1 0.2 0.2 {}
 T {matched to mbs1} 3710 -785 0 0 0.2 0.2 {}
 T {1 uA at the mpc density} 2790 -585 0 1 0.2 0.2 {}
 T {matched to mbc1} 3710 -585 0 0 0.2 0.2 {}
@@ -99,7 +98,6 @@ N 350 -790 350 -740 {}
 N 350 -740 350 -150 {}
 N 350 -90 350 0 {}
 N 600 -850 600 -900 {}
-N 640 -820 680 -820 {}
 N 600 -790 600 -720 {}
 N 600 -720 600 -650 {}
 N 600 -720 660 -720 {}
@@ -236,7 +234,7 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 330 -120 0 0 {name=mb1 W=5 L=1 nf=1 mult=1 b
 C {sky130_fd_pr/pfet3_01v8.sym} 370 -820 0 1 {name=mb2 W=9.2 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 580 -120 0 0 {name=mb3 W=2.5 L=1 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 620 -620 0 1 {name=mb4 W=14.4 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 620 -820 0 1 {name=mz W=2 L=1 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 -820 0 0 {name=rb1 W=0.35 L=78 mult=1 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 830 -820 0 0 {name=mb5 W=4.6 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 870 -380 0 1 {name=mb6 W=3.5 L=0.5 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 850 -120 2 1 {name=rb2 W=0.35 L=70 mult=1 model=res_high_po spiceprefix=X}
@@ -260,8 +258,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4850 -240 0 0 {name=cgn W=5 L=5 MF=1 model=cap
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3240 -250 0 0 {name=mbt2 W=2 L=1 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 3140 -440 0 0 {name=mbi3 W=4 L=1 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 3380 -440 0 1 {name=mbi4 W=4 L=1 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2820 -820 0 1 {name=mbs1 W=5.4 L=1.5 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 3680 -820 0 0 {name=mbs2 W=5.4 L=1.5 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2820 -820 0 1 {name=mbs1 W=3.6 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 3680 -820 0 0 {name=mbs2 W=3.6 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2820 -620 0 1 {name=mbc1 W=3 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3680 -620 0 0 {name=mbc2 W=3 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2820 -120 0 1 {name=mbl3 W=1 L=4 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
@@ -270,7 +268,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 -440 0 0 {name=cgp W=6 L=6 MF=1 model=cap
 C {lab_wire.sym} 400 -740 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 660 -720 0 1 {name=l2 lab=zp}
 C {lab_wire.sym} 650 -540 0 0 {name=l3 lab=vcp}
-C {lab_pin.sym} 680 -820 0 1 {name=l4 lab=vcp}
+C {lab_pin.sym} 580 -820 0 0 {name=l4 lab=vss}
 C {lab_pin.sym} 520 -120 0 0 {name=l5 lab=ibias}
 C {lab_pin.sym} 770 -820 0 0 {name=l6 lab=vbp}
 C {lab_wire.sym} 900 -460 0 0 {name=l7 lab=vcn}

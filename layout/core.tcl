@@ -9,7 +9,6 @@ set mos {
     mb2   pfet_01v8      vbp   vbp   vdd    9.2  1    1
     mb3   nfet_01v8_lvt  vcp   ibias vss    2.5  1    1
     mb4   pfet_01v8_lvt  vcp   vcp   zp     14.4 0.5  1
-    mz    pfet_01v8_lvt  zp    vcp   vdd    2    1    1
     mb5   pfet_01v8      vcn   vbp   vdd    4.6  1    1
     mb6   nfet_01v8_lvt  vcn   vcn   yn     3.5  0.5  1
     mt    nfet_01v8_lvt  tail  ibias vss    60   1    6
@@ -31,8 +30,8 @@ set mos {
     mbt2  nfet_01v8_lvt  tb2   ibias vss    2    1    1
     mbi3  nfet_01v8      bf1   zp    tb2    4    1    1
     mbi4  nfet_01v8      bf2   fp2   tb2    4    1    1
-    mbs1  pfet_01v8      bf1   vbp   vdd    5.4  1.5  1
-    mbs2  pfet_01v8      bf2   vbp   vdd    5.4  1.5  1
+    mbs1  pfet_01v8      bf1   vbp   vdd    3.6  1    1
+    mbs2  pfet_01v8      bf2   vbp   vdd    3.6  1    1
     mbc1  pfet_01v8_lvt  bo1   vcp   bf1    3    0.5  1
     mbc2  pfet_01v8_lvt  gp    vcp   bf2    3    0.5  1
     mbl3  nfet_01v8      bo1   bo1   vss    1    4    1
@@ -44,9 +43,10 @@ set mos {
 # ota res_high_po resistors (body on vss) and mim capacitors (bottom plate on vss)
 # A resistor is drawn as a stack of equal sections joined in series, first end at the bottom.
 # Each section brings its own contact heads, so three sections simulate about 2.5% above one
-# straight device of the same length.
+# straight device of the same length. One straight rb1 would set the ota width at 82 um.
 #   name  ends     w     l   sections
 set resistors {
+    rb1   vdd zp   0.35  78  3
     rb2   vss yn   0.35  70  3
 }
 #   name  top  w  l
@@ -60,10 +60,10 @@ set ota_caps {
 set nmos_rows {
     {{single mt} {pair m1 m2} {pair mn1 mn2} {single mnc1} {single mnc2} {pair mbl1 mbl2}}
     {{single mb0} {single mb1} {single mb3} {single mbt2} {single mb6} {cap mcz} {pair mbi3 mbi4} {pair mbl3 mbl4}}
-    {{res rb2}}
+    {{res rb1} {res rb2}}
 }
 set pmos_rows {
-    {{pair mbs1 mbs2} {cap mcy} {pair mbi1 mbi2} {single mbc1} {single mbc2} {single mb2} {single mb5} {single mb4} {single mz} {single mbt1}}
+    {{pair mbs1 mbs2} {cap mcy} {pair mbi1 mbi2} {single mbc1} {single mbc2} {single mb2} {single mb5} {single mb4} {single mbt1}}
     {{single mpc1} {single mpc2} {pair mp1 mp2}}
 }
 
