@@ -20,11 +20,11 @@ T {42 uA} 2140 -775 0 1 0.3 0.3 {}
 T {14 uA} 1260 -570 0 0 0.3 0.3 {}
 T {14 uA} 2140 -570 0 1 0.3 0.3 {}
 T {57 uA} 1720 -350 0 0 0.3 0.3 {}
-T {3.5 uA} 2810 -775 0 0 0.3 0.3 {}
-T {3.5 uA} 3690 -775 0 1 0.3 0.3 {}
-T {1.75 uA} 2810 -570 0 0 0.3 0.3 {}
-T {1.75 uA} 3690 -570 0 1 0.3 0.3 {}
-T {3.5 uA} 3270 -350 0 0 0.3 0.3 {}
+T {2 uA} 2810 -775 0 0 0.3 0.3 {}
+T {2 uA} 3690 -775 0 1 0.3 0.3 {}
+T {1 uA} 2810 -570 0 0 0.3 0.3 {}
+T {1 uA} 3690 -570 0 1 0.3 0.3 {}
+T {2 uA} 3270 -350 0 0 0.3 0.3 {}
 T {2 uA} 4460 -750 0 0 0.3 0.3 {}
 T {1 uA} 4260 -440 0 0 0.3 0.3 {}
 T {1 uA} 4640 -440 0 1 0.3 0.3 {}
@@ -61,8 +61,7 @@ T {boosted, matched to mnc1} 2160 -345 0 0 0.2 0.2 {}
 T {14 uA, vov 0.24 V keeps its
 noise low, small gate for the pole} 1240 -85 0 1 0.2 0.2 {}
 T {matched to mn1} 2160 -85 0 0 0.2 0.2 {}
-T {3.5 uA fold source, so gp slews back
-faster after an overload} 2790 -785 0 1 0.2 0.2 {}
+T {2 uA fold source} 2790 -785 0 1 0.2 0.2 {}
 T {matched to mbs1} 3710 -785 0 0 0.2 0.2 {}
 T {1 uA at the mpc density} 2790 -585 0 1 0.2 0.2 {}
 T {matched to mbc1} 3710 -585 0 0 0.2 0.2 {}
@@ -70,7 +69,7 @@ T {long for gain at out high} 2790 -85 0 1 0.2 0.2 {}
 T {matched to mbl3} 3710 -85 0 0 0.2 0.2 {}
 T {reference side} 3130 -405 0 1 0.2 0.2 {}
 T {inverting side senses fp2} 3390 -405 0 0 0.2 0.2 {}
-T {3.5 uA tail} 3270 -215 0 0 0.2 0.2 {}
+T {2 uA tail} 3270 -215 0 0 0.2 0.2 {}
 T {holds the booster crossover
 well under its mirror pole} 3915 -400 0 0 0.2 0.2 {}
 T {2 uA tail} 4460 -785 0 0 0.2 0.2 {}
@@ -256,16 +255,16 @@ C {sky130_fd_pr/pfet3_01v8.sym} 4670 -560 0 1 {name=mbi2 W=4 L=1 nf=1 mult=1 bod
 C {sky130_fd_pr/nfet3_01v8.sym} 4270 -120 0 1 {name=mbl1 W=1 L=2 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 4630 -120 0 0 {name=mbl2 W=1 L=2 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4850 -240 0 0 {name=cgn W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3240 -250 0 0 {name=mbt2 W=3.5 L=1 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 3140 -440 0 0 {name=mbi3 W=7 L=1 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 3380 -440 0 1 {name=mbi4 W=7 L=1 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2820 -820 0 1 {name=mbs1 W=6.3 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 3680 -820 0 0 {name=mbs2 W=6.3 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2820 -620 0 1 {name=mbc1 W=5.25 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3680 -620 0 0 {name=mbc2 W=5.25 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2820 -120 0 1 {name=mbl3 W=1.75 L=4 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 3680 -120 0 0 {name=mbl4 W=1.75 L=4 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 -440 0 0 {name=cgp W=6.5 L=6.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3240 -250 0 0 {name=mbt2 W=2 L=1 nf=1 mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 3140 -440 0 0 {name=mbi3 W=4 L=1 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 3380 -440 0 1 {name=mbi4 W=4 L=1 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2820 -820 0 1 {name=mbs1 W=3.6 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 3680 -820 0 0 {name=mbs2 W=3.6 L=1 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2820 -620 0 1 {name=mbc1 W=3 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3680 -620 0 0 {name=mbc2 W=3 L=0.5 nf=1 mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2820 -120 0 1 {name=mbl3 W=1 L=4 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 3680 -120 0 0 {name=mbl4 W=1 L=4 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 -440 0 0 {name=cgp W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_wire.sym} 400 -740 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 660 -720 0 1 {name=l2 lab=zp}
 C {lab_wire.sym} 650 -540 0 0 {name=l3 lab=vcp}

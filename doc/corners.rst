@@ -35,7 +35,7 @@ Run: ``make crossings``, block part (build/sweeps/crossings_blocks), on the sche
      - at least 84 dB
      - 76.0 dB
      - ss_hot_low_rc
-     - listed. The cascode references zp and yn are resistor drops, so with low R against ss devices the fold sources leave saturation. Triode MOS references in place of rb1 and rb2 were tried once and gave 37 dB at ss_hot, worse.
+     - listed. The cascode references zp and yn are resistor drops, so with low R against ss devices the fold sources leave saturation. Triode MOS references in place of rb1 and rb2 were tried once and gave 37 dB at ss_hot, worse. Four more attempts are in OTA gain at the hot crossings, below.
    * - tgate_ron
      - at most 5 kohm
      - 5.35 kohm
@@ -63,6 +63,85 @@ Run: ``make crossings``, block part (build/sweeps/crossings_blocks), on the sche
      - listed. The gated comparator's off current grows with the leakage of fast devices at 85 C.
 
 The phase margin of the amplifier's networks on the schematic was 74.7 deg or more at every crossing (with Cm at one unit; the extracted figures are below), and the clock generator's rows all held, the reset lasting 272 ns at its shortest (ss_hot_low_rc).
+
+OTA gain at the hot crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ota bench rerun at the seven crossings on commit 33f8ae6 missed the gain row at three of them, each at out = vdd/2 + 0.48 V: 75.98 dB at ss_hot_low_rc, 78.55 dB at fs_hot_low and 82.94 dB at ff_hot_low. The causes are in the design failure notes (OTA gain at out high in the hot crossings). Each attempt below changes design/ota.sch, and the figure is the lowest gain over the five output levels. Figures marked "by hand" come from the gain part of the ota bench run alone in ngspice on the attempt's netlist, with the corner files and start-up settings that signoff uses (they give 75.98, 78.55 and 82.94 dB for commit 33f8ae6, as signoff does). The others come from ``signoff sim`` of the ota and boost_loop benches on signoff/blocks.toml for the four corners, and on the configuration that ``tools/sweep.py crossings --config blocks`` writes, cut down to those two benches, for the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Commit
+     - ss_hot_low_rc
+     - fs_hot_low
+     - ff_hot_low
+     - Four corners, worst
+     - booster_pm, worst
+   * - none (rb1 carries 2.5 uA, mbs1 and mbs2 at 3.6/1)
+     - 33f8ae6
+     - 75.98 dB
+     - 78.55 dB
+     - 82.94 dB
+     - 84.54 dB (ss_hot)
+     - 71.8 deg (ff_cold, by hand)
+   * - 1. rb1 replaced by mz, a 2/1 low-threshold pfet on vcp stacked under mb4
+     - by hand, not committed
+     - 84.85 dB
+     - 81.05 dB
+     - 83.05 dB
+     - 85.17 dB (ss_hot, by hand)
+     - 71.5 deg (ff_cold, by hand)
+   * - 2. mbs1 and mbs2 at 7.2/2
+     - 65562c2
+     - 85.94 dB, by hand
+     - 86.87 dB, by hand
+     - 85.82 dB, by hand
+     - 86.61 dB (ss_hot)
+     - 61.5 deg (ff_cold), 64.0 deg at the crossings
+   * - 3. mbs1 and mbs2 at 5.4/1.5
+     - by hand, not committed
+     - 82.08 dB
+     - 86.17 dB
+     - 85.62 dB
+     - 86.40 dB (ss_hot, by hand)
+     - 66.5 deg (ff_cold, by hand)
+   * - 4. attempts 1 and 3 together
+     - 942f8ae
+     - 88.96 dB
+     - 86.42 dB
+     - 85.53 dB
+     - 86.30 dB (ss_hot)
+     - 66.55 deg (ff_cold), 68.15 deg at the crossings
+
+Attempts 2 and 4 hold the gain row at all seven crossings (attempt 4 from 85.53 to 107.25 dB), and ota_ugf, ota_slew, ota_cin and ota_current stayed met at the four corners and the crossings (attempt 4 draws 111.7 uA at tt). Attempt 4 was drawn into layout/core.tcl, with DRC, LVS and extraction clean (``signoff run signoff/majlo_core.toml --only drc,lvs,pex``, core 210.71 x 123.52 um). Both were then run in the whole circuit with the core extracted, and both slowed the recovery from the lower-rail overload:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transfer run
+     - Commit 33f8ae6
+     - Attempt 2 (65562c2)
+     - Attempt 4 (942f8ae)
+   * - ss_hot: function, recovery_low
+     - 0.745 %, 0.062 %
+     - 1.728 %, 1.728 %
+     - 0.715 %, 0.318 %
+   * - tt: function_typ, recovery_low
+     - 0.318 %, 0.009 %
+     - not run
+     - 0.341 %, 0.318 %
+   * - sf_cold_high: recovery_low
+     - 1.613 %
+     - not run
+     - 3.228 %
+   * - x residue before the freeze, worst of the stair
+     - 1.2 uV (tt and ss_hot)
+     - 10.4 uV (ss_hot)
+     - 12.1 uV (tt), 17.3 uV (sf_cold_high)
+
+Attempt 2 missed function at ss_hot. Attempt 4 kept every row of the four corners that ran, but doubled the miss of recovery_low at sf_cold_high, which the whole circuit shows, to mend a block budget whose miss the whole circuit does not show (gain_error stayed within 0.14 % at every crossing). The design stays at commit 33f8ae6's, and ota_gain stays listed with 75.98 dB at ss_hot_low_rc. With attempt 4 the operating point of the transfer deck at sf_cold_high also fell back to a transient op (vcm_q 290 mV low at the start) unless the deck allowed 1000 Newton iterations (itl1); the 3.228 % above was run with that option added to the deck, which was taken out again with attempt 4. The runs were ``signoff sim signoff/majlo.toml transfer --corner ss_hot`` (and tt), and the sf_cold_high crossing on the configuration that ``tools/sweep.py crossings --config majlo`` writes, cut down to the transfer bench. The figures of commit 33f8ae6 at ss_hot and tt come from the same commands on a clean export of that commit.
 
 Whole circuit
 ~~~~~~~~~~~~~
@@ -130,6 +209,39 @@ Run: ``python3 tools/sweep.py crossings --config majlo`` (build/sweeps/crossings
      - 0.506
 
 The one miss is the first sample after the lower-rail overload at sf, 1.98 V, -40 C: 6.2 mV at out (1.61 % of 384 mV), where ss_cold, the worst corner of the specification, leaves 0.60 %. It is listed in signoff/pending as crossings:recovery_low and not mended here. In the same rerun vcm_q stood 1.0 to 1.5 mV below vdd/2 at the first input of the stair at sf_hot_low, sf_cold_high, fs_cold_high and ff_cold_high_rc, left by the laser-off overload before it (design failure notes, overload charge on vcm_q), and drifting back with its 40 us time constant.
+
+The recovery miss was run again on commit 33f8ae6 with the transfer bench alone at sf_cold_high (the configuration that ``tools/sweep.py crossings --config majlo`` writes, cut down to that bench and crossing). It gave 1.613 % with the core extracted, as before, and 0.801 % with ``--schematic``, so the drawn core doubles it. Its cause is in the design failure notes (recovery after the lower-rail overload at sf, 1.98 V, -40 C). Three design changes of the ota were run on the same command with the changed core drawn, LVS clean and extracted, and each was also run at ss_hot on signoff/majlo.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Commit
+     - recovery_low at sf_cold_high
+     - At ss_hot: function, recovery_low
+     - booster_pm, worst (by hand)
+   * - none
+     - 33f8ae6
+     - 1.613 %
+     - 0.745 %, 0.062 %
+     - 71.8 deg (ff_cold)
+   * - A. pmos booster at 1.5 times its current (mbt2, mbi3, mbi4, mbs1, mbs2, mbc1, mbc2, mbl3 and mbl4 widened by 1.5)
+     - f73d1a6
+     - 1.193 %
+     - 0.739 %, 0.155 %
+     - 63.7 deg (ff_cold)
+   * - B. pmos booster at 1.75 times its current, cgp 6.5 x 6.5 um
+     - 4fa562e
+     - 1.226 %
+     - 0.731 %, 0.175 %
+     - 61.2 deg (ff_cold)
+   * - C. mz in place of rb1 and mbs1 and mbs2 at 5.4/1.5 (attempt 4 of the ota gain, above)
+     - 942f8ae
+     - 3.228 %
+     - 0.715 %, 0.318 %
+     - 66.55 deg (ff_cold, signoff)
+
+A faster pmos booster takes the error from 1.61 % to 1.19 %, and more current than 1.5 times gains nothing further while the booster loop loses margin, so the rest does not come from the booster. None meets 1 %, and none was kept: the design stays at commit 33f8ae6's, with recovery_low listed at 1.613 % and 1.193 % as the best of the attempts. Twice the current without a larger cgp left the booster loop at 56.7 deg at ff_cold (by hand), and was not run in the whole circuit.
 
 Mismatch
 --------

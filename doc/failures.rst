@@ -164,3 +164,17 @@ The whole-circuit crossings at sf, 1.98 V, -40 C gave function 22.8 % and gain_e
 Sequencer clock counted twice
 -----------------------------
 In the first testmode run with the sequencer in Icarus the test ran at two states per sample: pd went to the low tap together with the ladder, and the verdict was a fail with no output step (testmode bench, tt: step_error_pct = -100, verdict = 0). The bridge from phase 1 into Icarus had separate low and high thresholds (0.4 and 0.6 of vdd), so every rising edge passed through an unknown level, and Icarus counts both 0 to x and x to 1 as rising edges. Every bridge into the sequencer now has one threshold at vdd/2, behind a kit buffer that gives it a clean edge.
+
+OTA gain at out high in the hot crossings
+-----------------------------------------
+The ota bench at the crossings gave 75.98 dB at ss_hot_low_rc, 78.55 dB at fs_hot_low and 82.94 dB at ff_hot_low against 84 dB, each at out = vdd/2 + 0.48 V (ota bench at the seven crossings, commit 33f8ae6). At 1.62 V that output leaves 0.33 V for mp2 and mpc2. There are two causes. zp is the drop of 2.5 uA across rb1, so at low R it gives mp2 0.16 V against a vdsat of 0.14 V at ss and 85 C, and the gain at out high falls by 8 dB. At the crossings with fast nmos at 85 C, mpc2 is in triode at out high for any zp, and the output resistance then rests on the gain of the pmos booster, whose current sources mbs1 and mbs2 (3.6/1) run at a gm/gds of about 20. Runs by hand with zp held by an ideal source from 0.18 to 0.26 V left fs_hot_low below 81 dB.
+
+A stacked reference (mz, a 2/1 low-threshold pfet on vcp under mb4, in place of rb1) follows the pmos overdrive and puts 0.229 V on the fold sources at ss and 85 C whatever the resistor corner. Longer booster current sources raise the booster's gain. Together (commit 942f8ae, drawn and LVS clean) they hold 85.5 dB or more at every crossing, but the larger current sources slow the booster (booster_pm 66.5 deg at ff_cold against 71.8 deg), and the whole circuit recovers later from the lower-rail overload: recovery_low 3.23 % at sf, 1.98 V, -40 C against 1.61 %, and 0.318 % at tt against 0.009 % (transfer bench, core extracted). With 7.2/2 current sources alone, booster_pm fell to 61.5 deg and function reached 1.73 % at ss_hot. Neither was kept, since the gain miss does not reach the whole circuit (gain_error within 0.14 % at every crossing) and the recovery miss does. The attempts and their runs are in the crossings record. A booster with twice the current would slew faster, but its loop fell to 50.9 deg at ff_cold (by hand). A larger cgp to restore the margin was not simulated, since it would take the speed back.
+
+Recovery after the lower-rail overload at sf, 1.98 V, -40 C
+------------------------------------------------------------
+The first zero-input sample after the lower-rail overload comes out 6.2 mV high (recovery_low 1.61 %) at sf, 1.98 V, -40 C with the core extracted, and 0.80 % on the schematic (transfer bench at that crossing, commit 33f8ae6). The transfer deck was run by hand at that crossing with out, x, j, d, r, vcm_q, vcm_s, s1 and the inner nets of the extracted ota saved, and sample 13 was compared with sample 8, the zero-input sample of the stair. The inputs agree within 2 uV. The error has two parts.
+
+In the overload the pair's 57 uA exceeds the 42 uA of the fold source, fp2 falls to 0.33 V, and the pmos booster drives gp to the rail. In the reset gp slews back at the booster's 2 uA into the gate of mpc2 and cgp, which takes 150 to 200 ns, so out reaches mid-supply late and the kick of the reset on vcm_s comes late. When s_j opens vcm_s is still 0.14 mV off, and j keeps it (reset kick held on j), which gives about 1.1 mV at out. Then, through phase 1, x - vcm_q starts 45 uV away from sample 8 and decays with a time constant of 150 to 250 ns, to 4 uV at the end of phase 1, while d1 and fp1 settle with it. The phase-1 loop puts that on out1 (0.64 mV at the end of phase 1) and phase 2 multiplies it by 8, about 5 mV. The ota alone, driven into the same overload and released into unity gain, settles within 0.3 uV in 200 ns (by hand), so the tail needs the phase-1 network and the extracted wiring of the core.
+
+Part of the error follows the speed of the pmos booster. Attempts on the ota gain with larger booster current sources made it 1.73 % at ss_hot (0.06 % before) and 3.23 % at this crossing (OTA gain at out high in the hot crossings). A pmos booster with 1.5 times its current brought it to 1.19 %, and 1.75 times with a larger cgp to 1.23 % (attempts in the crossings record), so about 1.2 % is left that a faster booster does not reach, and the booster loop's margin falls to 63.7 and 61.2 deg. None of these was kept. Keeping fp2 from collapsing needs fold sources above the tail current, about 30 uA more, which would take the ota to about 142 uA against its 120 uA budget. A later s_j opening shortens phase 1, which already limits function at ss_hot.

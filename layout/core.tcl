@@ -27,15 +27,15 @@ set mos {
     mbi2  pfet_01v8      gn    sn2   tb1    4    1    1
     mbl1  nfet_01v8      bd1   bd1   vss    1    2    1
     mbl2  nfet_01v8      gn    bd1   vss    1    2    1
-    mbt2  nfet_01v8_lvt  tb2   ibias vss    3.5  1    1
-    mbi3  nfet_01v8      bf1   zp    tb2    7    1    1
-    mbi4  nfet_01v8      bf2   fp2   tb2    7    1    1
-    mbs1  pfet_01v8      bf1   vbp   vdd    6.3  1    1
-    mbs2  pfet_01v8      bf2   vbp   vdd    6.3  1    1
-    mbc1  pfet_01v8_lvt  bo1   vcp   bf1    5.25 0.5  1
-    mbc2  pfet_01v8_lvt  gp    vcp   bf2    5.25 0.5  1
-    mbl3  nfet_01v8      bo1   bo1   vss    1.75 4    1
-    mbl4  nfet_01v8      gp    bo1   vss    1.75 4    1
+    mbt2  nfet_01v8_lvt  tb2   ibias vss    2    1    1
+    mbi3  nfet_01v8      bf1   zp    tb2    4    1    1
+    mbi4  nfet_01v8      bf2   fp2   tb2    4    1    1
+    mbs1  pfet_01v8      bf1   vbp   vdd    3.6  1    1
+    mbs2  pfet_01v8      bf2   vbp   vdd    3.6  1    1
+    mbc1  pfet_01v8_lvt  bo1   vcp   bf1    3    0.5  1
+    mbc2  pfet_01v8_lvt  gp    vcp   bf2    3    0.5  1
+    mbl3  nfet_01v8      bo1   bo1   vss    1    4    1
+    mbl4  nfet_01v8      gp    bo1   vss    1    4    1
     mcz   nfet_01v8      vss   zp    vss    8    8    1
     mcy   pfet_01v8      vdd   yn    vdd    8    8    1
 }
@@ -52,7 +52,7 @@ set resistors {
 #   name  top  w  l
 set ota_caps {
     cgn   gn   5  5
-    cgp   gp   6.5  6.5
+    cgp   gp   6  6
 }
 
 # ota rows, bottom to top. A pair is interdigitated, with a common centroid where nf allows.
