@@ -175,6 +175,6 @@ Recovery after the lower-rail overload at sf, 1.98 V, -40 C
 ------------------------------------------------------------
 The first zero-input sample after the lower-rail overload comes out 6.2 mV high (recovery_low 1.61 %) at sf, 1.98 V, -40 C with the core extracted, and 0.80 % on the schematic (transfer bench at that crossing, commit 33f8ae6). The transfer deck was run by hand at that crossing with out, x, j, d, r, vcm_q, vcm_s, s1 and the inner nets of the extracted ota saved, and sample 13 was compared with sample 8, the zero-input sample of the stair. The inputs agree within 2 uV. The error has two parts.
 
-In the overload the pair's 57 uA exceeds the 42 uA of the fold source, fp2 falls to 0.33 V, and the pmos booster drives gp to the rail. In the reset gp slews back at the booster's 2 uA into the gate of mpc2 and cgp, which takes 150 to 200 ns, so out reaches mid-supply late and the kick of the reset on vcm_s comes late. When s_j opens vcm_s is still 0.14 mV off, and j keeps it (reset kick held on j), which gives about 1.1 mV at out. Then, through phase 1, x - vcm_q starts 45 uV away from sample 8 and decays with a time constant of 150 to 250 ns, to 4 uV at the end of phase 1, while d1 and fp1 settle with it. The phase-1 loop puts that on out1 (0.64 mV at the end of phase 1) and phase 2 multiplies it by 8, about 5 mV. The ota alone, driven into the same overload and released into unity gain, settles within 0.3 uV in 200 ns (by hand), so the tail needs the phase-1 network and the extracted wiring of the core.
+In the overload the pair's 57 uA exceeds the 42 uA of the fold source, fp2 falls to 0.33 V, and the pmos booster drives gp to the rail. In the reset gp slews back at the booster's 2 uA into the gate of mpc2 and cgp, which takes 150 to 200 ns, so out reaches mid-supply late and the kick of the reset on vcm_s comes late. When s_j opens vcm_s is still 0.14 mV off, and j keeps it (reset kick held on j), which gives about 1.1 mV at out. Then, through phase 1, x - vcm_q starts 45 uV away from sample 8 and decays with a time constant of 150 to 250 ns, to 4 uV at the end of phase 1, while d1 and fp1 settle with it. The phase-1 loop puts that on out1 (0.64 mV at the end of phase 1) and phase 2 multiplies it by 8, about 5 mV. The ota alone, driven into the same overload and released into unity gain, settles within 0.3 uV in 200 ns (by hand), so the tail belongs to the amplifier inside its phase-1 network, and the extracted wiring of the core doubles the error (0.80 % on the schematic).
 
 Part of the error follows the speed of the pmos booster. Attempts on the ota gain with larger booster current sources made it 1.73 % at ss_hot (0.06 % before) and 3.23 % at this crossing (OTA gain at out high in the hot crossings). A pmos booster with 1.5 times its current brought it to 1.19 %, and 1.75 times with a larger cgp to 1.23 % (attempts in the crossings record), so about 1.2 % is left that a faster booster does not reach, and the booster loop's margin falls to 63.7 and 61.2 deg. None of these was kept. Keeping fp2 from collapsing needs fold sources above the tail current, about 30 uA more, which would take the ota to about 142 uA against its 120 uA budget. A later s_j opening shortens phase 1, which already limits function at ss_hot.
