@@ -11,16 +11,16 @@ xmidj m mj vdd 0 vdd 0 tgate wn=3 wp=8
 emj mjsense 0 m 0 1
 vmjsense mjsense mj 1m
 
-* mid-supply switches, s_dx and s_ug size, the smallest
-xmidx m mx vdd 0 vdd 0 tgate wn=1 wp=3
+* mid-supply switches, s_dx and s_ug size
+xmidx m mx vdd 0 vdd 0 tgate wn=1 wp=14 nfp=2
 emx mxsense 0 m 0 1
 vmxsense mxsense mx 1m
 vm m 0 {vdd/2}
 
 * s_dx with its dummy on x, x and d both floating, the sizes of the amp level
 * x is Co in series with the j island plus the ota input, d is Ca and CA
-.param wn_dummy=0.5 wp_dummy=1.45
-xdx d_dx x pug pugb vdd 0 tgate wn=1 wp=3
+.param wn_dummy=0.59 wp_dummy=7
+xdx x d_dx pug pugb vdd 0 tgate wn=1 wp=14 nfp=2
 xdxdummy x x pugb pug vdd 0 tgate wn={wn_dummy} wp={wp_dummy}
 cx x 0 880f
 cd_dx d_dx 0 1.3p
@@ -40,13 +40,15 @@ rrefj refjsrc refj 3.9k
 crefj refj 0 10p
 vrefj refjsrc 0 {vdd/2}
 
-* x switches held off, far ends at both ends of the out swing
-xleakug xhi outhi 0 vdd vdd 0 tgate wn=1 wp=3
-xleakugdummy xhi xhi vdd 0 vdd 0 tgate wn=0.5 wp=1.5
-xleakdx outhi xhi 0 vdd vdd 0 tgate wn=1 wp=3
-xleakuglo xlo outlo 0 vdd vdd 0 tgate wn=1 wp=3
-xleakuglodummy xlo xlo vdd 0 vdd 0 tgate wn=0.5 wp=1.5
-xleakdxlo outlo xlo 0 vdd vdd 0 tgate wn=1 wp=3
+* x switches and their dummies held off, far ends at both ends of the out swing
+xleakug xhi outhi 0 vdd vdd 0 tgate wn=1 wp=14 nfp=2
+xleakugdummy xhi xhi vdd 0 vdd 0 tgate wn=0.5 wp=7
+xleakdx xhi outhi 0 vdd vdd 0 tgate wn=1 wp=14 nfp=2
+xleakdxdummy xhi xhi vdd 0 vdd 0 tgate wn=0.59 wp=7
+xleakuglo xlo outlo 0 vdd vdd 0 tgate wn=1 wp=14 nfp=2
+xleakuglodummy xlo xlo vdd 0 vdd 0 tgate wn=0.5 wp=7
+xleakdxlo xlo outlo 0 vdd vdd 0 tgate wn=1 wp=14 nfp=2
+xleakdxlodummy xlo xlo vdd 0 vdd 0 tgate wn=0.59 wp=7
 vxhi xhi 0 {vdd/2}
 vxlo xlo 0 {vdd/2}
 vouthi outhi 0 {vdd/2+0.48}
