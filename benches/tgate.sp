@@ -11,16 +11,19 @@ xmidj m mj vdd 0 vdd 0 tgate wn=3 wp=8
 emj mjsense 0 m 0 1
 vmjsense mjsense mj 1m
 
-* mid-supply switches, s_dx and s_ug size
-xmidx m mx vdd 0 vdd 0 tgate wn=1 wp=14 nfp=2
-emx mxsense 0 m 0 1
-vmxsense mxsense mx 1m
+* mid-supply switches, s_ug and s_dx sizes
+xmidug m mug vdd 0 vdd 0 tgate wn=1.2 wp=14 nfp=2
+emug mugsense 0 m 0 1
+vmugsense mugsense mug 1m
+xmiddx m mdx vdd 0 vdd 0 tgate wn=2 wp=10 nfn=2 nfp=2
+emdx mdxsense 0 m 0 1
+vmdxsense mdxsense mdx 1m
 vm m 0 {vdd/2}
 
 * s_dx with its dummy on x, x and d both floating, the sizes of the amp level
 * x is Co in series with the j island plus the ota input, d is Ca and CA
-.param wn_dummy=0.59 wp_dummy=7
-xdx x d_dx pug pugb vdd 0 tgate wn=1 wp=14 nfp=2
+.param wn_dummy=1.05 wp_dummy=5
+xdx x d_dx pug pugb vdd 0 tgate wn=2 wp=10 nfn=2 nfp=2
 xdxdummy x x pugb pug vdd 0 tgate wn={wn_dummy} wp={wp_dummy}
 cx x 0 880f
 cd_dx d_dx 0 1.3p
@@ -41,14 +44,14 @@ crefj refj 0 10p
 vrefj refjsrc 0 {vdd/2}
 
 * x switches and their dummies held off, far ends at both ends of the out swing
-xleakug xhi outhi 0 vdd vdd 0 tgate wn=1 wp=14 nfp=2
-xleakugdummy xhi xhi vdd 0 vdd 0 tgate wn=0.5 wp=7
-xleakdx xhi outhi 0 vdd vdd 0 tgate wn=1 wp=14 nfp=2
-xleakdxdummy xhi xhi vdd 0 vdd 0 tgate wn=0.59 wp=7
-xleakuglo xlo outlo 0 vdd vdd 0 tgate wn=1 wp=14 nfp=2
-xleakuglodummy xlo xlo vdd 0 vdd 0 tgate wn=0.5 wp=7
-xleakdxlo xlo outlo 0 vdd vdd 0 tgate wn=1 wp=14 nfp=2
-xleakdxlodummy xlo xlo vdd 0 vdd 0 tgate wn=0.59 wp=7
+xleakug outhi xhi 0 vdd vdd 0 tgate wn=1.2 wp=14 nfp=2
+xleakugdummy xhi xhi vdd 0 vdd 0 tgate wn=0.6 wp=7
+xleakdx xhi outhi 0 vdd vdd 0 tgate wn=2 wp=10 nfn=2 nfp=2
+xleakdxdummy xhi xhi vdd 0 vdd 0 tgate wn=1.05 wp=5
+xleakuglo outlo xlo 0 vdd vdd 0 tgate wn=1.2 wp=14 nfp=2
+xleakuglodummy xlo xlo vdd 0 vdd 0 tgate wn=0.6 wp=7
+xleakdxlo xlo outlo 0 vdd vdd 0 tgate wn=2 wp=10 nfn=2 nfp=2
+xleakdxlodummy xlo xlo vdd 0 vdd 0 tgate wn=1.05 wp=5
 vxhi xhi 0 {vdd/2}
 vxlo xlo 0 {vdd/2}
 vouthi outhi 0 {vdd/2+0.48}
@@ -68,10 +71,12 @@ dc va 0.2 1.3 0.01
 let ron = 1e-3/abs(i(vsense))/1e3
 meas dc ron_kohm max ron
 let ronj = 1e-3/abs(i(vmjsense))/1e3
-let ronx = 1e-3/abs(i(vmxsense))/1e3
+let ronug = 1e-3/abs(i(vmugsense))/1e3
+let rondx = 1e-3/abs(i(vmdxsense))/1e3
 meas dc ron_mid_j max ronj
-meas dc ron_mid_x max ronx
-let ron_mid_kohm = max(ron_mid_j, ron_mid_x)
+meas dc ron_mid_ug max ronug
+meas dc ron_mid_dx max rondx
+let ron_mid_kohm = max(ron_mid_j, max(ron_mid_ug, ron_mid_dx))
 echo "ron_mid_kohm = $&ron_mid_kohm"
 
 tran 0.05n 250n
