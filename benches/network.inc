@@ -8,7 +8,7 @@ cpd pd vss 2p
 xshunt pd set vss shunts
 xs_pd s1 pd p1 p1b vdd vss tgate wn=3 wp=8
 xs_set s1 set p2 p2b vdd vss tgate wn=3 wp=8
-xs_j j vcm_s pj pjb vdd vss tgate wn=3 wp=8
+xs_j j vcm_s pj pjb vdd vss tgate wn=3.25 wp=5
 xs_r_out r out p1 p1b vdd vss tgate wn=3 wp=8
 xs_r_cm r vcm_s p2 p2b vdd vss tgate wn=3 wp=8
 xs_d_cm d vcm_s p1 p1b vdd vss tgate wn=3 wp=8

@@ -7,7 +7,7 @@ eb bsense 0 a 0 1
 vsense bsense b 1m
 
 * mid-supply switches, s_j size
-xmidj m mj vdd 0 vdd 0 tgate wn=3 wp=8
+xmidj m mj vdd 0 vdd 0 tgate wn=3.25 wp=5
 emj mjsense 0 m 0 1
 vmjsense mjsense mj 1m
 
@@ -37,7 +37,7 @@ crefd refd 0 10p
 vrefd refdsrc 0 {vdd/2}
 
 * s_j into vcm_s
-xj j refj pug pugb vdd 0 tgate wn=3 wp=8
+xj j refj pug pugb vdd 0 tgate wn=3.25 wp=5
 cj j 0 2.7p
 rrefj refjsrc refj 3.9k
 crefj refj 0 10p

@@ -10,7 +10,8 @@ xs_pd s1 pdsel p1 p1b vdd vss tgate wn=3 wp=8
 xs_set s1 setsel p2 p2b vdd vss tgate wn=3 wp=8
 
 * first step and offset storage
-xs_j j vcm_s pj pjb vdd vss tgate wn=3 wp=8
+* s_j nfet and pfet in balance for its charge on j at the skewed corners
+xs_j j vcm_s pj pjb vdd vss tgate wn=3.25 wp=5
 xs_r_out r out p1 p1b vdd vss tgate wn=3 wp=8
 xs_r_cm r vcm_s p2 p2b vdd vss tgate wn=3 wp=8
 
