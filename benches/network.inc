@@ -13,10 +13,10 @@ xs_r_out r out p1 p1b vdd vss tgate wn=3 wp=8
 xs_r_cm r vcm_s p2 p2b vdd vss tgate wn=3 wp=8
 xs_d_cm d vcm_s p1 p1b vdd vss tgate wn=3 wp=8
 xs_d_cm_dummy d d p1b p1 vdd vss tgate wn=1.5 wp=3.5
-xs_ug x out pug pugb vdd vss tgate wn=5 wp=2 lp=0.5
-xs_ug_dummy x x pugb pug vdd vss tgate wn=2.5 wp=1 lp=0.5
-xs_dx x d pdx pdxb vdd vss tgate wn=5 wp=2 lp=0.5
-xs_dx_dummy x x pdxb pdx vdd vss tgate wn=2.5 wp=1 lp=0.5
+xs_ug out x pug pugb vdd vss tgate wn=1.2 wp=14 nfp=2
+xs_ug_dummy x x pugb pug vdd vss tgate wn=0.6 wp=7
+xs_dx x d pdx pdxb vdd vss tgate wn=2 wp=10 nfn=2 nfp=2
+xs_dx_dummy x x pdxb pdx vdd vss tgate wn=1.05 wp=5
 
 * dc paths for the capacitive loops; idc sets the output level, 1 nA per volt
 rdc out x 1e9 noisy=0

@@ -12,19 +12,19 @@ emj mjsense 0 m 0 1
 vmjsense mjsense mj 1m
 
 * mid-supply switches, s_ug and s_dx sizes
-xmidug m mug vdd 0 vdd 0 tgate wn=5 wp=2 lp=0.5
+xmidug m mug vdd 0 vdd 0 tgate wn=1.2 wp=14 nfp=2
 emug mugsense 0 m 0 1
 vmugsense mugsense mug 1m
-xmiddx m mdx vdd 0 vdd 0 tgate wn=5 wp=2 lp=0.5
+xmiddx m mdx vdd 0 vdd 0 tgate wn=2 wp=10 nfn=2 nfp=2
 emdx mdxsense 0 m 0 1
 vmdxsense mdxsense mdx 1m
 vm m 0 {vdd/2}
 
 * s_dx with its dummy on x, x and d both floating, the sizes of the amp level
 * x is Co in series with the j island plus the ota input, d is Ca and CA
-.param wn_dummy=2.5 wp_dummy=1
-xdx x d_dx pug pugb vdd 0 tgate wn=5 wp=2 lp=0.5
-xdxdummy x x pugb pug vdd 0 tgate wn={wn_dummy} wp={wp_dummy} lp=0.5
+.param wn_dummy=1.05 wp_dummy=5
+xdx x d_dx pug pugb vdd 0 tgate wn=2 wp=10 nfn=2 nfp=2
+xdxdummy x x pugb pug vdd 0 tgate wn={wn_dummy} wp={wp_dummy}
 cx x 0 880f
 cd_dx d_dx 0 1.3p
 
@@ -44,14 +44,14 @@ crefj refj 0 10p
 vrefj refjsrc 0 {vdd/2}
 
 * x switches and their dummies held off, far ends at both ends of the out swing
-xleakug xhi outhi 0 vdd vdd 0 tgate wn=5 wp=2 lp=0.5
-xleakugdummy xhi xhi vdd 0 vdd 0 tgate wn=2.5 wp=1 lp=0.5
-xleakdx xhi outhi 0 vdd vdd 0 tgate wn=5 wp=2 lp=0.5
-xleakdxdummy xhi xhi vdd 0 vdd 0 tgate wn=2.5 wp=1 lp=0.5
-xleakuglo xlo outlo 0 vdd vdd 0 tgate wn=5 wp=2 lp=0.5
-xleakuglodummy xlo xlo vdd 0 vdd 0 tgate wn=2.5 wp=1 lp=0.5
-xleakdxlo xlo outlo 0 vdd vdd 0 tgate wn=5 wp=2 lp=0.5
-xleakdxlodummy xlo xlo vdd 0 vdd 0 tgate wn=2.5 wp=1 lp=0.5
+xleakug outhi xhi 0 vdd vdd 0 tgate wn=1.2 wp=14 nfp=2
+xleakugdummy xhi xhi vdd 0 vdd 0 tgate wn=0.6 wp=7
+xleakdx xhi outhi 0 vdd vdd 0 tgate wn=2 wp=10 nfn=2 nfp=2
+xleakdxdummy xhi xhi vdd 0 vdd 0 tgate wn=1.05 wp=5
+xleakuglo outlo xlo 0 vdd vdd 0 tgate wn=1.2 wp=14 nfp=2
+xleakuglodummy xlo xlo vdd 0 vdd 0 tgate wn=0.6 wp=7
+xleakdxlo xlo outlo 0 vdd vdd 0 tgate wn=2 wp=10 nfn=2 nfp=2
+xleakdxlodummy xlo xlo vdd 0 vdd 0 tgate wn=1.05 wp=5
 vxhi xhi 0 {vdd/2}
 vxlo xlo 0 {vdd/2}
 vouthi outhi 0 {vdd/2+0.48}

@@ -22,12 +22,12 @@ xs_d_cm_dummy d d p1eb p1e vdd vss tgate wn=1.5 wp=3.5
 * x switches: pfets in the 5 and 7 um bins, which leak far less than the 3 um bin
 * the pfet junctions on x balance the nfet junctions at 85 C, so s_ug has x on its outer diffusions and s_dx on its middle ones
 * reset; the half-size dummy on x takes back most of the charge of s_ug before the hold
-xs_ug x out pug pugb vdd vss tgate wn=5 wp=2 lp=0.5
-xs_ug_dummy x x pugb pug vdd vss tgate wn=2.5 wp=1 lp=0.5
+xs_ug out x pug pugb vdd vss tgate wn=1.2 wp=14 nfp=2
+xs_ug_dummy x x pugb pug vdd vss tgate wn=0.6 wp=7
 
 * s_dx opens last and freezes x; its dummy nfet is trimmed to 1.05 um on the tgate bench with x and d floating
-xs_dx x d pdx pdxb vdd vss tgate wn=5 wp=2 lp=0.5
-xs_dx_dummy x x pdxb pdx vdd vss tgate wn=2.5 wp=1 lp=0.5
+xs_dx x d pdx pdxb vdd vss tgate wn=2 wp=10 nfn=2 nfp=2
+xs_dx_dummy x x pdxb pdx vdd vss tgate wn=1.05 wp=5
 
 * test-mode steering, selects change only while their phase switch is open
 xt_pd pdsel pd pdn pdnb vdd vss tgate wn=3 wp=8

@@ -28,4 +28,4 @@ C {ipin.sym} -240 -220 0 0 {name=p4 lab=enb}
 C {iopin.sym} -240 -300 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -240 300 0 1 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 150 3 0 {name=mn W='wn' L=0.15 nf='nfn' mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 -150 1 0 {name=mp W='wp' L='lp' nf='nfp' mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 -150 1 0 {name=mp W='wp' L=0.35 nf='nfp' mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
