@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {low vt needs 0.35 um length} 110 -200 0 0 0.2 0.2 {}
+T {with two fingers, a is the shared middle diffusion} 110 -260 0 0 0.2 0.2 {}
 T {low vt, a standard pair has no
 overdrive at mid-supply at ss_cold} 110 180 0 0 0.2 0.2 {}
 N -240 0 -80 0 {}

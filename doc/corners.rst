@@ -64,6 +64,36 @@ Run: ``make crossings``, block part (build/sweeps/crossings_blocks), on the sche
 
 The phase margin of the amplifier's networks on the schematic was 74.7 deg or more at every crossing (with Cm at one unit; the extracted figures are below), and the clock generator's rows all held, the reset lasting 272 ns at its shortest (ss_hot_low_rc).
 
+The x switches and s_j were resized after that run (design failure notes, on-resistance and leakage of the x switches, and charge of s_j at the skewed crossings). The tgate bench was then run alone at the seven crossings, on the schematics of commit 237da7b, from a copy of the crossing configuration that ``tools/sweep.py`` writes, cut down to that bench:
+
+    signoff sim build/sweeps/crossings_tgate/config.toml tgate --corner ff_hot_low,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_hot_low_rc,ff_cold_high_rc --samples 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - Worst before
+     - Worst at 237da7b
+     - Crossing
+   * - tgate_ron (5 kohm)
+     - 5.35 kohm
+     - 1.88 kohm
+     - ss_hot_low_rc
+   * - charge_x (0.1 fC)
+     - held
+     - 0.087 fC
+     - sf_cold_high
+   * - charge_j (2 fC)
+     - 3.45 fC
+     - -1.56 fC (1.51 fC at fs_hot_low)
+     - sf_cold_high
+   * - leakage_x (1 pA)
+     - 1346 pA
+     - **965 pA** (259 pA at ff_hot_low)
+     - fs_hot_low
+
+tgate_ron and charge_j now hold at every crossing. leakage_x is still missed at the fast and hot crossings, where the low-threshold pfets of the x switches conduct below threshold with out at the top of its swing, and stays listed.
+
 Whole circuit
 ~~~~~~~~~~~~~
 
@@ -165,3 +195,29 @@ Run: ``make mismatch``, block part (build/sweeps/mismatch_blocks), 30 fixed-seed
      - missed, listed
 
 The three together take about 0.4 % of the test window at 3 sigma against the plan's 0.32 %, which leaves about 1.0 % instead of 1.1 % for the gain of a good die.
+
+Offset
+~~~~~~
+
+Run: ``signoff sim signoff/majlo.toml offset --corner ss_cold --samples 6``, six fixed-seed mismatch samples on commit 237da7b (x switches and s_j resized) and on commit 33f8ae6 before them, both with the drawn core extracted. The same six seeds were used, so the two columns compare the same draws. Six samples give a rough spread only, and the row itself is judged on 30 in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 33f8ae6
+     - 237da7b
+   * - input offset, mean +- 3 sigma
+     - -0.75 to 0.90 mV
+     - -0.91 to 0.82 mV
+   * - input offset, sigma
+     - 0.275 mV
+     - 0.289 mV
+   * - charge on x as s_dx opens, range
+     - -0.048 to 0.027 fC
+     - 0.051 to 0.157 fC
+   * - charge on x as s_dx opens, sigma
+     - 0.025 fC
+     - 0.037 fC
+
+Both runs meet the offset row (2 mV) and its stretch (1 mV).

@@ -27,6 +27,44 @@ T-switch for s_ug
 -----------------
 A T-switch (two series gates with a grounded middle) was tried for s_ug, to cut the leakage onto x. It broke the charge cancellation of the half-size dummy, since the middle node put its own charge on x as the switch opened, and the x step grew (offset bench, ss_cold). It was taken back out; the leakage of the x switch stays an open block row.
 
+On-resistance and leakage of the x switches
+-------------------------------------------
+The x switches s_ug and s_dx (nfet 1 um, pfet 3 um) had 12.7 kohm at mid-supply at ss_cold against 5 kohm, and leaked 2.66 pA onto x at ss_hot against 1 pA (tgate bench). Widening them alone would have raised the leakage with the width. At 85 C the leakage on x has three parts. The nfet diffusions on x leak out of it, about 0.43 pA per micron of width, and the pfet diffusions leak into it, about 0.05 pA per micron. With out at the top of its swing the pfet of each switch also conducts below threshold, and pfet_01v8_lvt at L = 0.35 um leaks far more per micron in its 3 um bin than in its 5 and 7 um bins (1.9 pA for a 3 um device and 0.38 pA for a 7 um one at ss_hot). The simulator's gmin across each junction adds about 0.8 pA per device, which cancels between the nfet and the pfet of a gate. These parts come from ngspice runs of single devices at ss_hot, outside the benches.
+
+The x switches now get most of their conductance from pfets drawn as two fingers of the 5 or 7 um bin, and the junctions on x are balanced against each other. s_ug (nfet 1.2 um, pfet 14 um in two fingers) has x on its outer diffusions and s_dx (nfet 2 um and pfet 10 um, each in two fingers) has x on its middle ones. The tgate cell takes its finger counts (nfn, nfp) per instance. The s_ug dummy is half-size (0.6 and 7 um). The pfet of the s_dx dummy is one finger of the switch (5 um) and its nfet is trimmed to 1.05 um. The tgate bench measures both x switches and holds all four devices on x in its leakage set, the s_dx dummy included.
+
+The cost is capacitance on x. In the phase-1 state the x switches and their dummies put 58 fF on x instead of 17 fF, mostly the channels of the dummies (ngspice AC run of the four devices alone at ss_hot, outside the benches). At ss_hot function went from 0.745 % to 0.791 %, gain_error from -0.331 % to -0.385 % and model_agreement from 0.428 % to 0.475 %, all still within their limits. The worst phase margin of the extracted core's networks fell from 68.45 deg (ff_cold) to 67.44 deg (ss_cold, where it was 69.34 deg).
+
+Three versions were simulated, each committed. The block rows come from the tgate bench of signoff/blocks.toml at the four corners and, cut down to that bench, at the seven crossings (doc/corners.rst). The whole-circuit figures come from ``signoff sim`` of the transfer, offset, model, testmode, noise and loop benches of signoff/majlo.toml and the loop bench of signoff/majlo_core.toml, one corner a run, each at the corner where its row is tightest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Change
+     - Block rows (tgate bench)
+     - Whole circuit
+   * - fdc501e
+     - both x switches nfet 1 um and pfet 14 um in two fingers, x on the middle diffusions, dummies 0.5 and 7 um (s_ug) and 0.59 and 7 um (s_dx)
+     - ron 4.05 kohm at ss_cold, leakage 0.86 pA at ss_hot, charge_x -0.052 to 0.062 fC at the four corners but -0.119 to 0.110 fC at the crossings (missed at three), leakage 1043 pA at fs_hot_low
+     - function 0.788 % and gain_error -0.379 % at ss_hot, model_agreement 0.471 % at ss_hot, core_phase_margin 68.9 deg at ss_cold and 70.2 deg at ff_cold
+   * - af43036
+     - s_dx nfet 2 um and pfet 10 um in two fingers with its dummy trimmed (1.05 and 5 um), s_ug nfet 1.2 um with x on its outer diffusions
+     - ron 4.44 kohm at ss_cold, leakage 0.73 pA at ss_hot, charge_x -0.070 to 0.087 fC at the four corners and the seven crossings, leakage 965 pA at fs_hot_low
+     - function 0.789 % and gain_error -0.381 % at ss_hot, model_agreement 0.475 % at ss_hot, core_phase_margin 67.4 deg at ss_cold
+   * - 237da7b
+     - s_j nfet 3.25 um and pfet 5 um (charge of s_j at the skewed crossings, below)
+     - as af43036, charge_j -1.21 to 0.12 fC at the four corners
+     - function 0.791 % and gain_error -0.385 % at ss_hot, function_typ 0.312 % and power 0.459 mW at tt, recovery_low 0.654 % at ss_cold (0.603 % before), recovery_high 0.479 % at ff_cold, model_agreement 0.475 % at ss_hot, test_step -0.606 % at ss_hot with a pass, noise 161 uV at ff_cold, phase_margin and core_phase_margin 67.4 deg at ss_cold, offset -0.91 to 0.82 mV at ss_cold (mean and 3 sigma of six mismatch samples, doc/corners.rst)
+
+In the whole circuit s_dx leaves more charge on x than on the tgate bench, whose loads for x and d are plain capacitors: 0.114 fC at ss_cold without mismatch against 0.048 fC on the bench, and -0.003 fC before (offset bench, ss_cold). It costs about 0.1 mV of offset at the input.
+
+The leakage is still missed at the fast and hot crossings (965 pA at fs_hot_low, 259 pA at ff_hot_low), where the low-threshold pfets conduct below threshold with out at the top of its swing. An nfet-heavy version (nfet 5 um and pfet 2 um at L = 0.5 um on both x switches, half-size dummies) cut it to 50.6 pA at fs_hot_low but leaked 8.64 pA at ss_hot, because the nfet diffusions on x then set the leakage, and it was taken back (tgate bench, commit a5dc4af, reverted in b132a18). The two earlier versions above (1043 pA and 965 pA) are the other attempts on that crossing.
+
+Charge of s_j at the skewed crossings
+-------------------------------------
+s_j (nfet 3 um, pfet 8 um) left 3.45 fC on j at fs, 1.62 V, 85 C against 2 fC, and -1.03 fC at sf, 1.98 V, -40 C (tgate bench at the crossings). In these models the low-threshold pfet is the stronger device at fs, so the net charge of a pfet-heavy gate swings with the n and p skew. With nfet 3.25 um and pfet 5 um the charge is -1.56 to 1.51 fC over the four corners and the seven crossings, and the on-resistance is 4.22 kohm at ss_cold (tgate bench, commit 237da7b).
+
 Booster loops without compensation
 ----------------------------------
 The first gain-boosting amplifiers of the OTA cascodes rang: their own loops had little phase margin, which the outer loop bench could not see (second review, case 3). Each booster now has a MIM capacitor from its output to ground (cgn, cgp), and the boost_loop bench breaks each booster loop at every corner with the output low, mid and high.
