@@ -234,4 +234,4 @@ With test_en high the sequencer (doc/sequencer.rst) switches the ladder in, hold
 Limits not met
 --------------
 
-The aim of 0.6 % for function is missed at ss_hot (0.745 %); the specification's limit of 1 % is met. The x switches miss the plan's block budgets for on-resistance (12.7 kohm at ss_cold) and leakage (2.66 pA at ss_hot), and the crossings of the specification's ranges and the mismatch runs of the ladder and the comparator have the misses listed in signoff/pending and recorded in doc/corners.rst.
+The aim of 0.6 % for function is missed at ss_hot, and the specification's limit of 1 % is met. The run above gave 0.745 %. Since commit 237da7b the x switches meet the plan's block budgets for on-resistance and leakage, at the cost of some capacitance on x, and function reads 0.791 % at ss_hot (``signoff sim`` of the transfer bench, design failure notes, on-resistance and leakage of the x switches). The crossings of the specification's ranges and the mismatch runs of the ladder and the comparator have the misses listed in signoff/pending and recorded in doc/corners.rst, among them the leakage of the x switches at the fast and hot crossings.
