@@ -55,7 +55,7 @@ Three versions were simulated, each committed. The block rows come from the tgat
    * - 237da7b
      - s_j nfet 3.25 um and pfet 5 um (charge of s_j at the skewed crossings, below)
      - as af43036, charge_j -1.21 to 0.12 fC at the four corners
-     - function 0.791 % and gain_error -0.385 % at ss_hot, function_typ 0.312 % and power 0.459 mW at tt, recovery_low 0.654 % at ss_cold (0.603 % before), recovery_high 0.479 % at ff_cold, model_agreement 0.475 % at ss_hot, test_step -0.606 % at ss_hot (-0.200 % at ss_cold, 0.346 % at ff_cold) with a pass at each, noise 161 uV at ff_cold, phase_margin and core_phase_margin 67.4 deg at ss_cold, offset -0.91 to 0.82 mV at ss_cold (mean and 3 sigma of six mismatch samples, doc/corners.rst)
+     - function 0.791 % and gain_error -0.385 % at ss_hot, function_typ 0.312 % and power 0.459 mW at tt, recovery_low 0.654 % at ss_cold (0.603 % before), recovery_high 0.479 % at ff_cold, model_agreement 0.475 % at ss_hot, test_step -0.606 % at ss_hot (0.240 % at tt, -0.200 % at ss_cold, 0.346 % at ff_cold) with a pass at each, model_agreement 0.116 % at tt, noise 161 uV at ff_cold, phase_margin and core_phase_margin 67.4 deg at ss_cold, offset -0.91 to 0.82 mV at ss_cold (mean and 3 sigma of six mismatch samples, doc/corners.rst)
 
 In the whole circuit s_dx leaves more charge on x than on the tgate bench, whose loads for x and d are plain capacitors: 0.114 fC at ss_cold without mismatch against 0.048 fC on the bench, and -0.003 fC before (offset bench, ss_cold). It costs about 0.1 mV of offset at the input.
 
