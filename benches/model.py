@@ -1,8 +1,9 @@
 """Real-number model of majlo against a short transistor transfer at the same corner.
 
 The model's parameters come from this corner's own runs: the ota's DC gain over the output
-swing and its unity-gain frequency, the total capacitance on x, and the unit capacitor, all
-simulated on the core netlist that signoff hands over (the extracted core in a signoff run).
+swing and its unity-gain frequency, the total capacitance on x with the switches on it, and the
+unit capacitor, all simulated on the core netlist that signoff hands over (the extracted core in
+a signoff run) and the switch sizes of the amplifier level.
 The unit counts and the wiring on j and x are read from that netlist. The transistor run also
 gives the clock generator's edges, so the model runs the phase lengths of the real clock.
 """
@@ -52,7 +53,30 @@ def finish(folder, name, process):
         raise MeasureError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
 
 
-def blocks_deck(header, netlist):
+# levels of the switch gates while x floats, in phase 1 and phase 2
+OFF_GATES = {"pug": "0", "pugb": "vdd", "pdx": "0", "pdxb": "vdd", "vdd": "vdd", "vss": "0"}
+
+
+def x_switches(amp_text, node="xn"):
+    """The amplifier's switches on x as instances on node, off as in both phases, far ends on mid."""
+    lines = []
+    for line in amp_text.splitlines():
+        words = line.split()
+        if len(words) < 8 or not words[0].startswith("x") or words[7] != "tgate" or "x" not in words[1:3]:
+            continue
+        ends = [node if net == "x" else "mid" for net in words[1:3]]
+        gates = []
+        for net in words[3:7]:
+            if net not in OFF_GATES:
+                raise MeasureError(f"switch {words[0]} on x has gate net {net}, whose level in the phases is not known")
+            gates.append(OFF_GATES[net])
+        lines.append(" ".join([words[0] + "_on_x", *ends, *gates, *words[7:]]))
+    if not lines:
+        raise MeasureError("no switch on x in the amplifier level")
+    return lines
+
+
+def blocks_deck(header, netlist, switches):
     cells = []
     for index, level in enumerate(LEVELS):
         cells.append(f"xg{index} vdd va mid gaincell shift={level}")
@@ -88,6 +112,8 @@ def blocks_deck(header, netlist):
         "cn xac xn 1",
         "vn xac 0 dc 0 ac 1",
         "cln on1 0 1",
+        "* the switches on x and their dummies, whose junctions and dummy channels load x in both phases",
+        *switches,
         "",
         "* unit capacitor",
         "vunit unit 0 dc 0 ac 1",
@@ -285,7 +311,8 @@ def main():
     # block runs and the transistor stair, side by side
     transfer = start(folder, "transfer", transfer_deck(header, netlist))
     try:
-        run_ngspice(folder, "blocks", blocks_deck(header, netlist))
+        switches = x_switches((ROOT / "design" / "amp.spice").read_text())
+        run_ngspice(folder, "blocks", blocks_deck(header, netlist, switches))
     finally:
         finish(folder, "transfer", transfer)
     gains, named = read_blocks(folder / "blocks.dat")

@@ -104,7 +104,7 @@ Figure                Source
 ===================== ==============================================================================
 c1_units to cm_units  mim units of each group in the core netlist, plus the wiring between its two nets, over the unit
 unit_ff               a unit cap_mim_m3_1 in an ac run at the corner
-cpx_ff                the whole capacitance of x in an ac run of the core, less Co
+cpx_ff                the whole capacitance of x in an ac run of the core with the switches on x (off, dummies on, as in both phases), less Co
 cpj_ff                the wiring of j to nets that no capacitor group joins it to
 ota_gain_db           DC gain of the core's OTA at the phase-1 swing (vdd/2 +- 48 mV) and the phase-2 swing (+-384 mV), weighted by K and C_x2/CA
 ota_ugf_mhz           unity-gain frequency of the core's OTA into 1.5 pF
