@@ -27,13 +27,15 @@ T {always powered, leakage only} -20 -505 0 0 0.2 0.2 {}
 T {minimum} -20 -160 0 0 0.2 0.2 {}
 N 20 -300 1080 -300 {lab=enb}
 C {lab_wire.sym} 300 -300 0 0 {name=lp1 lab=enb}
-C {sky130_fd_pr/pfet3_01v8.sym} 500 -400 0 0 {name=mhead W=8 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 500 -400 0 0 {name=mhead W=8 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8_hvt spiceprefix=X}
 N 480 -400 480 -300 {lab=enb}
 N 520 -370 520 -340 {lab=vddg}
 N 520 -340 580 -340 {lab=vddg}
 C {lab_pin.sym} 580 -340 0 1 {name=lp2 lab=vddg}
 T {stages 2 and 3 and the logic} 480 -505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 800 -400 0 0 {name=mhead1 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+T {high vt headers keep the off current
+under 10 nA at ff and 85 C} 480 -575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 -400 0 0 {name=mhead1 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8_hvt spiceprefix=X}
 N 780 -400 780 -300 {lab=enb}
 N 820 -370 820 -340 {lab=vdd1}
 N 820 -340 880 -340 {lab=vdd1}
@@ -544,7 +546,7 @@ N 1120 4040 1120 4300 {lab=o1}
 C {lab_wire.sym} 1200 4040 0 0 {name=la17 lab=o1}
 N 760 4300 970 4300 {lab=g1}
 C {sky130_fd_pr/nfet3_01v8.sym} 1000 4360 3 0 {name=maz1n W=0.84 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 4240 1 0 {name=maz1p W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 1000 4240 1 0 {name=maz1p W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8_hvt spiceprefix=X}
 N 970 4260 970 4340 {lab=g1}
 N 1030 4260 1030 4340 {lab=o1}
 N 1030 4300 1120 4300 {lab=o1}
@@ -552,11 +554,12 @@ N 1000 4220 1000 4200 {lab=az1b}
 C {lab_pin.sym} 1000 4200 0 0 {name=la18 lab=az1b}
 N 1000 4380 1000 4400 {lab=az1}
 C {lab_pin.sym} 1000 4400 0 1 {name=la19 lab=az1}
-T {twice the dummy} 1060 4250 0 0 0.2 0.2 {}
+T {twice the dummy, high vt, since it holds
+up to 1.2 V while th settles after the step} 1060 4250 0 0 0.2 0.2 {}
 T {twice the dummy} 1060 4380 0 0 0.2 0.2 {}
 N 760 4420 990 4420 {lab=g1}
 C {sky130_fd_pr/nfet3_01v8.sym} 860 4440 3 0 {name=mdum1n W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 4440 3 0 {name=mdum1p W=0.42 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 960 4440 3 0 {name=mdum1p W=0.42 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8_hvt spiceprefix=X}
 N 860 4460 860 4480 {lab=az1b}
 C {lab_pin.sym} 860 4480 0 1 {name=la20 lab=az1b}
 N 960 4460 960 4480 {lab=az1}
