@@ -500,8 +500,15 @@ N 760 3740 760 4420 {lab=g1}
 C {lab_wire.sym} 760 3900 0 0 {name=la13 lab=g1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3740 1 0 {name=cin1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3820 1 0 {name=cin2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {two units per side halve
-the injection error} 620 3620 0 0 0.2 0.2 {}
+N 640 3820 640 3980 {lab=ab}
+N 640 3900 670 3900 {lab=ab}
+N 640 3980 670 3980 {lab=ab}
+N 730 3900 760 3900 {lab=g1}
+N 730 3980 760 3980 {lab=g1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3900 1 0 {name=cin3 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3980 1 0 {name=cin4 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {four units per side, for the MIM matching
+and the sample switch charge left on ab} 620 3620 0 0 0.2 0.2 {}
 N 300 4300 640 4300 {lab=th}
 N 640 4260 640 4340 {lab=th}
 N 640 4260 670 4260 {lab=th}
@@ -510,7 +517,14 @@ N 730 4260 760 4260 {lab=g1}
 N 730 4340 760 4340 {lab=g1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4260 1 0 {name=cth1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4340 1 0 {name=cth2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {equal to the input side} 560 4190 0 0 0.2 0.2 {}
+N 640 4100 640 4260 {lab=th}
+N 640 4100 670 4100 {lab=th}
+N 640 4180 670 4180 {lab=th}
+N 730 4100 760 4100 {lab=g1}
+N 730 4180 760 4180 {lab=g1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4100 1 0 {name=cth3 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4180 1 0 {name=cth4 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {equal to the input side} 520 4030 0 0 0.2 0.2 {}
 T {th decoupling} 330 4560 0 0 0.5 0.5 {}
 T {th is held still while the switches release,
 because the charge frozen on ab must not be

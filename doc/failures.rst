@@ -164,3 +164,17 @@ The whole-circuit crossings at sf, 1.98 V, -40 C gave function 22.8 % and gain_e
 Sequencer clock counted twice
 -----------------------------
 In the first testmode run with the sequencer in Icarus the test ran at two states per sample: pd went to the low tap together with the ladder, and the verdict was a fail with no output step (testmode bench, tt: step_error_pct = -100, verdict = 0). The bridge from phase 1 into Icarus had separate low and high thresholds (0.4 and 0.6 of vdd), so every rising edge passed through an unknown level, and Icarus counts both 0 to x and x to 1 as rising edges. Every bridge into the sequencer now has one threshold at vdd/2, behind a kit buffer that gives it a clean edge.
+
+Ladder step and the window spread
+---------------------------------
+The window ratios spread 0.26 % and 0.28 % at 3 sigma over 30 mismatch samples at tt, against the 0.25 % that the plan gives the ladder (make mismatch, block part, commit 3c2837c). Both ratios divide by the same 2-unit step, so the step's two units set the spread, and the 126 and 130 units above the reference tap add little. The kit's mismatch model gives each W=25 L=16 unit about 0.12 % sigma, from the body term (0.0206 over the root of the area) and the head term (0.063 over the root of the width) in nearly equal parts. Each of the two step units is now four units in two parallel pairs, which keeps its resistance and every tap voltage and halves its sigma, for six more units. The spread fell to 62.935 to 63.074 and 64.931 to 65.077 (0.11 % and 0.12 %), and the ladder rows held at the four corners (mismatch run of the ladder bench alone, 30 samples at tt, commit 9dd9fc8). Growing every unit instead would have needed about 2.5 times the ladder's area for the same spread.
+
+Comparator leakage at ff and 85 C
+---------------------------------
+At the crossing ff, 1.62 V, 85 C the comparator drew 55.7 nA with test mode off and decided 1.55 mV off (testcmp bench). The off current was the subthreshold leakage of the two standard-threshold headers (12 um of pfet). The decision error came from the first stage's auto-zero switch. When the sample switch closes for the comparison, ab takes the 756 mV step at once while th follows through the tap's source resistance, so g1 dips by about 0.35 V for some hundreds of ns and o1 goes to the rail. The off pfet of the auto-zero switch then has 1.2 V across it and leaked about 0.22 fC onto g1, 0.68 mV at g1 (probe run at the crossing, g1, ab and th read before and after the step). The headers, the auto-zero pfet and its dummy are now high-threshold devices. The crossing then gave 0.38 mV and 0.29 nA (testcmp bench at ff_hot_low, commit a179abf).
+
+Sample switch charge on ab
+--------------------------
+The comparator's error at the specification's corners was 0.44 mV at tt and 1.44 mV at ff_cold, and its spread over 30 mismatch samples at tt was -1.39 to 2.17 mV at 3 sigma against 1.5 mV. Two causes were found. The sample switch leaves ab 0.39 mV (tt), 1.14 mV (ff_cold) and 0.26 mV (ff, 1.62 V, 85 C) below out when it opens after the first sample, since its half-size dummy does not balance the two channels at the high output level. Stages 2 and 3 store that error, and the next sample restores ab, so the whole of it becomes decision error. The second cause is the matching of the two 2-unit input capacitors. The kit gives a 7 x 7 um MIM unit 0.067 % sigma, so the ratio of the two sides carries about 0.5 mV sigma at the 756 mV window tap, most of the measured 0.59 mV. A probe run that reads g1 before and after the step at the nominal threshold gave the same spread as the bisection, so the probe was used to screen the change.
+
+Both sides now have four units. This halves the sensitivity of ab to the switch charge and cuts the capacitor term by the root of 2. The error at ff_cold fell to 1.08 mV (testcmp bench, ff_cold) and the probe's spread at g1 from -0.66 to 1.02 mV to -0.43 to 0.66 mV (30 samples at tt).
