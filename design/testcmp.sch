@@ -297,7 +297,7 @@ T {stage 1 auto-zero release} -100 2400 0 0 0.5 0.5 {}
 T {sample switch control} 900 2400 0 0 0.5 0.5 {}
 T {The sample switch opens about 1.5 ns after pcmp falls, after the stage 1 switch
 and before out leaves its valid level at 3 ns.} 900 2450 0 0 0.2 0.2 {}
-N -200 2570 3300 2570 {lab=vddg}
+N -200 2570 2700 2570 {lab=vddg}
 C {lab_pin.sym} -200 2570 0 0 {name=lr1 lab=vddg}
 N -200 2830 3300 2830 {lab=vss}
 C {lab_pin.sym} -200 2830 0 0 {name=lr2 lab=vss}
@@ -366,10 +366,18 @@ C {sky130_fd_pr/pfet3_01v8.sym} 3000 2600 0 0 {name=msmpbp W=0.84 L=0.15 nf=1 mu
 C {sky130_fd_pr/nfet3_01v8.sym} 3000 2800 0 0 {name=msmpbn W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 N 3020 2630 3020 2770 {}
 N 2980 2600 2980 2800 {}
-T {minimum logic} 2980 2495 0 0 0.2 0.2 {}
+N 3020 2570 3020 2540 {lab=vdd}
+C {lab_pin.sym} 3020 2540 0 0 {name=lr13 lab=vdd}
+T {minimum logic, from vdd so that smpb holds the
+sample pfet off with test mode off} 3040 2475 0 0 0.2 0.2 {}
 T {minimum logic} 2980 2840 0 0 0.2 0.2 {}
 N 3020 2700 3100 2700 {lab=smpb}
 C {lab_pin.sym} 3100 2700 0 1 {name=lr12 lab=smpb}
+C {sky130_fd_pr/nfet3_01v8.sym} 2760 2900 0 0 {name=msmpoff W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 2870 0 1 {name=lr14 lab=smp}
+C {lab_pin.sym} 2780 2930 0 1 {name=lr15 lab=vss}
+C {lab_pin.sym} 2740 2900 0 0 {name=lr16 lab=enb}
+T {holds smp low with test mode off, minimum} 2800 2890 0 0 0.2 0.2 {}
 T {stages 2 and 3 release} -100 2950 0 0 0.5 0.5 {}
 T {Stages 2 and 3 release on the az_sel fall, and the threshold latch follows the delayed fall. Stage 2 must store
 the settled stage 1 output, so its release waits for az_sel instead of following pcmp.} -100 3000 0 0 0.2 0.2 {}
