@@ -55,12 +55,42 @@ Run: ``make crossings``, block part (build/sweeps/crossings_blocks), on the sche
      - within 1.5 mV
      - 1.55 mV
      - ff_hot_low
-     - listed
+     - mended, see the rerun below
    * - comparator_off
      - at most 10 nA
      - 55.7 nA
      - ff_hot_low
-     - listed. The gated comparator's off current grows with the leakage of fast devices at 85 C.
+     - mended, see the rerun below. The standard-threshold headers leaked at ff and 85 C.
+
+The ladder and the comparator were rerun at the seven crossings after their changes (design failure notes, comparator leakage at ff and 85 C, sample switch charge on ab, comparator input on out in normal operation, ladder step and the window spread). Run: the configuration that ``make crossings`` writes for the blocks, cut down to the ladder and testcmp benches, on the schematics of commit 998b7e6. Every row held at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+   * - comparator_error
+     - within 1.5 mV
+     - 1.03 mV (0.26 mV at ff_hot_low)
+     - ff_cold_high_rc
+   * - comparator_off
+     - at most 10 nA
+     - 1.27 nA (0.30 nA at ff_hot_low)
+     - sf_hot_low
+   * - ladder_source
+     - at most 125 kohm
+     - 12.2 kohm
+     - ff_cold_high_rc
+   * - ladder_off
+     - at most 10 nA
+     - 0.11 nA
+     - sf_hot_low
+   * - ladder_low_window, ladder_high_window
+     - 63 and 65 within 0.25 %
+     - 63 and 65
+     - every crossing
 
 The phase margin of the amplifier's networks on the schematic was 74.7 deg or more at every crossing (with Cm at one unit; the extracted figures are below), and the clock generator's rows all held, the reset lasting 272 ns at its shortest (ss_hot_low_rc).
 

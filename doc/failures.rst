@@ -178,3 +178,7 @@ Sample switch charge on ab
 The comparator's error at the specification's corners was 0.44 mV at tt and 1.44 mV at ff_cold, and its spread over 30 mismatch samples at tt was -1.39 to 2.17 mV at 3 sigma against 1.5 mV. Two causes were found. The sample switch leaves ab 0.39 mV (tt), 1.14 mV (ff_cold) and 0.26 mV (ff, 1.62 V, 85 C) below out when it opens after the first sample, since its half-size dummy does not balance the two channels at the high output level. Stages 2 and 3 store that error, and the next sample restores ab, so the whole of it becomes decision error. The second cause is the matching of the two 2-unit input capacitors. The kit gives a 7 x 7 um MIM unit 0.067 % sigma, so the ratio of the two sides carries about 0.5 mV sigma at the 756 mV window tap, most of the measured 0.59 mV. A probe run that reads g1 before and after the step at the nominal threshold gave the same spread as the bisection, so the probe was used to screen the change.
 
 Both sides now have four units. This halves the sensitivity of ab to the switch charge and cuts the capacitor term by the root of 2. The error at ff_cold fell to 1.08 mV (testcmp bench, ff_cold) and the probe's spread at g1 from -0.66 to 1.02 mV to -0.43 to 0.66 mV (30 samples at tt).
+
+Comparator input on out in normal operation
+-------------------------------------------
+With the four-unit input capacitors the transfer bench at ss_hot gave function 1.45 % and gain_error -0.79 %, against 0.745 % and -0.33 % before (transfer bench, ss_hot, commit 0750026, with the extracted core). With test mode off the comparator's logic supply vddg sinks to a few hundred mV, so the gate of the sample pfet sat near ground, and the pfet conducted whenever out rose above about 0.9 V. Out then charged the input capacitors through a slow, level-dependent path, which took charge from the upper part of the stair. The high-threshold headers let vddg sink further and the larger capacitors took more charge, which is why the miss appeared with these changes. The inverter that drives smpb now takes its supply from vdd, and a minimum nfet on enb holds smp low, so both sample devices are off with test mode off and out no longer sees the comparator. The bench then gave function 0.151 % and gain_error -0.134 % at ss_hot, both better than before either change (transfer bench, ss_hot, commit 998b7e6). The shrinking of the output steps toward the top of the stair at ss_hot (phase 1 at ss_hot, above) was mostly this load.
