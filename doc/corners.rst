@@ -195,3 +195,31 @@ Run: ``make mismatch``, block part (build/sweeps/mismatch_blocks), 30 fixed-seed
      - missed, listed
 
 The three together take about 0.4 % of the test window at 3 sigma against the plan's 0.32 %, which leaves about 1.0 % instead of 1.1 % for the gain of a good die.
+
+After the changes to the ladder and the comparator (design failure notes, ladder step and the window spread, sample switch charge on ab, comparator input on out in normal operation) the mismatch rows were rerun from the configuration that ``make mismatch`` writes for the blocks, one bench at a time, with the same 30 seeds at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Commit
+     - Mean +- 3 sigma
+     - Status
+   * - low window ratio (63)
+     - 9dd9fc8
+     - 62.935 to 63.074 (0.11 %)
+     - met
+   * - high window ratio (65)
+     - 9dd9fc8
+     - 64.931 to 65.077 (0.12 %)
+     - met
+   * - comparator decision error, four-unit capacitors
+     - 0750026
+     - -0.93 to 1.48 mV
+     - met, but this design lost function at ss_hot and was changed again
+   * - comparator decision error, sample switch held off with test mode off
+     - 998b7e6
+     - -0.98 to 1.56 mV (sigma 0.42 mV)
+     - missed by 0.06 mV, listed
+
+The comparator's spread is now mostly the matching of the two 4-unit capacitor sides (about 0.35 mV sigma at the 756 mV window tap), so a further cut needs more capacitor area on both sides of g1.
