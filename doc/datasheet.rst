@@ -234,4 +234,4 @@ With test_en high the sequencer (doc/sequencer.rst) switches the ladder in, hold
 Limits not met
 --------------
 
-The aim of 0.6 % for function is missed at ss_hot (0.745 %); the specification's limit of 1 % is met. The x switches miss the plan's block budgets for on-resistance (12.7 kohm at ss_cold) and leakage (2.66 pA at ss_hot), and the crossings of the specification's ranges and the mismatch runs of the ladder and the comparator have the misses listed in signoff/pending and recorded in doc/corners.rst.
+The aim of 0.6 % for function is missed at ss_hot (0.745 %); the specification's limit of 1 % is met. The x switches miss the plan's block budgets for on-resistance (12.7 kohm at ss_cold) and leakage (2.66 pA at ss_hot), and the crossings of the specification's ranges and the comparator's mismatch run have the misses listed in signoff/pending and recorded in doc/corners.rst.
