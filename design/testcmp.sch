@@ -27,13 +27,15 @@ T {always powered, leakage only} -20 -505 0 0 0.2 0.2 {}
 T {minimum} -20 -160 0 0 0.2 0.2 {}
 N 20 -300 1080 -300 {lab=enb}
 C {lab_wire.sym} 300 -300 0 0 {name=lp1 lab=enb}
-C {sky130_fd_pr/pfet3_01v8.sym} 500 -400 0 0 {name=mhead W=8 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 500 -400 0 0 {name=mhead W=8 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8_hvt spiceprefix=X}
 N 480 -400 480 -300 {lab=enb}
 N 520 -370 520 -340 {lab=vddg}
 N 520 -340 580 -340 {lab=vddg}
 C {lab_pin.sym} 580 -340 0 1 {name=lp2 lab=vddg}
 T {stages 2 and 3 and the logic} 480 -505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 800 -400 0 0 {name=mhead1 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+T {high vt headers keep the off current
+under 10 nA at ff and 85 C} 480 -575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 800 -400 0 0 {name=mhead1 W=4 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8_hvt spiceprefix=X}
 N 780 -400 780 -300 {lab=enb}
 N 820 -370 820 -340 {lab=vdd1}
 N 820 -340 880 -340 {lab=vdd1}
@@ -295,7 +297,7 @@ T {stage 1 auto-zero release} -100 2400 0 0 0.5 0.5 {}
 T {sample switch control} 900 2400 0 0 0.5 0.5 {}
 T {The sample switch opens about 1.5 ns after pcmp falls, after the stage 1 switch
 and before out leaves its valid level at 3 ns.} 900 2450 0 0 0.2 0.2 {}
-N -200 2570 3300 2570 {lab=vddg}
+N -200 2570 2700 2570 {lab=vddg}
 C {lab_pin.sym} -200 2570 0 0 {name=lr1 lab=vddg}
 N -200 2830 3300 2830 {lab=vss}
 C {lab_pin.sym} -200 2830 0 0 {name=lr2 lab=vss}
@@ -364,10 +366,18 @@ C {sky130_fd_pr/pfet3_01v8.sym} 3000 2600 0 0 {name=msmpbp W=0.84 L=0.15 nf=1 mu
 C {sky130_fd_pr/nfet3_01v8.sym} 3000 2800 0 0 {name=msmpbn W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 N 3020 2630 3020 2770 {}
 N 2980 2600 2980 2800 {}
-T {minimum logic} 2980 2495 0 0 0.2 0.2 {}
+N 3020 2570 3020 2540 {lab=vdd}
+C {lab_pin.sym} 3020 2540 0 0 {name=lr13 lab=vdd}
+T {minimum logic, from vdd so that smpb holds the
+sample pfet off with test mode off} 3040 2475 0 0 0.2 0.2 {}
 T {minimum logic} 2980 2840 0 0 0.2 0.2 {}
 N 3020 2700 3100 2700 {lab=smpb}
 C {lab_pin.sym} 3100 2700 0 1 {name=lr12 lab=smpb}
+C {sky130_fd_pr/nfet3_01v8.sym} 2760 2900 0 0 {name=msmpoff W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 2870 0 1 {name=lr14 lab=smp}
+C {lab_pin.sym} 2780 2930 0 1 {name=lr15 lab=vss}
+C {lab_pin.sym} 2740 2900 0 0 {name=lr16 lab=enb}
+T {holds smp low with test mode off, minimum} 2800 2890 0 0 0.2 0.2 {}
 T {stages 2 and 3 release} -100 2950 0 0 0.5 0.5 {}
 T {Stages 2 and 3 release on the az_sel fall, and the threshold latch follows the delayed fall. Stage 2 must store
 the settled stage 1 output, so its release waits for az_sel instead of following pcmp.} -100 3000 0 0 0.2 0.2 {}
@@ -498,8 +508,15 @@ N 760 3740 760 4420 {lab=g1}
 C {lab_wire.sym} 760 3900 0 0 {name=la13 lab=g1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3740 1 0 {name=cin1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3820 1 0 {name=cin2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {two units per side halve
-the injection error} 620 3620 0 0 0.2 0.2 {}
+N 640 3820 640 3980 {lab=ab}
+N 640 3900 670 3900 {lab=ab}
+N 640 3980 670 3980 {lab=ab}
+N 730 3900 760 3900 {lab=g1}
+N 730 3980 760 3980 {lab=g1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3900 1 0 {name=cin3 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3980 1 0 {name=cin4 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {four units per side, for the MIM matching
+and the sample switch charge left on ab} 620 3620 0 0 0.2 0.2 {}
 N 300 4300 640 4300 {lab=th}
 N 640 4260 640 4340 {lab=th}
 N 640 4260 670 4260 {lab=th}
@@ -508,7 +525,14 @@ N 730 4260 760 4260 {lab=g1}
 N 730 4340 760 4340 {lab=g1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4260 1 0 {name=cth1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4340 1 0 {name=cth2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {equal to the input side} 560 4190 0 0 0.2 0.2 {}
+N 640 4100 640 4260 {lab=th}
+N 640 4100 670 4100 {lab=th}
+N 640 4180 670 4180 {lab=th}
+N 730 4100 760 4100 {lab=g1}
+N 730 4180 760 4180 {lab=g1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4100 1 0 {name=cth3 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4180 1 0 {name=cth4 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {equal to the input side} 520 4030 0 0 0.2 0.2 {}
 T {th decoupling} 330 4560 0 0 0.5 0.5 {}
 T {th is held still while the switches release,
 because the charge frozen on ab must not be
@@ -544,7 +568,7 @@ N 1120 4040 1120 4300 {lab=o1}
 C {lab_wire.sym} 1200 4040 0 0 {name=la17 lab=o1}
 N 760 4300 970 4300 {lab=g1}
 C {sky130_fd_pr/nfet3_01v8.sym} 1000 4360 3 0 {name=maz1n W=0.84 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 4240 1 0 {name=maz1p W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 1000 4240 1 0 {name=maz1p W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8_hvt spiceprefix=X}
 N 970 4260 970 4340 {lab=g1}
 N 1030 4260 1030 4340 {lab=o1}
 N 1030 4300 1120 4300 {lab=o1}
@@ -552,11 +576,12 @@ N 1000 4220 1000 4200 {lab=az1b}
 C {lab_pin.sym} 1000 4200 0 0 {name=la18 lab=az1b}
 N 1000 4380 1000 4400 {lab=az1}
 C {lab_pin.sym} 1000 4400 0 1 {name=la19 lab=az1}
-T {twice the dummy} 1060 4250 0 0 0.2 0.2 {}
+T {twice the dummy, high vt, since it holds
+up to 1.2 V while th settles after the step} 1060 4250 0 0 0.2 0.2 {}
 T {twice the dummy} 1060 4380 0 0 0.2 0.2 {}
 N 760 4420 990 4420 {lab=g1}
 C {sky130_fd_pr/nfet3_01v8.sym} 860 4440 3 0 {name=mdum1n W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 4440 3 0 {name=mdum1p W=0.42 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 960 4440 3 0 {name=mdum1p W=0.42 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8_hvt spiceprefix=X}
 N 860 4460 860 4480 {lab=az1b}
 C {lab_pin.sym} 860 4480 0 1 {name=la20 lab=az1b}
 N 960 4460 960 4480 {lab=az1}

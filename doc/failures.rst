@@ -221,3 +221,23 @@ The first zero-input sample after the lower-rail overload comes out 6.2 mV high 
 In the overload the pair's 57 uA exceeds the 42 uA of the fold source, fp2 falls to 0.33 V, and the pmos booster drives gp to the rail. In the reset gp slews back at the booster's 2 uA into the gate of mpc2 and cgp, which takes 150 to 200 ns, so out reaches mid-supply late and the kick of the reset on vcm_s comes late. When s_j opens vcm_s is still 0.14 mV off, and j keeps it (reset kick held on j), which gives about 1.1 mV at out. Then, through phase 1, x - vcm_q starts 45 uV away from sample 8 and decays with a time constant of 150 to 250 ns, to 4 uV at the end of phase 1, while d1 and fp1 settle with it. The phase-1 loop puts that on out1 (0.64 mV at the end of phase 1) and phase 2 multiplies it by 8, about 5 mV. The ota alone, driven into the same overload and released into unity gain, settles within 0.3 uV in 200 ns (by hand), so the tail belongs to the amplifier inside its phase-1 network, and the extracted wiring of the core doubles the error (0.80 % on the schematic).
 
 Part of the error follows the speed of the pmos booster. Attempts on the ota gain with larger booster current sources made it 1.73 % at ss_hot (0.06 % before) and 3.23 % at this crossing (OTA gain at out high in the hot crossings). A pmos booster with 1.5 times its current brought it to 1.19 %, and 1.75 times with a larger cgp to 1.23 % (attempts in the crossings record), so about 1.2 % is left that a faster booster does not reach, and the booster loop's margin falls to 63.7 and 61.2 deg. None of these was kept. Keeping fp2 from collapsing needs fold sources above the tail current, about 30 uA more, which would take the ota to about 142 uA against its 120 uA budget. A later s_j opening shortens phase 1, which already limits function at ss_hot.
+
+Ladder step and the window spread
+---------------------------------
+The window ratios spread 0.26 % and 0.28 % at 3 sigma over 30 mismatch samples at tt, against the 0.25 % that the plan gives the ladder (make mismatch, block part, commit 3c2837c). Both ratios divide by the same 2-unit step, so the step's two units set the spread, and the 126 and 130 units above the reference tap add little. The kit's mismatch model gives each W=25 L=16 unit about 0.12 % sigma, from the body term (0.0206 over the root of the area) and the head term (0.063 over the root of the width) in nearly equal parts. Each of the two step units is now four units in two parallel pairs, which keeps its resistance and every tap voltage and halves its sigma, for six more units. The spread fell to 62.935 to 63.074 and 64.931 to 65.077 (0.11 % and 0.12 %), and the ladder rows held at the four corners (mismatch run of the ladder bench alone, 30 samples at tt, commit 9dd9fc8). Growing every unit instead would have needed about 2.5 times the ladder's area for the same spread.
+
+Comparator leakage at ff and 85 C
+---------------------------------
+At the crossing ff, 1.62 V, 85 C the comparator drew 55.7 nA with test mode off and decided 1.55 mV off (testcmp bench). The off current was the subthreshold leakage of the two standard-threshold headers (12 um of pfet). The decision error came from the first stage's auto-zero switch. When the sample switch closes for the comparison, ab takes the 756 mV step at once while th follows through the tap's source resistance, so g1 dips by about 0.35 V for some hundreds of ns and o1 goes to the rail. The off pfet of the auto-zero switch then has 1.2 V across it and leaked about 0.22 fC onto g1, 0.68 mV at g1 (probe run at the crossing, g1, ab and th read before and after the step). The headers, the auto-zero pfet and its dummy are now high-threshold devices. The crossing then gave 0.38 mV and 0.29 nA (testcmp bench at ff_hot_low, commit a179abf).
+
+Sample switch charge on ab
+--------------------------
+The comparator's error at the specification's corners was 0.44 mV at tt and 1.44 mV at ff_cold, and its spread over 30 mismatch samples at tt was -1.39 to 2.17 mV at 3 sigma against 1.5 mV. Two causes were found. The sample switch leaves ab 0.39 mV (tt), 1.14 mV (ff_cold) and 0.26 mV (ff, 1.62 V, 85 C) below out when it opens after the first sample, since its half-size dummy does not balance the two channels at the high output level. Stages 2 and 3 store that error, and the next sample restores ab, so the whole of it becomes decision error. The second cause is the matching of the two 2-unit input capacitors. The kit gives a 7 x 7 um MIM unit 0.067 % sigma, so the ratio of the two sides carries about 0.5 mV sigma at the 756 mV window tap, most of the measured 0.59 mV. A probe run that reads g1 before and after the step at the nominal threshold gave the same spread as the bisection, so the probe was used to screen the change.
+
+Both sides now have four units. This halves the sensitivity of ab to the switch charge and cuts the capacitor term by the root of 2. The error at ff_cold fell to 1.08 mV (testcmp bench, ff_cold) and the probe's spread at g1 from -0.66 to 1.02 mV to -0.43 to 0.66 mV (30 samples at tt).
+
+Comparator input on out in normal operation
+-------------------------------------------
+With the four-unit input capacitors the transfer bench at ss_hot gave function 1.45 % and gain_error -0.79 %, against 0.745 % and -0.33 % before (transfer bench, ss_hot, commit 0750026, with the extracted core). With test mode off the comparator's logic supply vddg sinks to a few hundred mV, so the gate of the sample pfet sat near ground, and the pfet conducted whenever out rose above about 0.9 V. Out then charged the input capacitors through a slow, level-dependent path, which took charge from the upper part of the stair. The high-threshold headers let vddg sink further and the larger capacitors took more charge, which is why the miss appeared with these changes. The inverter that drives smpb now takes its supply from vdd, and a minimum nfet on enb holds smp low, so both sample devices are off with test mode off and out no longer sees the comparator. The bench then gave function 0.151 % and gain_error -0.134 % at ss_hot, both better than before either change (transfer bench, ss_hot, commit 998b7e6). The shrinking of the output steps toward the top of the stair at ss_hot (phase 1 at ss_hot, above) was mostly this load.
+
+The spread of the decision error over the 30 mismatch samples at tt was -0.93 to 1.48 mV with the four-unit capacitors (commit 0750026) and -0.98 to 1.56 mV after the sample switch was held off (commit 998b7e6), against 1.5 mV. A longer nfet in the ab dummy (L of 0.25 and 0.35 um instead of 0.15 um) was also simulated with the probe at tt, ff_cold, ss_cold, ss_hot and ff, 1.62 V, 85 C on the four-unit design. It moved the charge left on ab by at most 0.07 mV and left the 0.73 to 0.79 mV at ff_cold in place, so it was not kept. The row stays listed with the figure of commit 998b7e6.
