@@ -306,6 +306,68 @@ The recovery miss was run again on commit 33f8ae6 with the transfer bench alone 
 
 A faster pmos booster takes the error from 1.61 % to 1.19 %, and more current than 1.5 times gains nothing further while the booster loop loses margin, so the rest does not come from the booster. None meets 1 %, and none was kept: the design stays at commit 33f8ae6's, with recovery_low listed at 1.613 % and 1.193 % as the best of the attempts. Twice the current without a larger cgp left the booster loop at 56.7 deg at ff_cold (by hand), and was not run in the whole circuit.
 
+The whole circuit was run again at the seven crossings on commit 977ee90, with the x switches and s_j resized and the comparator's sample switch held off with test mode off (design failure notes, comparator input on out in normal operation), the core extracted and the other cells as schematics. Run: ``signoff sim`` of the transfer and loop benches on the configuration that ``tools/sweep.py crossings --config majlo`` writes (build/sweeps/xc_majlo), with the whole-circuit benches at chgtol 1e-15. Every row held at every crossing, and recovery_low at sf_cold_high fell from 1.613 % to 0.324 %: most of its error was the comparator's input capacitors, charged from out through the half-on sample switch after the overload.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ff_hot_low
+     - sf_hot_low
+     - fs_hot_low
+     - sf_cold_high
+     - fs_cold_high
+     - ss_hot_low_rc
+     - ff_cold_high_rc
+   * - function (1 %)
+     - 0.490
+     - 0.152
+     - 0.480
+     - 0.324
+     - 0.348
+     - 0.294
+     - 0.165
+   * - gain_error (+-1 %)
+     - 0.267
+     - 0.126
+     - 0.221
+     - 0.156
+     - 0.219
+     - 0.113
+     - 0.073
+   * - recovery_high (1 %)
+     - 0.490
+     - 0.152
+     - 0.480
+     - 0.165
+     - 0.348
+     - 0.214
+     - 0.091
+   * - recovery_low (1 %)
+     - 0.072
+     - 0.138
+     - 0.085
+     - 0.324
+     - 0.085
+     - 0.294
+     - 0.165
+   * - phase_margin (60 deg)
+     - 76.2
+     - 76.1
+     - 78.9
+     - 71.9
+     - 74.1
+     - 76.6
+     - 75.6
+   * - power (0.55 mW)
+     - 0.389
+     - 0.385
+     - 0.385
+     - 0.538
+     - 0.535
+     - 0.412
+     - 0.506
+
 Mismatch
 --------
 

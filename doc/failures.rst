@@ -222,6 +222,8 @@ In the overload the pair's 57 uA exceeds the 42 uA of the fold source, fp2 falls
 
 Part of the error follows the speed of the pmos booster. Attempts on the ota gain with larger booster current sources made it 1.73 % at ss_hot (0.06 % before) and 3.23 % at this crossing (OTA gain at out high in the hot crossings). A pmos booster with 1.5 times its current brought it to 1.19 %, and 1.75 times with a larger cgp to 1.23 % (attempts in the crossings record), so about 1.2 % is left that a faster booster does not reach, and the booster loop's margin falls to 63.7 and 61.2 deg. None of these was kept. Keeping fp2 from collapsing needs fold sources above the tail current, about 30 uA more, which would take the ota to about 142 uA against its 120 uA budget. A later s_j opening shortens phase 1, which already limits function at ss_hot.
 
+The cause that these runs missed was outside the ota. With the comparator's sample switch held off in normal operation (comparator input on out in normal operation, below), recovery_low at this crossing fell to 0.324 %, and every whole-circuit row held at the seven crossings (crossings record, whole circuit, commit 977ee90).
+
 Ladder step and the window spread
 ---------------------------------
 The window ratios spread 0.26 % and 0.28 % at 3 sigma over 30 mismatch samples at tt, against the 0.25 % that the plan gives the ladder (make mismatch, block part, commit 3c2837c). Both ratios divide by the same 2-unit step, so the step's two units set the spread, and the 126 and 130 units above the reference tap add little. The kit's mismatch model gives each W=25 L=16 unit about 0.12 % sigma, from the body term (0.0206 over the root of the area) and the head term (0.063 over the root of the width) in nearly equal parts. Each of the two step units is now four units in two parallel pairs, which keeps its resistance and every tap voltage and halves its sigma, for six more units. The spread fell to 62.935 to 63.074 and 64.931 to 65.077 (0.11 % and 0.12 %), and the ladder rows held at the four corners (mismatch run of the ladder bench alone, 30 samples at tt, commit 9dd9fc8). Growing every unit instead would have needed about 2.5 times the ladder's area for the same spread.
