@@ -498,7 +498,15 @@ N 560 3740 560 3720 {lab=smp}
 C {lab_pin.sym} 560 3720 0 1 {name=la12 lab=smp}
 T {half-size dummy on ab} 400 3870 0 0 0.2 0.2 {}
 T {half-size dummy on ab} 480 3660 0 0 0.2 0.2 {}
-T {input capacitors, top plates on g1} 560 3560 0 0 0.5 0.5 {}
+T {input capacitors, top plates on g1} 560 3470 0 0 0.5 0.5 {}
+N 640 3580 640 3740 {lab=ab}
+N 640 3580 670 3580 {lab=ab}
+N 640 3660 670 3660 {lab=ab}
+N 730 3580 760 3580 {lab=g1}
+N 730 3660 760 3660 {lab=g1}
+N 760 3580 760 3740 {lab=g1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3580 1 0 {name=cin6 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3660 1 0 {name=cin5 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 640 3740 640 3820 {lab=ab}
 N 640 3740 670 3740 {lab=ab}
 N 640 3820 670 3820 {lab=ab}
@@ -515,8 +523,8 @@ N 730 3900 760 3900 {lab=g1}
 N 730 3980 760 3980 {lab=g1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3900 1 0 {name=cin3 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3980 1 0 {name=cin4 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {four units per side, for the MIM matching
-and the sample switch charge left on ab} 620 3620 0 0 0.2 0.2 {}
+T {six units per side, for the MIM matching
+and the sample switch charge left on ab} 620 3515 0 0 0.2 0.2 {}
 N 300 4300 640 4300 {lab=th}
 N 640 4260 640 4340 {lab=th}
 N 640 4260 670 4260 {lab=th}
@@ -532,23 +540,31 @@ N 730 4100 760 4100 {lab=g1}
 N 730 4180 760 4180 {lab=g1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4100 1 0 {name=cth3 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4180 1 0 {name=cth4 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 640 4340 640 4500 {lab=th}
+N 640 4420 670 4420 {lab=th}
+N 640 4500 670 4500 {lab=th}
+N 730 4420 760 4420 {lab=g1}
+N 730 4500 760 4500 {lab=g1}
+N 760 4420 760 4500 {lab=g1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4420 1 0 {name=cth5 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 4500 1 0 {name=cth6 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {equal to the input side} 520 4030 0 0 0.2 0.2 {}
-T {th decoupling} 330 4560 0 0 0.5 0.5 {}
+T {th decoupling} 330 4590 0 0 0.5 0.5 {}
 T {th is held still while the switches release,
 because the charge frozen on ab must not be
-taken mid-transient.} 330 4610 0 0 0.2 0.2 {}
+taken mid-transient.} 330 4640 0 0 0.2 0.2 {}
 N 300 4400 590 4400 {lab=th}
 N 380 4400 380 4420 {lab=th}
 N 450 4400 450 4420 {lab=th}
 N 520 4400 520 4420 {lab=th}
 N 590 4400 590 4420 {lab=th}
-N 380 4480 650 4480 {lab=vss}
-C {lab_pin.sym} 650 4480 0 1 {name=la14 lab=vss}
+N 380 4480 590 4480 {lab=vss}
+C {lab_pin.sym} 380 4480 0 0 {name=la14 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 4450 0 0 {name=cthd1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 4450 0 0 {name=cthd2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 4450 0 0 {name=cthd3 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 590 4450 0 0 {name=cthd4 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {four units cut the kick about threefold} 330 4510 0 0 0.2 0.2 {}
+T {four units cut the kick about threefold} 330 4540 0 0 0.2 0.2 {}
 T {stage 1} 880 3780 0 0 0.5 0.5 {}
 N 940 3910 1080 3910 {lab=vdd1}
 C {lab_pin.sym} 940 3910 0 0 {name=la15 lab=vdd1}
