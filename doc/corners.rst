@@ -92,6 +92,12 @@ The ladder and the comparator were rerun at the seven crossings after their chan
      - 63 and 65
      - every crossing
 
+After the comparator's input and threshold sides grew to six units each (commit 86965c0), the testcmp bench was rerun at ff_hot_low from a copy of the crossing configuration for the blocks, cut down to that bench:
+
+    signoff sim build/sweeps/crossings_testcmp/config.toml testcmp --corner ff_hot_low --samples 0
+
+It gave comparator_error 0.20 mV and comparator_off 0.30 nA.
+
 The phase margin of the amplifier's networks on the schematic was 74.7 deg or more at every crossing (with Cm at one unit; the extracted figures are below), and the clock generator's rows all held, the reset lasting 272 ns at its shortest (ss_hot_low_rc).
 
 Switches on x and j after the resize
@@ -365,9 +371,17 @@ After the changes to the ladder and the comparator (design failure notes, ladder
    * - comparator decision error, sample switch held off with test mode off
      - 998b7e6
      - -0.98 to 1.56 mV (sigma 0.42 mV)
-     - missed by 0.06 mV, listed
+     - missed by 0.06 mV, superseded by the six-unit design
+   * - comparator decision error, six units on each side of g1
+     - 86965c0
+     - -0.57 to 1.24 mV (sigma 0.30 mV)
+     - met
 
-The comparator's spread is now mostly the matching of the two 4-unit capacitor sides (about 0.35 mV sigma at the 756 mV window tap), so a further cut needs more capacitor area on both sides of g1.
+With four units on each side the spread was mostly the matching of the two capacitor sides (about 0.35 mV sigma at the 756 mV window tap), so both sides of g1 now have six units (design failure notes, comparator capacitor matching). The six-unit run came from the configuration that ``python3 tools/sweep.py mismatch --config blocks`` writes, built by the script's own functions under build/sweeps/mismatch_testcmp/ and run on the testcmp bench alone with the same 30 seeds at tt:
+
+    signoff sim build/sweeps/mismatch_testcmp/config.toml testcmp --out build/sweeps/mismatch_testcmp/out --samples 30 -j 2
+
+The same run gave the nominal decision errors 0.26 mV (tt), -0.03 mV (ss_cold), 0.03 mV (ss_hot) and 0.85 mV (ff_cold), and an off current of 1.37 nA at most (tt).
 
 Offset
 ~~~~~~

@@ -241,3 +241,7 @@ Comparator input on out in normal operation
 With the four-unit input capacitors the transfer bench at ss_hot gave function 1.45 % and gain_error -0.79 %, against 0.745 % and -0.33 % before (transfer bench, ss_hot, commit 0750026, with the extracted core). With test mode off the comparator's logic supply vddg sinks to a few hundred mV, so the gate of the sample pfet sat near ground, and the pfet conducted whenever out rose above about 0.9 V. Out then charged the input capacitors through a slow, level-dependent path, which took charge from the upper part of the stair. The high-threshold headers let vddg sink further and the larger capacitors took more charge, which is why the miss appeared with these changes. The inverter that drives smpb now takes its supply from vdd, and a minimum nfet on enb holds smp low, so both sample devices are off with test mode off and out no longer sees the comparator. The bench then gave function 0.151 % and gain_error -0.134 % at ss_hot, both better than before either change (transfer bench, ss_hot, commit 998b7e6). The shrinking of the output steps toward the top of the stair at ss_hot (phase 1 at ss_hot, above) was mostly this load.
 
 The spread of the decision error over the 30 mismatch samples at tt was -0.93 to 1.48 mV with the four-unit capacitors (commit 0750026) and -0.98 to 1.56 mV after the sample switch was held off (commit 998b7e6), against 1.5 mV. A longer nfet in the ab dummy (L of 0.25 and 0.35 um instead of 0.15 um) was also simulated with the probe at tt, ff_cold, ss_cold, ss_hot and ff, 1.62 V, 85 C on the four-unit design. It moved the charge left on ab by at most 0.07 mV and left the 0.73 to 0.79 mV at ff_cold in place, so it was not kept. The row stays listed with the figure of commit 998b7e6.
+
+Comparator capacitor matching
+-----------------------------
+With the sample switch held off, the spread of the decision error was still -0.98 to 1.56 mV at 3 sigma (commit 998b7e6), and most of it was the ratio of the two four-unit capacitor sides on g1. Both sides now have six 7 x 7 um units (cin1 to cin6 on ab, cth1 to cth6 on th), which cuts the capacitor term by the root of 1.5 and also lowers the share of the sample switch charge that reaches g1. Over the same 30 mismatch samples at tt the spread fell to -0.57 to 1.24 mV (sigma 0.30 mV, commit 86965c0, testcmp bench from the mismatch configuration, doc/corners.rst), and the nominal error at ff_cold was 0.85 mV (same run), against 1.08 mV for the four-unit design of commit 0750026.
