@@ -246,7 +246,7 @@ Comparator capacitor matching
 -----------------------------
 With the sample switch held off, the spread of the decision error was still -0.98 to 1.56 mV at 3 sigma (commit 998b7e6), and most of it was the ratio of the two four-unit capacitor sides on g1. Both sides now have six 7 x 7 um units (cin1 to cin6 on ab, cth1 to cth6 on th), which cuts the capacitor term by the root of 1.5 and also lowers the share of the sample switch charge that reaches g1. Over the same 30 mismatch samples at tt the spread fell to -0.57 to 1.24 mV (sigma 0.30 mV, commit 86965c0, testcmp bench from the mismatch configuration, doc/corners.rst), and the nominal error at ff_cold was 0.85 mV (same run), against 1.08 mV for the four-unit design of commit 0750026.
 
-The larger threshold side loads the ladder taps more when the mux moves, and the off sample switch still ties ab weakly to out in normal operation, so the whole-circuit benches that hold the comparator were rerun at ss_hot on both designs (``signoff sim signoff/majlo.toml BENCH --corner ss_hot``, extracted core):
+The larger threshold side loads the ladder taps more when the mux moves, and ab still faces out through the off sample switch in normal operation, so the whole-circuit benches that hold the comparator were rerun at ss_hot on both designs (``signoff sim signoff/majlo.toml BENCH --corner ss_hot``, extracted core):
 
 .. list-table::
    :header-rows: 1
