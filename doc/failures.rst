@@ -271,3 +271,5 @@ The larger threshold side loads the ladder taps more when the mux moves, and ab 
      - 0.130 %, 0.109 %
 
 The testcmp rows at the four corners held (``signoff sim signoff/blocks.toml testcmp --corner tt,ss_cold,ss_hot,ff_cold --samples 0``), with comparator_error 0.85 mV at worst (ff_cold) and comparator_off 1.37 nA at worst (tt).
+
+The model bench at ss_hot gave model_agreement 0.376 % on the six-unit design (``signoff sim signoff/majlo.toml model --corner ss_hot``, commit 86965c0). The offset bench, whose row is judged on 30 mismatch samples at ss_cold, was not rerun.
