@@ -101,7 +101,7 @@ Operating conditions
 Characteristics
 ---------------
 
-The analog figures below are from one run of .ci/run on a clean clone of commit f9e025c. The test-mode figures are from ``signoff sim signoff/majlo.toml testmode`` at commit fd50dff, where the sequencer first ran in the transistor run, and the model figures from ``signoff sim signoff/majlo.toml model`` at commit 5a09aef. The core (ota and cap_array with their wiring) is drawn and extracted with its coupling capacitances; the other cells are simulated from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. Noise is taken at 85 C on each corner.
+The figures below are from ``signoff sim`` runs of each bench at the four corners on commit 360b359 (transfer, offset, testmode, model) and on commit 977ee90 (loop, noise), whose cells did not change between the two; the logic and flow figures are from the clean-clone run of .ci/run at commit 33f8ae6, and the sequencer and its flow have not changed since. The core (ota and cap_array with their wiring) is drawn and extracted with its coupling capacitances; the other cells are simulated from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. Noise is taken at 85 C on each corner.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -115,45 +115,45 @@ The analog figures below are from one run of .ci/run on a clean clone of commit 
      - From
    * - gain error
      - within +-1 %
-     - 0.060 %
-     - 0.025 %
-     - -0.331 %
-     - 0.288 %
+     - 0.189 %
+     - -0.051 %
+     - -0.176 %
+     - 0.250 %
      - extracted core
    * - function, worst error over +-6 mV
      - at most 1 % of 384 mV
-     - 0.318 %
-     - 0.603 %
-     - 0.745 %
-     - 0.467 %
+     - 0.253 %
+     - 0.654 %
+     - 0.202 %
+     - 0.295 %
      - extracted core
    * - offset, mean +- 3 sigma (30 samples)
      - within +-2 mV (stretch +-1 mV)
      -
-     - -0.71 to +0.62 mV
+     - -0.85 to +0.52 mV
      -
      -
      - extracted core, device mismatch of the other cells
    * - input noise, an estimate from .noise
      - at most 250 uV rms
-     - 150 uV
-     - 139 uV
-     - 139 uV
-     - 163 uV
+     - 149 uV
+     - 140 uV
+     - 140 uV
+     - 161 uV
      - extracted core
    * - phase margin, worst network
      - at least 60 deg
-     - 70.7 deg
-     - 69.3 deg
-     - 71.3 deg
-     - 68.5 deg
+     - 75.2 deg
+     - 67.4 deg
+     - 82.9 deg
+     - 70.3 deg
      - extracted core
    * - test-mode output step against 64 times the ladder step
      - within +-2 %
-     - 0.245 %
-     - -0.188 %
-     - -0.555 %
-     - 0.347 %
+     - 0.248 %
+     - -0.180 %
+     - -0.588 %
+     - 0.355 %
      - schematic of the test cells, extracted core, sequencer RTL in Icarus
    * - test verdict of a good die
      - pass
@@ -171,10 +171,10 @@ The analog figures below are from one run of .ci/run on a clean clone of commit 
      - extracted core
    * - model gain against the transistor gain
      - within +-0.5 %
-     - +0.121 %
-     - +0.196 %
-     - +0.428 %
-     - +0.189 %
+     - +0.095 %
+     - +0.208 %
+     - +0.376 %
+     - +0.090 %
      - model against a short transistor stair with the extracted core
 
 .. list-table:: Other figures
@@ -184,10 +184,10 @@ The analog figures below are from one run of .ci/run on a clean clone of commit 
      - Value
      - From
    * - recovery after the laser-off overload at the upper rail
-     - 0.467 % of 384 mV at ff_cold, the worst corner
+     - 0.295 % of 384 mV at ff_cold, the worst corner
      - extracted core
    * - recovery after an overload at the lower rail
-     - 0.603 % of 384 mV at ss_cold, the worst corner
+     - 0.654 % of 384 mV at ss_cold, the worst corner
      - extracted core
    * - output with the laser off
      - 1.798 V at tt
@@ -196,7 +196,7 @@ The analog figures below are from one run of .ci/run on a clean clone of commit 
      - 0.73 mV at ss_cold (not amplifier offset)
      - schematic
    * - gain error spread over 30 mismatch samples
-     - 0.099 % sigma at tt
+     - 0.099 % sigma at tt (commit 3fc3b0c)
      - extracted core, outside CI
    * - good-die pass rate of the test, 166 uV rms noise per sample
      - 0.80 with one comparison, 1.00 with the majority of 31 (20 seeds each)
@@ -238,4 +238,4 @@ With test_en high the sequencer (doc/sequencer.rst) switches the ladder in, hold
 Limits not met
 --------------
 
-The aim of 0.6 % for function is missed at ss_hot, and the specification's limit of 1 % is met. The run above gave 0.745 %. Since commit 237da7b the x switches meet the plan's block budgets for on-resistance and leakage, at the cost of some capacitance on x, and function reads 0.791 % at ss_hot (``signoff sim`` of the transfer bench, design failure notes, on-resistance and leakage of the x switches). The crossings of the specification's ranges and the mismatch runs of the ladder and the comparator have the misses listed in signoff/pending and recorded in doc/corners.rst, among them the leakage of the x switches at the fast and hot crossings.
+Every row of the specification is met at its corners. The aim of 0.6 % for function, from the design review, is missed at ss_cold (0.654 %, the first sample after the lower-rail overload). At the crossings of the specification's ranges every whole-circuit row holds, while two block budgets are missed at the fast and hot crossings: the OTA's gain at out high (75.98 dB against 84 dB) and the leakage of the x switches (965 pA against 1 pA). Both are listed in signoff/pending with their attempts and recorded in doc/corners.rst.

@@ -61,6 +61,10 @@ In the whole circuit s_dx leaves more charge on x than on the tgate bench, whose
 
 The leakage is still missed at the fast and hot crossings (965 pA at fs_hot_low, 259 pA at ff_hot_low), where the low-threshold pfets conduct below threshold with out at the top of its swing. An nfet-heavy version (nfet 5 um and pfet 2 um at L = 0.5 um on both x switches, half-size dummies) cut it to 50.6 pA at fs_hot_low but leaked 8.64 pA at ss_hot, because the nfet diffusions on x then set the leakage, and it was taken back (tgate bench, commit a5dc4af, reverted in b132a18). The two earlier versions above (1043 pA and 965 pA) are the other attempts on that crossing.
 
+The model bench measured the capacitance on x from the core alone, so it left the switches out and read the transistors' gain drop as disagreement. Its capacitance run now also holds the switches on x and their dummies in the state they have in both phases, with the sizes read from the amplifier level: cpx rose from 165 to 221 fF at ss_hot, and model_agreement there was 0.466 % (``signoff sim signoff/majlo.toml model --corner ss_hot``, commit cb75f19), and 0.376 % once the comparator no longer loaded out (commit 360b359).
+
+With the larger switches x settles more slowly in the reset: the residue on x in the last 20 ns before the freeze grew from 1.2 to 10.2 uV at tt and from 2.1 to 53.3 uV at ff_cold (transfer bench, commit 977ee90). No row is missed by it; the figure is printed and recorded in the README.
+
 Charge of s_j at the skewed crossings
 -------------------------------------
 s_j (nfet 3 um, pfet 8 um) left 3.45 fC on j at fs, 1.62 V, 85 C against 2 fC, and -1.03 fC at sf, 1.98 V, -40 C (tgate bench at the crossings). In these models the low-threshold pfet is the stronger device at fs, so the net charge of a pfet-heavy gate swings with the n and p skew. With nfet 3.25 um and pfet 5 um the charge is -1.56 to 1.51 fC over the four corners and the seven crossings, and the on-resistance is 4.22 kohm at ss_cold (tgate bench, commit 237da7b).

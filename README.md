@@ -21,12 +21,12 @@ The gain is two capacitor ratios of 8 in one switched-capacitor stage, in the ga
 | Cell | Kind | Contents |
 |---|---|---|
 | ota | xschem leaf, drawn | single-ended folded cascode, gain-boosted cascodes, cascode bias from the 10 uA ibias, filtered cascode references |
-| tgate | xschem leaf, drawn | low-threshold CMOS transmission gate, sized per instance |
+| tgate | xschem leaf, drawn | low-threshold CMOS transmission gate, sized and fingered per instance |
 | cap_array | xschem leaf, typed | C1 8, CB 1, Ca 7, CA 1, Co 8 and Cm 3 units of 150 fF cap_mim_m3_1, one instance each, with 28 dummies (typed out by tools/mkcaparray.py) |
 | clkgen | xschem leaf, drawn | cross-coupled NOR non-overlap generator, an RC ramp pair that ends the reset, delay chains for the s_j lead and the hold |
 | vcm_gen | xschem leaf, drawn | vcm_q and vcm_s dividers, vcm_s decoupled by 10 pF and vcm_q by 40 pF |
 | shunts | xschem leaf, drawn | the matched 10 kohm res_high_po pair |
-| ladder | xschem leaf, typed | 200 identical res_high_po units from vref, enabled in test mode (typed out by tools/mkladder.py) |
+| ladder | xschem leaf, typed | 200 units of res_high_po from vref, the two step units each four units in two parallel pairs (206 instances), enabled in test mode (typed out by tools/mkladder.py) |
 | testcmp | xschem leaf, drawn | three-stage auto-zeroed inverter comparator with its threshold mux and output latch, powered in test mode |
 | core | SPICE, drawn | ota and cap_array, drawn by layout/core.tcl in Magic and extracted into every row of the whole circuit |
 | amp | SPICE | core, phase switches and test-mode steering |
@@ -36,27 +36,25 @@ The gain is two capacitor ratios of 8 in one switched-capacitor stage, in the ga
 
 ## Results
 
-The figures come from one run of .ci/run on a clean clone of commit f9e025c, which ran `signoff run` on the three configurations. In signoff/majlo.toml the core (ota and cap_array with their wiring) is drawn by layout/core.tcl, extracted by Magic with its coupling capacitances, and simulated in place of its schematic in every row. The other cells are simulated from their schematics, which signoff marks as "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. Every run ended SIGNOFF OPEN: nothing is signed off, and every item that failed is in signoff/pending. The whole run of .ci/run took 24 minutes on 8 cores.
+The figures come from `signoff sim` runs of each bench at the four corners, one bench a run, on commit 360b359 for the transfer, offset, testmode and model benches and the comparator's block rows, and on commit 977ee90 for the loop and noise benches, the extracted core's loop and the switch, ladder and loop block rows, whose cells did not change between the two. The OTA, clock generator and vcm_gen rows and the logic and flow figures are from the clean-clone run of .ci/run at commit 33f8ae6, and those cells, the sequencer and the flow have not changed since. In signoff/majlo.toml the core (ota and cap_array with their wiring) is drawn by layout/core.tcl, extracted by Magic with its coupling capacitances, and simulated in place of its schematic in every row. The other cells are simulated from their schematics, which signoff marks as "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. Nothing is signed off while an item of signoff/pending fails: signoff/majlo.toml and signoff/blocks.toml have none left, and signoff/majlo_core.toml keeps core_phase_margin, whose reason starts with 'tool:'.
 
 ### Specification rows
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| function_typ | worst error at most 1 % of 384 mV | 0.318 % | transfer, tt | met, extracted core |
-| function | the same at every corner | 0.745 % (0.318 to 0.745 %) | transfer, ss_hot worst | met, extracted core; above the design review's aim of 0.6 % |
-| gain_error | within +-1 %, extracted core | -0.331 % (-0.331 to +0.288 %) | transfer, ss_hot worst | met, extracted core |
-| offset | within +-2 mV, mean +- 3 sigma | -0.71 to +0.62 mV | offset, ss_cold, 30 samples | met, extracted core |
-| offset_stretch | within +-1 mV | -0.71 to +0.62 mV | offset, ss_cold, 30 samples | met (stretch) |
-| noise | at most 250 uV rms, an estimate | 163 uV (139 to 163 uV) | noise at 85 C, ff_cold worst | met, extracted core; an estimate from .noise |
-| phase_margin | at least 60 deg | 68.5 deg (68.5 to 71.3 deg) | loop, ff_cold worst | met, extracted core |
-| test_step | within +-2 % | -0.672 % (-0.672 to +0.348 %) | testmode, ss_hot worst | met, extracted core |
+| function_typ | worst error at most 1 % of 384 mV | 0.253 % | transfer, tt | met, extracted core |
+| function | the same at every corner | 0.654 % (0.202 to 0.654 %) | transfer, ss_cold worst | met, extracted core; above the design review's aim of 0.6 % |
+| gain_error | within +-1 %, extracted core | +0.250 % (-0.176 to +0.250 %) | transfer, ff_cold worst | met, extracted core |
+| offset | within +-2 mV, mean +- 3 sigma | -0.85 to +0.52 mV | offset, ss_cold, 30 samples | met, extracted core |
+| offset_stretch | within +-1 mV | -0.85 to +0.52 mV | offset, ss_cold, 30 samples | met (stretch) |
+| noise | at most 250 uV rms, an estimate | 161 uV (140 to 161 uV) | noise at 85 C, ff_cold worst | met, extracted core; an estimate from .noise |
+| phase_margin | at least 60 deg | 67.4 deg (67.4 to 82.9 deg) | loop, ss_cold worst | met, extracted core |
+| test_step | within +-2 % | -0.588 % (-0.588 to +0.355 %) | testmode, ss_hot worst | met, extracted core |
 | power | at most 0.55 mW at tt | 0.459 mW | transfer, tt | met |
-| test_verdict | the sequencer reports pass | pass at the four corners | testmode with the sequencer in Icarus (d_cosim), commit fd50dff | met |
-| model_agreement | within +-0.5 % | +0.428 % (+0.121 to +0.428 %) | model, ss_hot worst, commit 5a09aef | met |
-| logic_bench, logic_reset | 0 | 0 failures of 27 checks, 0 unknown outputs | logic, commit 66b6f94 | met |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 328 ns, 0.10 ns | flow, commit 66b6f94 | met |
-
-The test_step figures above are from the run of f9e025c, before the sequencer drove the selects; with the sequencer they were 0.245, -0.188, -0.555 and 0.347 % at tt, ss_cold, ss_hot and ff_cold (commit fd50dff).
+| test_verdict | the sequencer reports pass | pass at the four corners | testmode with the sequencer in Icarus (d_cosim) | met |
+| model_agreement | within +-0.5 % | +0.376 % (+0.090 to +0.376 %) | model, ss_hot worst | met |
+| logic_bench, logic_reset | 0 | 0 failures of 27 checks, 0 unknown outputs | logic | met |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 328 ns, 0.10 ns | flow | met |
 
 ### Drawn core (signoff/majlo_core.toml)
 
@@ -65,27 +63,27 @@ The test_step figures above are from the run of f9e025c, before the sequencer dr
 | DRC (Magic and KLayout decks of the kit) | no errors |
 | LVS against the ota and cap_array schematics (netgen) | match |
 | area | 209.39 x 124.72 um (26115 um2) |
-| core_phase_margin, extracted core with the surrounding cells as schematics | 68.45 deg worst (ff_cold), met; the row itself stays pending because the switches, references and shunts around the core are not drawn |
+| core_phase_margin, extracted core with the surrounding cells as schematics | 67.44 deg worst (ss_cold), met on the item core_phase_margin/schematic; the row stays pending with a reason starting 'tool:', because signoff judges it only once every cell in the networks is drawn, while the specification draws the OTA and the capacitor array alone |
 | planted layout fault (CB's top plate on x) | caught by LVS |
 
 ### Project rows and printed figures
 
 | Figure | Value | Bench, corner |
 |---|---|---|
-| recovery after the upper-rail overload (row recovery_high, at most 1 %) | 0.318 % tt, 0.467 % ff_cold worst | transfer |
-| recovery after the lower-rail overload (row recovery_low, at most 1 %) | 0.009 % tt, 0.603 % ss_cold worst | transfer |
+| recovery after the upper-rail overload (row recovery_high, at most 1 %) | 0.253 % tt, 0.295 % ff_cold worst | transfer |
+| recovery after the lower-rail overload (row recovery_low, at most 1 %) | 0.010 % tt, 0.654 % ss_cold worst | transfer |
 | vcm_q against vdd/2 at the start of the run (row vcm_q_start, within 1 mV) | 0.0 mV at the four corners | transfer |
 | output with the laser off | 1.798 V | transfer, tt |
-| residue on x in the last 20 ns before the freeze | 1.2 uV tt, 2.1 uV ff_cold worst | transfer |
-| vcm_s residue between the stair ends, at the freeze, the phase-1 and the phase-2 edges | 0.8, 1.5 and 0.3 uV at tt, 4.6, 44.9 and 3.7 uV at ss_hot | transfer |
-| charge on x as s_dx opens, mean and sigma | -0.003 fC, 0.040 fC | offset, ss_cold, 30 samples |
-| step of x as s_dx opens, mean and sigma | -0.003 mV, 0.046 mV | offset, ss_cold, 30 samples |
+| residue on x in the last 20 ns before the freeze | 10.2 uV tt, 53.3 uV ff_cold worst (1.2 and 2.1 uV before the x switches were resized) | transfer |
+| vcm_s residue at the freeze, the phase-1 and the phase-2 edges | 0.9, 2.2 and 0.3 uV at tt, 4.3, 48.5 and 3.4 uV at ss_hot | transfer |
+| charge on x as s_dx opens, mean and sigma | 0.115 fC, 0.056 fC | offset, ss_cold, 30 samples |
+| step of x as s_dx opens, mean and sigma | 0.131 mV, 0.064 mV | offset, ss_cold, 30 samples |
 | setpoint shunt mismatch at the input, sigma (printed apart from the offset) | 0.73 mV | offset, ss_cold, 30 samples |
 | output step in test mode, low and high window checks | -752.4 mV at tt, both checks right at the four corners | testmode |
-| noise terms at tt, 85 C: phase 1, phase 2 and freeze (switches and references), the OTA sampled at all three | 30.5, 5.0, 86.6 and 118.1 uV | noise, tt |
-| gain error spread over 30 mismatch samples (outside CI) | 0.099 % sigma, 0.296 % at 3 sigma against 0.3 % | transfer, tt (doc/corners.rst) |
+| noise terms at tt, 85 C: phase 1, phase 2 and freeze (switches and references), the OTA sampled at all three | 30.6, 4.7, 85.2 and 118.2 uV | noise, tt |
+| gain error spread over 30 mismatch samples (outside CI, commit 3fc3b0c) | 0.099 % sigma, 0.296 % at 3 sigma against 0.3 % | transfer, tt (doc/corners.rst) |
 
-The crossings of the specification's ranges and the mismatch of the ladder and the comparator are recorded in doc/corners.rst, with their misses.
+The crossings of the specification's ranges and the mismatch runs of the ladder and the comparator are recorded in doc/corners.rst. Every whole-circuit row holds at the seven crossings (commit 977ee90); the OTA's gain at out high and the leakage of the x switches miss their block budgets at the fast and hot crossings, and stay listed with their attempts.
 
 ### Block budgets (signoff/blocks.toml)
 
@@ -95,15 +93,15 @@ Each leaf cell on its own bench, from its schematic.
 |---|---|---|---|---|
 | ota_gain, DC gain over vdd/2 +- 0.48 V | at least 84 dB | 84.54 dB | ss_hot | met |
 | ota_ugf, into 1.5 pF | at least 30 MHz | 49.0 MHz | ss_hot | met |
-| ota_pm, in the amplifier's own networks (loop bench) | at least 60 deg | 78.0 deg | ff_cold | met |
+| ota_pm, in the amplifier's own networks (loop bench) | at least 60 deg | 79.4 deg | ff_cold | met |
 | booster_pm, each booster loop | at least 60 deg | 71.9 deg | ff_cold | met |
 | ota_slew | at least 10 V/us | 14.5 V/us | ss_cold | met |
 | ota_offset, 30 samples | within +-5 mV | -4.03 to +4.22 mV | ss_cold | met |
 | ota_cin | at most 150 fF | 91.3 fF | ss_cold | met |
 | ota_current | at most 120 uA | 112.3 uA | tt | met |
-| tgate_ron | at most 5 kohm | 12.7 kohm (x switches) | ss_cold | missed |
-| charge_x, charge_d, charge_j | 0.1, 0.5, 2 fC | -0.029, -0.102, 1.63 fC | ff_cold, ss_hot, ff_cold | met |
-| leakage_x | at most 1 pA | 2.66 pA | ss_hot | missed |
+| tgate_ron | at most 5 kohm | 4.44 kohm (s_dx) | ss_cold | met |
+| charge_x, charge_d, charge_j | 0.1, 0.5, 2 fC | 0.057, -0.102, -1.21 fC | ss_hot, ss_hot, ss_cold | met |
+| leakage_x | at most 1 pA | 0.73 pA | ss_hot | met |
 | gap_12, gap_21 | 3 to 20 ns | 4.87, 4.88 ns | ff_cold | met |
 | lead_p1e, lead_j, lead_dx | at least 2, 21, 2 ns | 3.41, 27.5, 3.27 ns | ff_cold | met |
 | unity_interval, hold | at least 230, 40 ns | 270, 46.1 ns | ff_cold | met |
@@ -112,21 +110,21 @@ Each leaf cell on its own bench, from its schematic.
 | vcms_rth, vcms_cap, vcms_tau | 12 kohm, 10 pF, 120 ns | 3.83 kohm, 10.1 pF, 38.2 ns | ss_hot | met |
 | ladder_source, ladder_off | 125 kohm, 10 nA | 12.9 kohm, 0.05 nA | ss_hot | met |
 | ladder windows | 63 and 65 within 0.25 % | 63, 65 | tt | met |
-| comparator_error, comparator_off | 1.5 mV, 10 nA | 1.44 mV, 5.3 nA | ff_cold | met |
+| comparator_error, comparator_off | 1.5 mV, 10 nA | 0.85 mV, 1.37 nA | ff_cold, tt | met |
 
-The reasons for each miss are in signoff/pending and in doc/failures.rst.
+The reasons for what is still missed are in signoff/pending, and the design failures with their causes and fixes in doc/failures.rst.
 
 ## Running
 
 The project needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its stock flow under FLOW_HOME, Python 3, make and the `signoff` command, which runs the benches at every corner of the specification and judges each figure. `signoff` is a tool that the project needs, not part of it; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending.
 
-    make sim BENCH=transfer CORNER=tt     # the typical transfer bench, about 5 minutes
+    make sim BENCH=transfer CORNER=tt     # the typical transfer bench, about 3 minutes
     make layout                           # the drawn core, build/layout/core.gds
     make check                            # every check: schematics, layout, unit tests, the three sign-off configurations
     make crossings                        # outside CI, recorded in doc/corners.rst
     make mismatch                         # outside CI, recorded in doc/corners.rst
 
-`make check` is what .ci/run calls. It regenerates and compares the schematics, netlists the leaf cells with xschem, draws the core with Magic, runs the unit tests of the measurement scripts, and runs `signoff run` on signoff/majlo.toml (the specification's rows, whole circuit with the core extracted), signoff/majlo_core.toml (DRC, LVS and the extracted phase margin of the drawn core) and signoff/blocks.toml (the plan's block budgets, each leaf cell on its own bench). In signoff/majlo.toml the bench model runs the real-number model against a short transistor stair, logic runs the sequencer bench and reset test in Icarus, and flow runs the stock OpenROAD flow on the sequencer. The datasheet is doc/datasheet.rst; `make plots` remakes its plots (needs matplotlib).
+`make check` is what .ci/run calls. It regenerates and compares the schematics, netlists the leaf cells with xschem, draws the core with Magic, runs the unit tests of the measurement scripts, and runs `signoff run` on signoff/majlo.toml (the specification's rows, whole circuit with the core extracted), signoff/majlo_core.toml (DRC, LVS and the extracted phase margin of the drawn core) and signoff/blocks.toml (the plan's block budgets, each leaf cell on its own bench). The last two run beside the first at the lowest priority, on the cores that its longest benches leave idle, and their reports are printed after its own. In signoff/majlo.toml the bench model runs the real-number model against a short transistor stair, logic runs the sequencer bench and reset test in Icarus, and flow runs the stock OpenROAD flow on the sequencer. The datasheet is doc/datasheet.rst; `make plots` remakes its plots (needs matplotlib).
 
 | Path | Contents |
 |---|---|
