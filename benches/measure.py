@@ -94,13 +94,22 @@ def margin(freq, loop):
     raise MeasureError("loop gain never falls through 1")
 
 
-def run_ngspice(folder, name, text):
-    """Writes NAME.sp in folder, runs it in batch and keeps its log as NAME.log."""
+def start_ngspice(folder, name, text):
+    """Writes NAME.sp in folder and starts it in batch, its output going to NAME.log."""
     (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_ngspice(folder, name, process):
+    """Waits for a run from start_ngspice; a non-zero exit or an error in its log fails."""
+    code = process.wait()
+    if code != 0 or "error" in (folder / f"{name}.log").read_text().lower():
         raise MeasureError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
+
+
+def run_ngspice(folder, name, text):
+    finish_ngspice(folder, name, start_ngspice(folder, name, text))
 
 
 def worst(items):

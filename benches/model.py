@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import MeasureError, read_rows, run_ngspice, slope  # noqa: E402
+from measure import MeasureError, finish_ngspice, read_rows, run_ngspice, slope, start_ngspice  # noqa: E402
 import corenet  # noqa: E402
 
 # output levels against vdd/2 at which the ota gain is taken: the phase-1 swing and the phase-2 swing
@@ -38,19 +38,6 @@ EDGES = {
     "phase1_end_ns": ("p1", "fall", "fall"),
     "phase2_start_ns": ("p2", "rise", "fall"),
 }
-
-
-def start(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(folder, name, process):
-    code = process.wait()
-    text = (folder / f"{name}.log").read_text()
-    if code != 0 or "error" in text.lower():
-        raise MeasureError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
 
 
 # levels of the switch gates while x floats, in phase 1 and phase 2
@@ -309,12 +296,12 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
 
     # block runs and the transistor stair, side by side
-    transfer = start(folder, "transfer", transfer_deck(header, netlist))
+    transfer = start_ngspice(folder, "transfer", transfer_deck(header, netlist))
     try:
         switches = x_switches((ROOT / "design" / "amp.spice").read_text())
         run_ngspice(folder, "blocks", blocks_deck(header, netlist, switches))
     finally:
-        finish(folder, "transfer", transfer)
+        finish_ngspice(folder, "transfer", transfer)
     gains, named = read_blocks(folder / "blocks.dat")
     samples, edges = read_transfer(folder)
 

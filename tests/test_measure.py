@@ -112,11 +112,18 @@ class Loop(unittest.TestCase):
         self.assertAlmostEqual(pm, 180 - math.degrees(math.atan(crossing / pole)), places=1)
 
     def test_unwrap_runs_past_half_a_turn(self):
-        import cmath
         angles = [-0.5 * k for k in range(12)]
         phases = measure.unwrap([cmath.rect(2.0, angle) for angle in angles])
         for want, got in zip(angles, phases):
             self.assertAlmostEqual(got, want, places=9)
+
+    def test_ngspice_runner_fails_on_an_error(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            measure.run_ngspice(folder, "good", "good\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n")
+            self.assertTrue((folder / "good.log").is_file())
+            with self.assertRaises(measure.MeasureError):
+                measure.run_ngspice(folder, "bad", "bad\nr1 a 0 1k\nv1 a 0 1\nm1 a a 0 0 nosuchmodel\n.op\n.end\n")
 
     def test_low_gain_fails(self):
         freq, loop = single_pole(0.5, 1e4)
