@@ -214,7 +214,7 @@ Curves
 
 .. figure:: loop_gain.png
 
-   Loop gain of the OTA in each of its feedback networks at ff_cold, the corner of the lowest margin.
+   Loop gain of the OTA in each of its feedback networks at ss_cold, the corner of the lowest margin in the run named.
 
 .. figure:: noise_terms.png
 

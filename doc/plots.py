@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from loop_post import NAMES, read_case  # noqa: E402
-from measure import read_rows, transfer, unwrap  # noqa: E402
+from measure import margin, read_rows, transfer, unwrap  # noqa: E402
 from transfer_post import SAMPLES, ZERO  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
@@ -52,10 +52,12 @@ def plot_transfer(spec, run, out):
     fig.savefig(out / "transfer.png", dpi=110)
 
 
-def plot_loop(spec, run, corner, out):
-    fig, (top, bottom) = figure(f"OTA loop gain in each network, {corner}, extracted core", run, 2)
-    for case, name in enumerate(NAMES, 1):
-        freq, loop = read_case(spec / "loop" / corner / f"loop_{case}.dat")
+def plot_loop(spec, run, out):
+    cases = {corner: [read_case(spec / "loop" / corner / f"loop_{case}.dat") for case in range(1, len(NAMES) + 1)]
+             for corner in CORNERS}
+    corner = min(CORNERS, key=lambda name: min(margin(*case)[1] for case in cases[name]))
+    fig, (top, bottom) = figure(f"OTA loop gain in each network, {corner} (lowest margin), extracted core", run, 2)
+    for (freq, loop), name in zip(cases[corner], NAMES):
         unwrapped = [math.degrees(angle) for angle in unwrap(loop)]
         top.semilogx(freq, [20 * math.log10(abs(value)) for value in loop], lw=1, label=name)
         bottom.semilogx(freq, unwrapped, lw=1)
@@ -138,7 +140,7 @@ def main():
     out = ROOT / "doc"
     plots = {
         "transfer": lambda: plot_transfer(spec, run, out),
-        "loop": lambda: plot_loop(spec, run, "ff_cold", out),
+        "loop": lambda: plot_loop(spec, run, out),
         "noise": lambda: plot_noise(spec, run, out),
         "testmode": lambda: plot_testmode(spec, run, "tt", out),
     }
