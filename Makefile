@@ -31,16 +31,18 @@ check-schematics:
 	    || { echo "design/$$cell.sch or .sym is stale: run make schematics"; exit 1; }; \
 	done
 
-# drawn core and the schematic it is matched against
+# drawn cells, one Magic script each; the core is matched against a schematic of its own
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN := $(filter-out geometry,$(DRAWN))
 
-layout: build/layout/core.gds build/layout/core.spice
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/core.spice
 
-build/layout/core.gds: layout/core.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
-	grep '^core ' build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	grep '^$* ' build/layout/$*.log
 
 # the core with its two children, for the match and the extracted runs
 build/layout/core.spice: design/core.spice netlist
