@@ -125,12 +125,12 @@ module logic_bench;
     scripted_en = 1'b1;
     fork
       @(posedge scripted_done);
-      wait_samples(6 * 5 + 20);
+      wait_samples(6 * scripted_repeats + 20);
     join_any
     disable fork;
     check({name, ", verdict given"}, scripted_done === 1'b1);
     check({name, ", verdict"}, scripted_pass === expected);
-    check({name, ", ten comparisons"}, comparison == 10);
+    check({name, ", two comparisons a repeat"}, comparison == 2 * scripted_repeats);
     scripted_en = 1'b0;
     wait_samples(3);
     check({name, ", returns to normal operation"},
@@ -177,16 +177,8 @@ module logic_bench;
     scripted_run("3 of 5 low and 2 of 5 high", 10'b10101_10101, 1'b0);
     scripted_run("2 of 5 low and 5 of 5 high", 10'b00000_00101, 1'b0);
     scripted_repeats = 10'd4;
-    scripted_pattern = 10'b0000_0011;
-    comparison = 0;
-    scripted_en = 1'b1;
-    fork
-      @(posedge scripted_done);
-      wait_samples(6 * 4 + 20);
-    join_any
-    disable fork;
-    check("2 of 4 low, a tie, fails", scripted_done === 1'b1 && scripted_pass === 1'b0 && comparison == 8);
-    scripted_en = 1'b0;
+    scripted_run("2 of 4 low, a tie, and 4 of 4 high", 10'b00_0000_0011, 1'b0);
+    scripted_run("4 of 4 low and 2 of 4 high, a tie", 10'b00_0011_1111, 1'b0);
 
     $display("failures = %0d", failures);
     $finish;

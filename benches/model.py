@@ -63,6 +63,24 @@ def x_switches(amp_text, node="xn"):
     return lines
 
 
+def x_load(switches):
+    """Deck lines that hold x of a core at mid-supply through its own ota and drive it from vn,
+    so that cx = abs(i(vn)) / (2 pi f) is the whole capacitance on x; needs vdd, mid and vq."""
+    return [
+        "* whole capacitance on x, with oa held at mid-supply by an inductor loop",
+        "ibn vdd ibn 10u",
+        "rqn vq inpn 1Meg",
+        "cqn inpn 0 10p",
+        "xn vdd 0 ibn inpn mid xn mid mid on1 mid mid core",
+        "ln on1 xn 1G",
+        "cn xac xn 1",
+        "vn xac 0 dc 0 ac 1",
+        "cln on1 0 1",
+        "* the switches on x and their dummies, whose junctions and dummy channels load x in both phases",
+        *switches,
+    ]
+
+
 def blocks_deck(header, netlist, switches):
     cells = []
     for index, level in enumerate(LEVELS):
@@ -90,17 +108,7 @@ def blocks_deck(header, netlist, switches):
         ".ends",
         *cells,
         "",
-        "* whole capacitance on x, with oa held at mid-supply by an inductor loop",
-        "ibn vdd ibn 10u",
-        "rqn vq inpn 1Meg",
-        "cqn inpn 0 10p",
-        "xn vdd 0 ibn inpn mid xn mid mid on1 mid mid core",
-        "ln on1 xn 1G",
-        "cn xac xn 1",
-        "vn xac 0 dc 0 ac 1",
-        "cln on1 0 1",
-        "* the switches on x and their dummies, whose junctions and dummy channels load x in both phases",
-        *switches,
+        *x_load(switches),
         "",
         "* unit capacitor",
         "vunit unit 0 dc 0 ac 1",

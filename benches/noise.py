@@ -27,11 +27,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, run_ngspice  # noqa: E402
+import corenet  # noqa: E402
+from model import x_load, x_switches  # noqa: E402
 
-UNITS = {"c1": 8, "cb": 1, "co": 8, "ca": 1}
-WIRE_J = 30e-15
-# ota input capacitance (90 fF, ota bench) and the x wire load
-PARASITIC_X = 110e-15
 BAND = "dec 20 1k 10g"
 # sampling instants after the clock rise: x freeze, end of phase 1, end of phase 2
 INSTANTS = {"freeze": 0.28e-6, "phase1": 1.0e-6, "phase2": 2.0e-6}
@@ -90,25 +88,58 @@ def raw(path):
     return points
 
 
-def gain_k(unit):
-    c = {name: count * unit for name, count in UNITS.items()}
-    j_total = c["c1"] + c["cb"] + c["co"] + WIRE_J
-    return (j_total * (1 + PARASITIC_X / c["co"]) - c["co"]) / c["cb"]
+def gain_k(c, cpj, cpx):
+    """First-step gain of the frozen x, from the group capacitances c (farads) and the parasitics of j and x."""
+    j_total = c["c1"] + c["cb"] + c["co"] + cpj
+    return (j_total * (1 + cpx / c["co"]) - c["co"]) / c["cb"]
 
 
-def freeze_weights(unit):
+def freeze_weights(c, cpj, cpx):
     """Weights of v(r), v(s1) and v(x) at the x freeze in the final output over 64.
 
     The frozen charge reaches the output twice: through the first step (v(r)/8 + v(s1) - K/8 v(x))
     and, since x and d share one island in phase 2, through the charge of x itself, divided by CA."""
-    c = {name: count * unit for name, count in UNITS.items()}
-    j_total = c["c1"] + c["cb"] + c["co"] + WIRE_J
+    j_total = c["c1"] + c["cb"] + c["co"] + cpj
     share = c["co"] / (j_total * 64 * c["ca"])
     return {
         "r": 1 / 8 + share * c["cb"],
         "s1": 1 + share * c["c1"],
-        "x": gain_k(unit) / 8 + (c["co"] + PARASITIC_X - c["co"] ** 2 / j_total) / (64 * c["ca"]),
+        "x": gain_k(c, cpj, cpx) / 8 + (c["co"] + cpx - c["co"] ** 2 / j_total) / (64 * c["ca"]),
     }
+
+
+def capacitances(folder, header, netlist):
+    """Group capacitances, and the parasitics of j and x, of the core that this run simulates.
+
+    The unit and the whole capacitance on x (ota input, wiring and the switches on x) come from an
+    ac run, the unit counts and the wiring of j from the netlist, as in the model bench."""
+    switches = x_switches((ROOT / "design" / "amp.spice").read_text())
+    run_ngspice(folder, "capacitance", "\n".join([
+        "majlo noise estimate: capacitances",
+        f".include {header}",
+        f".include {netlist}",
+        "vsup vdd 0 {vdd}",
+        "vmid mid 0 {vdd/2}",
+        "vcmq vq 0 {vdd/2}",
+        *x_load(switches),
+        "vunit unit 0 dc 0 ac 1",
+        "xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5",
+        ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
+        "let cunit = abs(i(vunit)) / (2 * pi * 1e6)",
+        "let cx = abs(i(vn)) / (2 * pi * 1e6)",
+        "echo \"unit $&cunit\" > capacitance.dat",
+        "echo \"cx $&cx\" >> capacitance.dat",
+        ".endc", ".end", ""]))
+    found = values(folder / "capacitance.dat", ["unit", "cx"])
+    unit = found["unit"]
+    core = corenet.read(Path(netlist))
+    counts = corenet.groups(core, unit)
+    c = {"c1": counts["c1"] * unit, "cb": counts["cb"] * unit, "co": counts["co"] * unit,
+         "ca": counts["ca_small"] * unit}
+    cpx = found["cx"] - c["co"]
+    if cpx <= 0:
+        raise MeasureError(f"capacitance on x {found['cx']:.4g} F is below Co")
+    return c, corenet.parasitic(core, "j"), cpx
 
 
 def trapezoid(freq, density):
@@ -157,18 +188,12 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
-    # unit capacitance at this corner
-    run_ngspice(folder, "unit", deck(header, netlist, "\n".join([
-        "vunit unit 0 dc 0 ac 1",
-        "xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5",
-        ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
-        "let cunit = abs(i(vunit)) / (2 * pi * 1e6)",
-        "echo \"unit $&cunit\" > unit.dat", ".endc"])))
-    unit = values(folder / "unit.dat", ["unit"])["unit"]
-    k = gain_k(unit)
+    # capacitances of this run's core
+    c, cpj, cpx = capacitances(folder, header, netlist)
+    k = gain_k(c, cpj, cpx)
 
     # each sampled quantity, input-referred, formed by noiseless controlled sources
-    weight = freeze_weights(unit)
+    weight = freeze_weights(c, cpj, cpx)
     sources = [
         f"efreeze_r fr1 0 r 0 {weight['r']}",
         f"efreeze_s fr2 fr1 s1 0 {weight['s1']}",
@@ -205,6 +230,8 @@ def main():
         print(f"{name}_ota_uv = {terms[name + '_ota'] * 1e6:.2f}")
     print(f"ota_sampled_uv = {ota_combined * 1e6:.2f}")
     print(f"k_first_step = {k:.3f}")
+    print(f"cpj_ff = {cpj * 1e15:.2f}")
+    print(f"cpx_ff = {cpx * 1e15:.2f}")
     total = math.sqrt(sum(terms[name] ** 2 for name in networks) + ota_combined ** 2)
     print(f"input_uv = {total * 1e6:.2f}")
 

@@ -8,13 +8,25 @@ import noise  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
+def groups(unit):
+    return {"c1": 8 * unit, "cb": unit, "co": 8 * unit, "ca": unit}
+
+
 class FirstStepGain(unittest.TestCase):
     def test_known_value(self):
-        # 100 fF units: Cj = 1.73 pF, (1.73 pF x (1 + 110/800) - 0.8 pF) / 0.1 pF
-        self.assertAlmostEqual(noise.gain_k(100e-15), (1.73 * (1 + 0.110 / 0.8) - 0.8) / 0.1, places=9)
+        # 100 fF units, 30 fF on j and 110 fF on x: (1.73 pF x (1 + 110/800) - 0.8 pF) / 0.1 pF
+        self.assertAlmostEqual(noise.gain_k(groups(100e-15), 30e-15, 110e-15),
+                               (1.73 * (1 + 0.110 / 0.8) - 0.8) / 0.1, places=9)
 
     def test_grows_with_smaller_units(self):
-        self.assertGreater(noise.gain_k(90e-15), noise.gain_k(110e-15))
+        self.assertGreater(noise.gain_k(groups(90e-15), 30e-15, 110e-15),
+                           noise.gain_k(groups(110e-15), 30e-15, 110e-15))
+
+    def test_grows_with_each_parasitic(self):
+        # the extracted core's 150 fF on j and 220 fF on x against the old assumed 30 and 110 fF
+        base = noise.gain_k(groups(150e-15), 30e-15, 110e-15)
+        self.assertGreater(noise.gain_k(groups(150e-15), 150e-15, 110e-15), base + 0.8)
+        self.assertGreater(noise.gain_k(groups(150e-15), 30e-15, 220e-15), base + 1.5)
 
 
 class Values(unittest.TestCase):
@@ -47,9 +59,10 @@ class Values(unittest.TestCase):
 
 class FreezeWeights(unittest.TestCase):
     def test_first_step_terms_dominate(self):
-        weight = noise.freeze_weights(150e-15)
-        self.assertAlmostEqual(weight["x"], noise.gain_k(150e-15) / 8, delta=0.1)
-        self.assertGreater(weight["x"], noise.gain_k(150e-15) / 8)
+        weight = noise.freeze_weights(groups(150e-15), 30e-15, 110e-15)
+        k = noise.gain_k(groups(150e-15), 30e-15, 110e-15)
+        self.assertAlmostEqual(weight["x"], k / 8, delta=0.1)
+        self.assertGreater(weight["x"], k / 8)
         self.assertGreater(weight["s1"], 1)
         self.assertLess(weight["s1"], 1.1)
         self.assertGreater(weight["r"], 1 / 8)
