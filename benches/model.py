@@ -361,6 +361,7 @@ def main():
     for name, value in edges.items():
         print(f"clock_{name} = {value:.2f}")
     print(f"model_gain = {model_gain:.4f}")
+    print(f"model_gain_error_pct = {(model_gain / 64 - 1) * 100:.4f}")
     print(f"transistor_gain = {transistor_gain:.4f}")
     print(f"gain_diff_pct = {(model_gain / transistor_gain - 1) * 100:.4f}")
 
