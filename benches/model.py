@@ -40,6 +40,9 @@ EDGES = {
 }
 
 
+# the fixed-size switch cells, each with ports a b en enb vdd vss
+SWITCH_CELLS = {"sw_phase", "sw_j", "sw_d_dummy", "sw_ug", "sw_ug_dummy", "sw_dx", "sw_dx_dummy"}
+
 # levels of the switch gates while x floats, in phase 1 and phase 2
 OFF_GATES = {"pug": "0", "pugb": "vdd", "pdx": "0", "pdxb": "vdd", "vdd": "vdd", "vss": "0"}
 
@@ -49,7 +52,7 @@ def x_switches(amp_text, node="xn"):
     lines = []
     for line in amp_text.splitlines():
         words = line.split()
-        if len(words) < 8 or not words[0].startswith("x") or words[7] != "tgate" or "x" not in words[1:3]:
+        if len(words) != 8 or not words[0].startswith("x") or words[7] not in SWITCH_CELLS or "x" not in words[1:3]:
             continue
         ends = [node if net == "x" else "mid" for net in words[1:3]]
         gates = []
@@ -57,7 +60,7 @@ def x_switches(amp_text, node="xn"):
             if net not in OFF_GATES:
                 raise MeasureError(f"switch {words[0]} on x has gate net {net}, whose level in the phases is not known")
             gates.append(OFF_GATES[net])
-        lines.append(" ".join([words[0] + "_on_x", *ends, *gates, *words[7:]]))
+        lines.append(" ".join([words[0] + "_on_x", *ends, *gates, words[7]]))
     if not lines:
         raise MeasureError("no switch on x in the amplifier level")
     return lines

@@ -6,17 +6,17 @@ iset vss set 50u
 ipd vss pd 50u
 cpd pd vss 2p
 xshunt pd set vss shunts
-xs_pd s1 pd p1 p1b vdd vss tgate wn=3 wp=8
-xs_set s1 set p2 p2b vdd vss tgate wn=3 wp=8
-xs_j j vcm_s pj pjb vdd vss tgate wn=3.25 wp=5
-xs_r_out r out p1 p1b vdd vss tgate wn=3 wp=8
-xs_r_cm r vcm_s p2 p2b vdd vss tgate wn=3 wp=8
-xs_d_cm d vcm_s p1 p1b vdd vss tgate wn=3 wp=8
-xs_d_cm_dummy d d p1b p1 vdd vss tgate wn=1.5 wp=3.5
-xs_ug out x pug pugb vdd vss tgate wn=1.2 wp=14 nfp=2
-xs_ug_dummy x x pugb pug vdd vss tgate wn=0.6 wp=7
-xs_dx x d pdx pdxb vdd vss tgate wn=2 wp=10 nfn=2 nfp=2
-xs_dx_dummy x x pdxb pdx vdd vss tgate wn=1.05 wp=5
+xs_pd s1 pd p1 p1b vdd vss sw_phase
+xs_set s1 set p2 p2b vdd vss sw_phase
+xs_j j vcm_s pj pjb vdd vss sw_j
+xs_r_out r out p1 p1b vdd vss sw_phase
+xs_r_cm r vcm_s p2 p2b vdd vss sw_phase
+xs_d_cm d vcm_s p1 p1b vdd vss sw_phase
+xs_d_cm_dummy d d p1b p1 vdd vss sw_d_dummy
+xs_ug out x pug pugb vdd vss sw_ug
+xs_ug_dummy x x pugb pug vdd vss sw_ug_dummy
+xs_dx x d pdx pdxb vdd vss sw_dx
+xs_dx_dummy x x pdxb pdx vdd vss sw_dx_dummy
 
 * dc paths for the capacitive loops; idc sets the output level, 1 nA per volt
 rdc out x 1e9 noisy=0

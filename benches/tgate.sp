@@ -1,57 +1,56 @@
-tgate on-resistance, charge injection and leakage
+switch cells: on-resistance, charge injection and leakage
 
 * signal switch over the input range (s_pd, s_set, s_r_out, s_r_cm, steering)
-xsig a b vdd 0 vdd 0 tgate wn=3 wp=8
+xsig a b vdd 0 vdd 0 sw_phase
 va a 0 0.5
 eb bsense 0 a 0 1
 vsense bsense b 1m
 
 * mid-supply switches, s_j size
-xmidj m mj vdd 0 vdd 0 tgate wn=3.25 wp=5
+xmidj m mj vdd 0 vdd 0 sw_j
 emj mjsense 0 m 0 1
 vmjsense mjsense mj 1m
 
 * mid-supply switches, s_ug and s_dx sizes
-xmidug m mug vdd 0 vdd 0 tgate wn=1.2 wp=14 nfp=2
+xmidug m mug vdd 0 vdd 0 sw_ug
 emug mugsense 0 m 0 1
 vmugsense mugsense mug 1m
-xmiddx m mdx vdd 0 vdd 0 tgate wn=2 wp=10 nfn=2 nfp=2
+xmiddx m mdx vdd 0 vdd 0 sw_dx
 emdx mdxsense 0 m 0 1
 vmdxsense mdxsense mdx 1m
 vm m 0 {vdd/2}
 
 * s_dx with its dummy on x, x and d both floating, the sizes of the amp level
 * x is Co in series with the j island plus the ota input, d is Ca and CA
-.param wn_dummy=1.05 wp_dummy=5
-xdx x d_dx pug pugb vdd 0 tgate wn=2 wp=10 nfn=2 nfp=2
-xdxdummy x x pugb pug vdd 0 tgate wn={wn_dummy} wp={wp_dummy}
+xdx x d_dx pug pugb vdd 0 sw_dx
+xdxdummy x x pugb pug vdd 0 sw_dx_dummy
 cx x 0 880f
 cd_dx d_dx 0 1.3p
 
 * s_d_cm with its dummy into vcm_s (3.9 kohm, 10 pF), the sizes of the amp level
-xdcm d refd pug pugb vdd 0 tgate wn=3 wp=8
-xdcmdummy d d pugb pug vdd 0 tgate wn=1.5 wp=3.5
+xdcm d refd pug pugb vdd 0 sw_phase
+xdcmdummy d d pugb pug vdd 0 sw_d_dummy
 cd d 0 1.2p
 rrefd refdsrc refd 3.9k
 crefd refd 0 10p
 vrefd refdsrc 0 {vdd/2}
 
 * s_j into vcm_s
-xj j refj pug pugb vdd 0 tgate wn=3.25 wp=5
+xj j refj pug pugb vdd 0 sw_j
 cj j 0 2.7p
 rrefj refjsrc refj 3.9k
 crefj refj 0 10p
 vrefj refjsrc 0 {vdd/2}
 
 * x switches and their dummies held off, far ends at both ends of the out swing
-xleakug outhi xhi 0 vdd vdd 0 tgate wn=1.2 wp=14 nfp=2
-xleakugdummy xhi xhi vdd 0 vdd 0 tgate wn=0.6 wp=7
-xleakdx xhi outhi 0 vdd vdd 0 tgate wn=2 wp=10 nfn=2 nfp=2
-xleakdxdummy xhi xhi vdd 0 vdd 0 tgate wn=1.05 wp=5
-xleakuglo outlo xlo 0 vdd vdd 0 tgate wn=1.2 wp=14 nfp=2
-xleakuglodummy xlo xlo vdd 0 vdd 0 tgate wn=0.6 wp=7
-xleakdxlo xlo outlo 0 vdd vdd 0 tgate wn=2 wp=10 nfn=2 nfp=2
-xleakdxlodummy xlo xlo vdd 0 vdd 0 tgate wn=1.05 wp=5
+xleakug outhi xhi 0 vdd vdd 0 sw_ug
+xleakugdummy xhi xhi vdd 0 vdd 0 sw_ug_dummy
+xleakdx xhi outhi 0 vdd vdd 0 sw_dx
+xleakdxdummy xhi xhi vdd 0 vdd 0 sw_dx_dummy
+xleakuglo outlo xlo 0 vdd vdd 0 sw_ug
+xleakuglodummy xlo xlo vdd 0 vdd 0 sw_ug_dummy
+xleakdxlo xlo outlo 0 vdd vdd 0 sw_dx
+xleakdxlodummy xlo xlo vdd 0 vdd 0 sw_dx_dummy
 vxhi xhi 0 {vdd/2}
 vxlo xlo 0 {vdd/2}
 vouthi outhi 0 {vdd/2+0.48}

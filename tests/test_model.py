@@ -113,25 +113,25 @@ class Readers(unittest.TestCase):
 
 
 class XSwitches(unittest.TestCase):
-    AMP = """xs_j j vcm_s pj pjb vdd vss tgate wn=3 wp=8
-xs_ug out x pug pugb vdd vss tgate wn=1 wp=3
-xs_ug_dummy x x pugb pug vdd vss tgate wn=0.5 wp=1.5
-xs_dx x d pdx pdxb vdd vss tgate wn=2 wp=10 nfn=2
+    AMP = """xs_j j vcm_s pj pjb vdd vss sw_j
+xs_ug out x pug pugb vdd vss sw_ug
+xs_ug_dummy x x pugb pug vdd vss sw_ug_dummy
+xs_dx x d pdx pdxb vdd vss sw_dx
 """
 
     def test_off_with_far_ends_on_mid(self):
         lines = model.x_switches(self.AMP)
         self.assertEqual(lines, [
-            "xs_ug_on_x mid xn 0 vdd vdd 0 tgate wn=1 wp=3",
-            "xs_ug_dummy_on_x xn xn vdd 0 vdd 0 tgate wn=0.5 wp=1.5",
-            "xs_dx_on_x xn mid 0 vdd vdd 0 tgate wn=2 wp=10 nfn=2",
+            "xs_ug_on_x mid xn 0 vdd vdd 0 sw_ug",
+            "xs_ug_dummy_on_x xn xn vdd 0 vdd 0 sw_ug_dummy",
+            "xs_dx_on_x xn mid 0 vdd vdd 0 sw_dx",
         ])
 
     def test_unknown_gate_or_none_fails(self):
         with self.assertRaises(measure.MeasureError):
-            model.x_switches("xs_ug out x p1 p1b vdd vss tgate wn=1 wp=3\n")
+            model.x_switches("xs_ug out x p1 p1b vdd vss sw_ug\n")
         with self.assertRaises(measure.MeasureError):
-            model.x_switches("xs_j j vcm_s pj pjb vdd vss tgate wn=3 wp=8\n")
+            model.x_switches("xs_j j vcm_s pj pjb vdd vss sw_j\n")
 
 class Model(unittest.TestCase):
     """The SystemVerilog model itself, on a known stair."""

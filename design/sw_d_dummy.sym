@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wn=@wn wp=@wp nfn=@nfn nfp=@nfp"
-template="name=x1 wn=1 wp=2 nfn=1 nfp=1"
+format="@name @pinlist @symname"
+template="name=x1"
 }
 V {}
 S {}

@@ -1,32 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {low vt needs 0.35 um length} 110 -200 0 0 0.2 0.2 {}
-T {with two fingers, a is the shared middle diffusion} 110 -260 0 0 0.2 0.2 {}
-T {low vt, a standard pair has no
-overdrive at mid-supply at ss_cold} 110 180 0 0 0.2 0.2 {}
-N -240 0 -80 0 {}
-N -80 -130 -80 0 {}
-N -80 0 -80 130 {}
-N -80 -130 -30 -130 {}
-N -80 130 -30 130 {}
-N 30 -130 80 -130 {}
-N 30 130 80 130 {}
-N 80 -130 80 0 {}
-N 80 0 80 130 {}
-N 80 0 240 0 {}
-N 0 -170 0 -220 {}
-N 0 -220 -240 -220 {}
-N 0 170 0 220 {}
-N 0 220 -240 220 {}
-C {iopin.sym} -240 0 0 1 {name=p1 lab=a}
-C {iopin.sym} 240 0 0 0 {name=p2 lab=b}
-C {ipin.sym} -240 220 0 0 {name=p3 lab=en}
-C {ipin.sym} -240 -220 0 0 {name=p4 lab=enb}
-C {iopin.sym} -240 -300 0 1 {name=p5 lab=vdd}
-C {iopin.sym} -240 300 0 1 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 150 3 0 {name=mn W='wn' L=0.15 nf='nfn' mult=1 body=vss model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 -150 1 0 {name=mp W='wp' L=0.35 nf='nfp' mult=1 body=vdd model=pfet_01v8_lvt spiceprefix=X}
