@@ -34,7 +34,8 @@ check-schematics:
 # drawn cells, one Magic script each; the core is matched against a schematic of its own
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
-DRAWN := $(filter-out geometry,$(DRAWN))
+DRAWN := $(filter-out geometry switch,$(DRAWN))
+SWITCHES := $(filter sw_%,$(DRAWN))
 
 layout: $(DRAWN:%=build/layout/%.gds) build/layout/core.spice
 
@@ -43,6 +44,9 @@ build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	grep '^$* ' build/layout/$*.log
+
+# the switch cells share one drawing
+$(SWITCHES:%=build/layout/%.gds): layout/switch.tcl
 
 # the core with its two children, for the match and the extracted runs
 build/layout/core.spice: design/core.spice netlist

@@ -1,0 +1,7 @@
+# s_ug, x on the outer pfet diffusions (b)
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sw_ug.tcl
+
+set cell sw_ug
+set nfet {1.2 1}
+set pfet {14 2}
+source layout/switch.tcl
