@@ -4,4 +4,5 @@
 set cell sw_dx_dummy
 set nfet {1.05 1}
 set pfet {5 1}
+set trim 1.4
 source layout/switch.tcl
