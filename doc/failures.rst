@@ -279,3 +279,41 @@ The larger threshold side loads the ladder taps more when the mux moves, and ab 
 The testcmp rows at the four corners held (``signoff sim signoff/blocks.toml testcmp --corner tt,ss_cold,ss_hot,ff_cold --samples 0``), with comparator_error 0.85 mV at worst (ff_cold) and comparator_off 1.37 nA at worst (tt).
 
 The model bench at ss_hot gave model_agreement 0.376 % on the six-unit design (``signoff sim signoff/majlo.toml model --corner ss_hot``, commit 86965c0). The offset bench, whose row is judged on 30 mismatch samples at ss_cold, was not rerun.
+
+Coupling from out to x across the drawn s_ug
+--------------------------------------------
+The first drawing of the switch cells (commit b1b6947) put the gain error at -4.85 % and function_typ at 4.89 % at tt (``signoff sim signoff/majlo.toml transfer --corner tt``, every switch extracted). With only s_ug simulated from its schematic and the other switches and the shunts extracted, the same run gave +0.186 % and 0.261 %, so the cause was s_ug alone. Its extracted netlist held 2.5 fF from a (out) to b (x). That capacitance acts as feedback from out straight onto the ota input in both phases and costs about 2 % of gain per femtofarad against the 150 fF unit. It came from three places: the li and m1 contact columns of the 14 um pfet facing each other across its gates, the source and drain stubs of a and b running side by side down the height of the pfet, and the stub of a crossing the track of b.
+
+The s_ug cell now keeps m1 off its contact columns but for one landing each, draws its pfet with the contacts of a 0.11 um from the gate so that a vdd li shield fits over each gate, levels the diffusion bottoms so the stubs stay short, and routes a up over the gate lines, so no wire of a crosses or runs beside one of b. The diffusions of b (x) keep the size the schematic gives them. The coupling fell in steps, each measured with ``signoff extract signoff/majlo.toml sw_ug``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - s_ug drawing
+     - out to x
+     - gain_error, function at tt
+   * - first cut, m1 over the lower 30 % of each contact column
+     - 2.53 fF
+     - -4.85 %, 4.89 %
+   * - m1 landings only, pfet shields, bottoms level, a over b on another layer
+     - 0.437 fF
+     - -0.705 %, 0.740 % (-0.828 %, 0.829 % at ss_cold)
+   * - a routed up over the gate lines
+     - 0.216 fF
+     - -0.254 %, 0.293 % (commit 8691c50)
+
+The li columns of s_ug now carry the current alone, about 0.5 kohm from end to end on a 7 um finger. Extraction is capacitance only, so the benches do not see it.
+
+Gate contacts of the kit's generator at L = 0.15 um
+---------------------------------------------------
+The generator places the gate contacts of a multi-finger L = 0.15 um nfet alternately at the top and the bottom, whatever topc and botc say, because the contact is wider than the gate pitch. The bottom pad sat in the way of the source and drain stubs, and the first s_dx shorted a, b and en (``signoff extract signoff/majlo.toml sw_dx``). Each finger is now a one-finger generator cell with no gate contact, placed at the contact pitch so neighbours share a diffusion column, and the gates are joined by a poly bar above the diffusion with one contact.
+
+Gate coupling on x as s_dx opens
+--------------------------------
+With the switches drawn, charge_x was 0.314 fC at ss_cold against 0.1 fC (``signoff sim signoff/blocks.toml tgate --corner ss_cold``, extracted switches). The schematic sizes of s_dx and its dummy balance their channel charge only. The wiring added 0.17 fF more coupling from x to the rising gate than to the falling one, mostly from the en stub of each nfet, which ran up the height of the pfet beside its nearest contact column. en and enb now end at their gates, en just above the nfet, and the s_dx dummy carries a trim tab of 1.4 um on x under its enb, which falls as x freezes. The net coupling of the pair is under 0.02 fF, and charge_x is 0.025 fC at ss_cold and 0.032 fC at ss_hot (the same bench at both corners, commit 8691c50).
+
+Leakage on x of the extracted switches
+--------------------------------------
+leakage_x is 1.47 pA at ss_hot on the extracted switches against 1 pA, and 0.73 pA on the schematics (``signoff sim signoff/blocks.toml tgate --corner ss_hot``, with and without ``--schematic``). A first version whose every pfet had the wider contact spacing gave 1.52 pA, and the diffusions on x were put back to the schematic's 0.29 um. The remaining excess is the simulator's gmin across each junction. Extraction splits the two-finger pfet of s_ug into two devices, each with a junction on x, against one nfet junction, so one gmin current of about 0.8 pA is no longer cancelled. At ss_cold, where the schematic leaks nothing, the extracted switches show the same 0.81 pA. A copy of the tgate bench with ``.option gmin=1e-15`` gave 0.731 pA extracted and 0.732 pA on the schematics at ss_hot (copy outside the project). The row stays missed on the extracted switches.
+
+The extracted devices are also simulated at their finger width. A two-finger nfet_01v8_lvt of 2 um conducts 15 % more in these models than two one-finger devices of 1 um (ngspice operating point at ss, -40 C), so the on-resistance of s_dx rose from 4.47 to 4.72 kohm at ss_cold, still within 5 kohm (tgate bench).
