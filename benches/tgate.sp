@@ -87,17 +87,21 @@ meas tran vd0 find v(d) at=49n
 meas tran vd1 find v(d) at=240n
 meas tran vj0 find v(j) at=49n
 meas tran vj1 find v(j) at=240n
-meas tran ihi find i(vxhi) at=240n
-meas tran ilo find i(vxlo) at=240n
 let q_x = 880e-15*(vx1-vx0)*1e15
 let q_dx = 1.3e-12*(vdx1-vdx0)*1e15
 let q_d = 1.2e-12*(vd1-vd0)*1e15
 let q_j = 2.7e-12*(vj1-vj0)*1e15
-let leak = max(abs(ihi), abs(ilo))*1e12
 echo "q_x_fc = $&q_x"
 echo "q_dx_d_fc = $&q_dx"
 echo "q_d_fc = $&q_d"
 echo "q_j_fc = $&q_j"
+
+* off currents from an op at a gmin far below them: the default 1e-12 S across every junction
+* is counted as leakage wherever the junctions on x do not pair up between nfets and pfets,
+* as in the extracted two-finger pfet of s_ug, about 0.8 pA a junction at mid-supply
+option gmin=1e-15
+op
+let leak = max(abs(i(vxhi)), abs(i(vxlo)))*1e12
 echo "leak_pa = $&leak"
 .endc
 .end

@@ -314,6 +314,6 @@ With the switches drawn, charge_x was 0.314 fC at ss_cold against 0.1 fC (``sign
 
 Leakage on x of the extracted switches
 --------------------------------------
-leakage_x is 1.47 pA at ss_hot on the extracted switches against 1 pA, and 0.73 pA on the schematics (``signoff sim signoff/blocks.toml tgate --corner ss_hot``, with and without ``--schematic``). A first version whose every pfet had the wider contact spacing gave 1.52 pA, and the diffusions on x were put back to the schematic's 0.29 um. The remaining excess is the simulator's gmin across each junction. Extraction splits the two-finger pfet of s_ug into two devices, each with a junction on x, against one nfet junction, so one gmin current of about 0.8 pA is no longer cancelled. At ss_cold, where the schematic leaks nothing, the extracted switches show the same 0.81 pA. A copy of the tgate bench with ``.option gmin=1e-15`` gave 0.731 pA extracted and 0.732 pA on the schematics at ss_hot (copy outside the project). The row stays missed on the extracted switches.
+leakage_x is 1.47 pA at ss_hot on the extracted switches against 1 pA, and 0.73 pA on the schematics (``signoff sim signoff/blocks.toml tgate --corner ss_hot``, with and without ``--schematic``). A first version whose every pfet had the wider contact spacing gave 1.52 pA, and the diffusions on x were put back to the schematic's 0.29 um. The remaining excess is the simulator's gmin across each junction. Extraction splits the two-finger pfet of s_ug into two devices, each with a junction on x, against one nfet junction, so one gmin current of about 0.8 pA is no longer cancelled. At ss_cold, where the schematic leaks nothing, the extracted switches show the same 0.81 pA. A copy of the tgate bench with ``.option gmin=1e-15`` gave 0.731 pA extracted and 0.732 pA on the schematics at ss_hot (copy outside the project). The bench's leakage figure had relied on the gmin currents of an nfet and a pfet junction cancelling, which no drawn switch keeps in general, so the off currents now come from an operating point at a gmin of 1e-15 S after the charge run, whose figures are unchanged. leakage_x is then 0.731 pA extracted and 0.732 pA on the schematics at ss_hot (``signoff sim signoff/blocks.toml tgate --corner ss_hot``, with and without ``--schematic``, commit after 72edaa4).
 
 The extracted devices are also simulated at their finger width. A two-finger nfet_01v8_lvt of 2 um conducts 15 % more in these models than two one-finger devices of 1 um (ngspice operating point at ss, -40 C), so the on-resistance of s_dx rose from 4.47 to 4.72 kohm at ss_cold, still within 5 kohm (tgate bench).
