@@ -118,3 +118,52 @@ def worst(items):
         raise MeasureError("nothing to judge")
     key = min(items, key=lambda name: items[name])
     return key, items[key]
+
+
+def read_tagged(path, widths):
+    """Rows 'tag v1 v2 ...' whose tag is a key of widths, each with exactly that many numbers,
+    grouped by tag; anything else in the file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    rows = {tag: [] for tag in widths}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] not in widths or len(words) != widths[words[0]] + 1:
+            raise MeasureError(f"{path}:{number}: not a row of {widths}: {line!r}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite: {line!r}")
+        rows[words[0]].append(values)
+    for tag, found in rows.items():
+        if not found:
+            raise MeasureError(f"{path}: no '{tag}' rows")
+    return rows
+
+
+def supply_shift(samples, start, end, until, period=2e-6, slack=1e-9):
+    """Input-referred shifts of out - vdd/2 after a supply event from start to end, in volts.
+
+    samples are (time, vdd, out) at the sampling instants, each sample covering the period before
+    its instant. The reference is the last sample taken before the event starts; the shifts are
+    those of every sample that begins after the event ends and is taken at or before until.
+    Times within slack of each other count as equal."""
+    samples = sorted(samples)
+    before = [s for s in samples if s[0] <= start + slack]
+    after = [s for s in samples if s[0] - period >= end - slack and s[0] <= until + slack]
+    if not before or not after:
+        raise MeasureError(f"no samples around the event at {start:g} s")
+    ref = before[-1][2] - before[-1][1] / 2
+    return [((out - vdd / 2) - ref) / GAIN for _, vdd, out in after]
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise MeasureError("nothing to judge")
+    return max(values, key=abs)

@@ -1,0 +1,56 @@
+majlo supply: 50 mV supply steps and 10 mV ripple with the input at zero
+.include ../design/core.spice
+.include ../design/amp.spice
+.include ../design/majlo.spice
+
+* supply: up by 50 mV at 6.5 us and back at 12.5 us (100 ns edges), then 10 mV of ripple for 5 us
+* at a time from a zero crossing to a zero crossing: 100 kHz from 17 us, 900 kHz from 22 us and
+* 300 kHz from 27 us. 900 kHz stands for 1 MHz, which is twice the sample rate and would be seen at
+* one phase only. One sample of each tone at least falls where the ripple is 0.95 of its peak
+bvdd vdd 0 v={vdd} + pwl(time, 0, 0, 6.5u, 0, 6.6u, 50m, 12.5u, 50m, 12.6u, 0, 1, 0)
++ + (time > 17u && time < 22u ? 10m * sin(2 * pi * 100k * (time - 17u)) : 0)
++ + (time > 22u && time < 27u ? 10m * sin(2 * pi * 900k * (time - 22u)) : 0)
++ + (time > 27u && time < 32u ? 10m * sin(2 * pi * 300k * (time - 27u)) : 0)
+vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
+rclk clk_src clk 1k
+ibias vdd ibias 10u
+vref vref_src 0 1.2
+rref vref_src vref 1k
+
+* equal currents into the shunts
+iset 0 set 50u
+ipd 0 pd 50u
+cpd pd 0 2p
+
+* test mode off
+vlo lo_src 0 0
+rlo lo_src lo 1k
+vhi hi_src 0 {vdd}
+rhi hi_src hi 1k
+xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo dout majlo
+
+.save v(out) v(vdd) v(xdut.vcm_q) v(xdut.vcm_s)
+.nodeset v(xdut.vcm_q)={vdd/2} v(xdut.vcm_s)={vdd/2}
+* the whole-circuit options of the transfer bench
+.option method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 chgtol=1e-15
+.control
+set num_threads=1
+tran 2n 33.1u 0 5n
+
+* out of sample k is valid at 3 + 2k us, the supply events are written beside the samples
+echo "step 6.5e-6 6.6e-6" > supply.dat
+echo "step 12.5e-6 12.6e-6" >> supply.dat
+echo "ripple 17e-6 22e-6 100e3 10e-3" >> supply.dat
+echo "ripple 22e-6 27e-6 900e3 10e-3" >> supply.dat
+echo "ripple 27e-6 32e-6 300e3 10e-3" >> supply.dat
+let k = 0
+while k <= 15
+  let tout = 3e-6 + 2e-6 * k
+  meas tran m_out find v(out) at=$&tout
+  meas tran m_vdd find v(vdd) at=$&tout
+  echo "sample $&tout $&m_vdd $&m_out" >> supply.dat
+  unlet m_out m_vdd
+  let k = k + 1
+end
+.endc
+.end
