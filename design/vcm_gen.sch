@@ -10,18 +10,25 @@ forgets the kick of d after an overload, which
 must be gone before the phase-1 edge. 6.6 kohm
 left 0.3 mV at ss_hot (design failure notes,
 vcm_s recovery).} -120 -770 0 0 0.2 0.2 {}
-T {2 x 3.3 kohm per half,
-3.3 kohm thevenin at tt
-and 3.9 kohm at ss_hot} 90 -530 0 0 0.2 0.2 {}
+T {2 x 3.2 kohm per half,
+3.2 kohm thevenin at tt
+and 3.8 kohm at ss_hot} 90 -530 0 0 0.2 0.2 {}
 T {same unit as the
 upper half} 90 -320 0 0 0.2 0.2 {}
 T {vcm_q divider} 700 -820 0 0 0.5 0.5 {}
 T {21 x 95 kohm per half for 1 Mohm thevenin} 700 -700 0 0 0.2 0.2 {}
 T {same unit as the upper half} 700 -250 0 0 0.2 0.2 {}
+T {vcm_q decoupling} -120 120 0 0 0.5 0.5 {}
+T {Half to vdd and half to vss in identical MIM units, so that vcm_q divides
+the supply in the divider's own ratio at every frequency. Decoupled to vss
+alone it took 40 us to follow a supply step, and out moved by 8 times its lag.} 900 120 0 0 0.2 0.2 {}
+T {16 + 16 x 25 x 25 um, 40.6 pF, a kick from the ota input pair during an overload drifts 16 times slower than on 10 pF} 60 330 0 0 0.2 0.2 {}
 T {vcm_s decoupling} -120 -60 0 0 0.5 0.5 {}
 T {14 x, 1372 um2 of inverted gate, just over 10 pF at ss_hot} 340 -50 0 0 0.2 0.2 {}
-T {vcm_q decoupling} -120 180 0 0 0.5 0.5 {}
-T {12 x, 40 pF, a kick from the ota input pair during an overload drifts 16 times slower than on 10 pF} 340 190 0 0 0.2 0.2 {}
+T {vcm_s stays decoupled to vss alone. Its 38 ns time constant at ss_hot
+follows a supply step within the step's own sample. A split into MIM units
+raised it to 52 ns there (MIM is 11 % high at ss and the 10 pF must hold at
+ff), and the signal kicks left on vcm_s moved the gain by -0.22 %.} 1400 -110 0 0 0.2 0.2 {}
 N -200 -600 2900 -600 {lab=vdd}
 N 0 -600 0 -530 {lab=vdd}
 N 0 -470 0 -430 {lab=su1}
@@ -112,40 +119,18 @@ N 1880 -30 1880 60 {lab=vss}
 N 2040 -30 2040 60 {lab=vss}
 N 2200 -30 2200 60 {lab=vss}
 N -100 60 2300 60 {lab=vss}
-N 60 180 2280 180 {lab=vcm_q}
-N 80 180 80 240 {lab=vcm_q}
-N 280 180 280 240 {lab=vcm_q}
-N 480 180 480 240 {lab=vcm_q}
-N 680 180 680 240 {lab=vcm_q}
-N 880 180 880 240 {lab=vcm_q}
-N 1080 180 1080 240 {lab=vcm_q}
-N 1280 180 1280 240 {lab=vcm_q}
-N 1480 180 1480 240 {lab=vcm_q}
-N 1680 180 1680 240 {lab=vcm_q}
-N 1880 180 1880 240 {lab=vcm_q}
-N 2080 180 2080 240 {lab=vcm_q}
-N 2280 180 2280 240 {lab=vcm_q}
-N 120 210 120 300 {lab=vss}
-N 320 210 320 300 {lab=vss}
-N 520 210 520 300 {lab=vss}
-N 720 210 720 300 {lab=vss}
-N 920 210 920 300 {lab=vss}
-N 1120 210 1120 300 {lab=vss}
-N 1320 210 1320 300 {lab=vss}
-N 1520 210 1520 300 {lab=vss}
-N 1720 210 1720 300 {lab=vss}
-N 1920 210 1920 300 {lab=vss}
-N 2120 210 2120 300 {lab=vss}
-N 2320 210 2320 300 {lab=vss}
 N -200 300 2400 300 {lab=vss}
+N 40 150 2180 150 {lab=vdd}
+N 40 210 2180 210 {lab=vcm_q}
+N -100 270 2180 270 {lab=vss}
 C {iopin.sym} -200 -600 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -200 300 0 1 {name=p2 lab=vss}
 C {opin.sym} 3000 -400 0 0 {name=p3 lab=vcm_q}
 C {opin.sym} 150 -350 0 0 {name=p4 lab=vcm_s}
-C {sky130_fd_pr/res_high_po.sym} 0 -500 2 1 {name=rsu1 W=4 L=39 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 2 1 {name=rsl1 W=4 L=39 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 0 -400 2 1 {name=rsu2 W=4 L=39 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 2 1 {name=rsl2 W=4 L=39 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 -500 2 1 {name=rsu1 W=2.85 L=27.4 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 2 1 {name=rsl1 W=2.85 L=27.4 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 2 1 {name=rsu2 W=2.85 L=27.4 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 2 1 {name=rsl2 W=2.85 L=27.4 mult=1 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 740 -500 1 0 {name=rqu1 W=0.69 L=200 mult=1 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2740 -300 3 0 {name=rql1 W=0.69 L=200 mult=1 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 840 -500 1 0 {name=rqu2 W=0.69 L=200 mult=1 model=res_high_po spiceprefix=X}
@@ -202,21 +187,42 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1700 0 0 0 {name=mcs11 W=10 L=9.8 nf=1 mult=1 bo
 C {sky130_fd_pr/nfet3_01v8.sym} 1860 0 0 0 {name=mcs12 W=10 L=9.8 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2020 0 0 0 {name=mcs13 W=10 L=9.8 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2180 0 0 0 {name=mcs14 W=10 L=9.8 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 100 240 0 0 {name=mcq1 W=20 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 300 240 0 0 {name=mcq2 W=20 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 500 240 0 0 {name=mcq3 W=20 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 700 240 0 0 {name=mcq4 W=20 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 900 240 0 0 {name=mcq5 W=20 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 240 0 0 {name=mcq6 W=20 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1300 240 0 0 {name=mcq7 W=20 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1500 240 0 0 {name=mcq8 W=20 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1700 240 0 0 {name=mcq9 W=20 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1900 240 0 0 {name=mcq10 W=20 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2100 240 0 0 {name=mcq11 W=20 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2300 240 0 0 {name=mcq12 W=20 L=20 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 0 -450 0 0 {name=l1 lab=su1}
 C {lab_wire.sym} 0 -250 0 0 {name=l2 lab=sl1}
 C {lab_pin.sym} 2740 -520 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 2740 -280 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} 40 -60 0 0 {name=l5 lab=vcm_s}
-C {lab_pin.sym} 60 180 0 0 {name=l6 lab=vcm_q}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 180 2 0 {name=cqu1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 240 0 0 {name=cql1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 180 2 0 {name=cqu2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 240 0 0 {name=cql2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 180 2 0 {name=cqu3 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 240 0 0 {name=cql3 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 180 2 0 {name=cqu4 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 240 0 0 {name=cql4 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 180 2 0 {name=cqu5 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 240 0 0 {name=cql5 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 180 2 0 {name=cqu6 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 240 0 0 {name=cql6 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 180 2 0 {name=cqu7 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 240 0 0 {name=cql7 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 180 2 0 {name=cqu8 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 240 0 0 {name=cql8 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 180 2 0 {name=cqu9 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 240 0 0 {name=cql9 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 180 2 0 {name=cqu10 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 240 0 0 {name=cql10 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 180 2 0 {name=cqu11 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 240 0 0 {name=cql11 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 180 2 0 {name=cqu12 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 240 0 0 {name=cql12 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 180 2 0 {name=cqu13 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 240 0 0 {name=cql13 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 180 2 0 {name=cqu14 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 240 0 0 {name=cql14 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 180 2 0 {name=cqu15 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 240 0 0 {name=cql15 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 180 2 0 {name=cqu16 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 240 0 0 {name=cql16 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 40 150 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 40 210 0 0 {name=l7 lab=vcm_q}
