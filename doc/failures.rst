@@ -279,3 +279,23 @@ The larger threshold side loads the ladder taps more when the mux moves, and ab 
 The testcmp rows at the four corners held (``signoff sim signoff/blocks.toml testcmp --corner tt,ss_cold,ss_hot,ff_cold --samples 0``), with comparator_error 0.85 mV at worst (ff_cold) and comparator_off 1.37 nA at worst (tt).
 
 The model bench at ss_hot gave model_agreement 0.376 % on the six-unit design (``signoff sim signoff/majlo.toml model --corner ss_hot``, commit 86965c0). The offset bench, whose row is judged on 30 mismatch samples at ss_cold, was not rerun.
+
+Supply step held on vcm_q
+-------------------------
+A 50 mV supply step with the input at zero moved out - vdd/2 by -155 mV in the first sample after the step, and the step back down moved it by +171 mV against the sample before it, so shift_mv was 2.68 mV at tt and 2.87 mV at ss_hot against +-0.25 mV (``signoff sim signoff/majlo.toml supply --corner tt`` and ``--corner ss_hot``, supply bench of commit 2912f9d on the vcm_gen of commit 44e4ff0). vcm_q was decoupled to vss alone by 40 pF of MOS gate on its 1 Mohm divider, so it followed the supply with a time constant of about 45 us, while vcm_s followed in about 34 ns, and out moved by about 8 times the lag of vcm_q. vcm_q is now decoupled by 16 MIM units to vdd and 16 to vss (25 x 25 um, 40.6 pF at tt). Its capacitive ratio is then the divider's own at every frequency and corner, because both halves are the same device with the top plate on vcm_q, and it follows a supply step at once. The extracted layout puts 947 fF of wiring from vcm_q to vss and 940 fF to vdd. shift_mv is now 0.029 mV at tt, 0.030 mV at ss_cold and ss_hot and -0.042 mV at ff_cold (same bench, vcm_gen of commit 5d4c853).
+
+vcm_s split into MIM units
+--------------------------
+vcm_s was first split the same way, into 5 + 5 MIM units of 25 x 25 um and then 4 + 4 of 30 x 25 um. MIM capacitance is 11 % low at ff and 11.5 % high at ss, and vcms_cap must hold 10 pF at ff_cold, so vcm_s carried 13.8 pF at ss_hot against 10.1 pF of MOS gate before, and its time constant there rose from 38.2 to 52.3 ns (vcm_gen bench, ss_hot). The charge of d and r on vcm_s was then further from settled at the sampling edges (vcm_s residue at the phase-1 edge 71.9 uV against 48.5 uV), and at ss_hot gain_error moved from -0.176 % to -0.397 %, function from 0.202 % to 0.427 % and recovery_high from 0.130 % to 0.349 % (transfer bench, ss_hot, extracted core). A supply step does not need the split on vcm_s, because vcm_s follows within its own time constant, long before the next sample. vcm_s keeps its MOS decoupling to vss (14 units of 10 x 9.8 um), and at ss_hot the rows returned to function 0.171 %, gain_error -0.149 %, recovery_high 0.109 % and recovery_low 0.137 % (transfer bench, ss_hot, vcm_gen of commit 5d4c853). At tt function and recovery_high went from 0.253 % to 0.276 % and gain_error from 0.189 % to 0.205 % (transfer bench, tt, before and after).
+
+vcm_s divider current
+---------------------
+The vcm_s divider draws 138 uA at tt, and a passive divider draws vdd / (4 Rth) whatever its decoupling, so a smaller current needs a larger Thevenin resistance. With 4.17 kohm units (Rth 5.03 kohm and tau 68.7 ns at ss_hot, 80.8 uA there against 106 uA) and the MIM split above, the transfer bench at ss_hot missed gain_error at -1.33 %, function and recovery_high at 1.36 %, with a vcm_s residue of 155 uV at the phase-1 edge. The residue falls as exp(-t / tau) over the time from the kick to the edge, so the gain moves steeply with tau, and the 120 ns of vcms_tau is far beyond what the rows allow. The divider keeps 2 units of 3.2 kohm per half (W = 2.85 um, L = 27.4 um, the nearest kit width to the former 4 um units with the same resistance). Less current needs a smaller kick at the sampling edges or a buffer on vcm_s, which is a new block for a design review.
+
+Supply ripple between the sampling edges
+----------------------------------------
+With vcm_q following the supply the rejection of fast ripple fell. At tt the printed psrr was 13.1, -3.7 and 1.3 dB at 125, 375 and 875 kHz against 15.7, 10.6 and 10.1 dB before (supply bench, tt, the same runs as above). The input (set and pd) is taken against vss while both references follow vdd/2, so a supply that moves between the phase-1 and phase-2 edges is sampled as input and reaches out with the gain of 64. The vcm_q of commit 44e4ff0 stayed quiet against vss over a sample, which rejected the ripple better but lagged a step for tens of us. No row holds these figures.
+
+vcm_gen layout
+--------------
+The first drawing took vcm_s up to its m4 strap in the 2.6 um gap between two rows of MIM units, where the via2 pad sat closer to the plates than capm.11 (1.34 um to the capacitor) and capm.2b (1.2 um to the bottom plate) allow. Before that, the divider units had their bodies on an untied substrate, because the cell had no substrate tie. The vcm_s divider now sits beside the array, with a substrate ring around every MOS unit and a tie below the vss end of the vcm_q divider (``signoff run signoff/majlo_core.toml --only drc,lvs``). With the layout extracted, shift_mv was 0.029 mV at tt and 0.031 mV at ss_hot (supply bench), and at ss_hot the vcm_gen bench gave 3.82 kohm, 10.19 pF and 38.4 ns.
