@@ -150,3 +150,83 @@ The end of phase 2 as first proposed (reset of about 200 ns, s_j, s_ug, a 40 ns 
      - low, pessimistic estimate
      - The noise bench takes set, r and x at the freeze and has no j term, and the transfer bench reads vcm_s at the pdx fall.
      - noise bench; transfer bench vcm_s residues
+
+Review of the built amplifier
+-----------------------------
+
+The whole specification was read again once it stood with the core drawn, by three readers who rebuilt it from a clean clone and ran short decks of their own on copies of the CI netlists. The table keeps each finding, its fix and the run that covers it. The runs are named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 19. A 50 mV supply step at tt with the input at zero moved out - vdd/2 by -155 mV one sample later (-2.4 mV at the input), decaying over about 37 us, because vcm_s followed the supply in 31 ns and vcm_q in 40 us.
+     - misses offset whenever the supply moves
+     - vcm_q is decoupled by 16 MIM units to vdd and 16 to vss, so it follows vdd/2 at once. vcm_s keeps its MOS decoupling to vss, because its 38 ns time constant settles within the step's own sample and the split on MIM units slowed it to 52 ns at ss_hot (design failure notes, vcm_s split into MIM units). The supply bench printed 2.68 mV at tt before the change and 0.029 to 0.042 mV at the four corners after it. The rejection of ripple between 125 and 875 kHz fell, because the input is taken against vss while both references now follow vdd/2; those figures are printed and have no row.
+     - supply bench at every corner, project row supply_shift (0.25 mV), psrr figures printed
+   * - 20. out held its value only 4.8 to 10.7 ns after the clock rise, and no bench loaded out with a next stage.
+     - loses margin at the interface
+     - The pug rise alone is delayed (longer pcmp_late stages), so out holds at least 20 ns after the rise and phase 1 keeps its length. out is loaded in the transfer and loop benches by a 1 pF MIM capacitor to vss through the phase switch cell on pcmp, closed in phase 2 up to the clock rise. The transfer bench prints the valid window.
+     - clkgen bench, rows out_hold and phase1_window; transfer bench (out_settled_before_ns, out_valid_after_ns); loop bench with the load in the phase-2 networks
+   * - 21. The pending reason of core_phase_margin started with 'tool:', though signoff judges such a row once every cell of its bench is drawn, as its manual says.
+     - a false reason on the pending list
+     - The reason was reworded, and the switches, shunts and vcm_gen were drawn, so the row is judged on extracted cells.
+     - majlo_core.toml, loop bench
+   * - 22. The capacitor array's wiring is unequal across the groups, d is not shielded, and the +0.41 % that (Ca + CA)/CA = 8.018 gives hides a negative term of about -0.4 %.
+     - loses margin on gain_error and model_agreement
+     - The negative term was found but not removed. Phase 1 settles with a time constant of about 80 ns at ss_hot in its 443 ns window, which leaves -0.31 % at ss_hot and -0.09 % at ss_cold (read by fitting out over the last 90 ns of phase 1, review of the output hold and the references). Shielding d now would remove the +0.41 % and leave function at ss_cold near the 1 % limit, so the array's wiring stays as drawn until phase 1 settles faster. Listed in signoff/pending.
+     - transfer bench; model bench
+   * - 23. The noise bench assumed 30 fF on j and 110 fF on x, where the extracted core has about 150 and 220 fF.
+     - a datasheet figure 16 % low
+     - The noise bench reads the wiring of j from the netlist it simulates and the whole capacitance on x from an ac run of the core with the switches on x, as the model bench does, and prints both.
+     - noise bench at every corner (cpj_ff, cpx_ff)
+   * - 24. The logic bench had a tie only in the low check, so a sequencer that passed a tie in the high check still gave no failure.
+     - loses coverage of the majority rule
+     - A scripted case with 4 of 4 low and 2 of 4 high must fail. With the verdict changed to margin_vote >= 0 on a copy, the bench gave one failure, on that case.
+     - logic bench
+   * - 25. The circuit fault meant to move a figure of the model was judged only by function_typ, LVS of the core was not asked to catch it, and the input fault patch applied only with fuzz.
+     - leaves a planted fault untested
+     - The model bench prints its own gain error, held to 1 % by the project row model_gain_error, which the fault c1_unit_as_dummy_model aims at (64.24 falls to 56.59 at tt). majlo_core.toml plants the same patch for LVS. input_phases_swapped.patch is made against the switch cells of today's amp.spice.
+     - faults of majlo.toml and majlo_core.toml
+   * - 26. Power at ff_cold is 0.595 mW and the datasheet gave tt alone. The vcm_s divider draws about 0.14 mA.
+     - minor
+     - Power at every corner is in the datasheet. The vcm_s current was not cut, because a passive divider draws vdd over four times its Thevenin resistance and a divider of 5 to 7.7 kohm missed gain_error and function at ss_hot by 1.3 to 3.3 % (design failure notes, vcm_s divider current; review of the output hold and the references, case 1). A buffer would be a new block and was not tried.
+     - transfer bench at every corner (power_mw)
+   * - 27. With the IP's own shunts the output zero at equal pin currents spreads about +-2.2 mV at 3 sigma.
+     - minor for the amplifier, a setpoint error for the loop
+     - The shunts are drawn in one row, abba abba, with a dummy at each end. The trim through the loop that removes the ratio belongs to the setpoint DAC, which is not built.
+     - offset bench (shunt mismatch printed apart); setpoint bench, not built
+
+Review of the output hold and the references
+--------------------------------------------
+
+The fixes for findings 19, 20 and 26 and the drawing of the leaves were read before they were built by a reviewer with the specification, the plan and the proposed change, who worked the cases by hand and with ngspice runs on a copy of the design (extracted core, the other cells as schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1. Halving the vcm_s divider current (7.7 kohm, tau 77 ns at ss_hot) still met the plan's 12 kohm and 120 ns, but gave gain_error -3.30 % and function 3.64 % at ss_hot, with residues of about 300 uV at the freeze. The residue decays as exp(-T/tau) with T about 500 ns, not the plan's 1 us.
+     - misses gain_error, function and the recovery rows
+     - The vcm_s current is kept, and the block rows vcms_rth and vcms_tau are tightened to 4.5 kohm and 45 ns.
+     - vcm_gen bench; transfer bench at ss_hot
+   * - 2. vdd-side MOS decoupling does not match vss-side nfets over corner and bias (pfet to nfet capacitance ratio 0.24 to 0.46), so a split by MOS devices leaves up to 0.9 mV at the input after a 50 mV step.
+     - misses supply_shift
+     - vcm_q is split on MIM units, the same device on both sides.
+     - supply bench at every corner
+   * - 3. Delaying the whole reset chain shortens phase 1 by 33 to 54 ns at ss, where phase 1 settles with tau about 80 ns and already leaves -0.31 % at ss_hot.
+     - loses margin on gain_error and function
+     - Only the pug rise is delayed. Phase 1 is held by the row phase1_window (at least 440 ns).
+     - clkgen bench; transfer bench at ss_hot
+   * - 4. Coupling from clock lines onto x costs 4.5 to 5.5 mV per fF at the input once the leaves are drawn; 0.03 fF fills the stretch margin of the offset.
+     - loses margin on offset and charge_x
+     - Inside the drawn switch cells the gate lines end at their gates and the s_dx dummy has a trim tab for its gate coupling on x (design failure notes, gate coupling on x as s_dx opens). The coupling between cells waits for the assembly of the macro, which places them; a print of each clock net's coupling to x, j and d comes with it.
+     - tgate bench on the extracted switch cells (charge_x); offset bench at ss_cold; the macro assembly, not built
