@@ -41,6 +41,10 @@ meas tran p2_fall when v(p2)=$&half fall=1 from=11u
 meas tran p1_rise when v(p1)=$&half rise=1 from=11u
 meas tran p1e_rise when v(p1e)=$&half rise=1 from=11u
 
+* out is held until s_ug starts to conduct, the earlier of pug leaving vss and pugb leaving vdd
+meas tran pug_onset when v(pug)=$&low rise=1 from=11u
+meas tran pugb_onset when v(pugb)=$&high fall=1 from=11u
+
 * clk fall at 12 us
 meas tran p1e_fall when v(p1e)=$&half fall=1 from=11u
 meas tran p1_fall when v(p1)=$&half fall=1 from=11u
@@ -50,6 +54,12 @@ meas tran pdx_rise when v(pdx)=$&half rise=1 from=11u
 meas tran pcmp_rise when v(pcmp)=$&half rise=1 from=11u
 
 let gap_cmp_ug = 1e9*(pug_rise - pcmp_fall)
+let ug_onset = pug_onset
+if pugb_onset < ug_onset
+  let ug_onset = pugb_onset
+end
+let hold_after_rise = 1e9*(ug_onset - clk_rise)
+let phase1_window = 1e9*(p1e_fall - p1_rise)
 let ug = 1e9*(pj_fall - pug_rise)
 let lead_j = 1e9*(pug_fall - pj_fall)
 let hold = 1e9*(pdx_fall - pug_fall)
@@ -110,6 +120,8 @@ meas tran supply avg vvdd#branch from=11u to=13u
 let idd = -1e6*supply
 
 echo "gap_cmp_ug_ns = $&gap_cmp_ug"
+echo "hold_after_rise_ns = $&hold_after_rise"
+echo "phase1_window_ns = $&phase1_window"
 echo "ug_ns = $&ug"
 echo "lead_j_ns = $&lead_j"
 echo "hold_ns = $&hold"
