@@ -526,16 +526,17 @@ N 2220 3800 2300 3800 {lab=hold_end}
 C {lab_pin.sym} 2300 3800 0 1 {name=lh10 lab=hold_end}
 N 2740 3800 2780 3800 {lab=pcmp}
 C {lab_pin.sym} 2740 3800 0 0 {name=lh11 lab=pcmp}
-C {sky130_fd_pr/nfet3_01v8.sym} 2800 3900 0 0 {name=mn_pcmp_late1 W=0.42 L=3 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2800 3700 0 0 {name=mp_pcmp_late1 W=0.84 L=3 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2800 3900 0 0 {name=mn_pcmp_late1 W=0.42 L=7 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2800 3700 0 0 {name=mp_pcmp_late1 W=0.84 L=7 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 N 2820 3730 2820 3870 {}
 N 2780 3700 2780 3900 {}
 T {twice n for equal edges} 2780 3625 0 0 0.2 0.2 {}
-T {3 ns from pcmp fall to pug rise} 2780 3940 0 0 0.2 0.2 {}
+T {long stages hold out 20 ns
+after the clk rise at ff} 2780 3940 0 0 0.2 0.2 {}
 N 2820 3800 3180 3800 {lab=pcmp_late1}
 C {lab_wire.sym} 3000 3800 0 0 {name=lh12 lab=pcmp_late1}
-C {sky130_fd_pr/nfet3_01v8.sym} 3200 3900 0 0 {name=mn_pcmp_late2 W=0.42 L=3 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 3200 3700 0 0 {name=mp_pcmp_late2 W=0.84 L=3 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 3200 3900 0 0 {name=mn_pcmp_late2 W=0.42 L=7 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 3200 3700 0 0 {name=mp_pcmp_late2 W=0.84 L=7 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 N 3220 3730 3220 3870 {}
 N 3180 3700 3180 3900 {}
 T {twice n for equal edges} 3180 3625 0 0 0.2 0.2 {}
