@@ -16,6 +16,15 @@ xb vdd 0 ibias_b vcm_q_b vcm_s_b oa_b out_b p1 p1b p2 p2b pj pjb pdx pdxb pug pu
 vb oa_b out_b dc 0 ac 0
 ib 0 oa_b dc 0 ac 1
 
+* next stage on out: 1 pF through a phase switch that is closed from the phase-2 start to the clock
+* rise (pcmp), so it loads the phase-2 networks alone
+vpcmp pcmp 0 {ph == 2 ? vdd : 0}
+vpcmpb pcmpb 0 {ph == 2 ? 0 : vdd}
+xnext_switch_a out_a next_a pcmp pcmpb vdd 0 tgate wn=3 wp=8
+xnext_cap_a next_a 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xnext_switch_b out_b next_b pcmp pcmpb vdd 0 tgate wn=3 wp=8
+xnext_cap_b next_b 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+
 .control
 set num_threads=1
 set wr_singlescale

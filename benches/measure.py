@@ -118,3 +118,104 @@ def worst(items):
         raise MeasureError("nothing to judge")
     key = min(items, key=lambda name: items[name])
     return key, items[key]
+
+
+def read_wave(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames: time, then names."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["time"] + list(names):
+        raise MeasureError(f"{path}: header is not 'time {' '.join(names)}'")
+    columns = [[] for _ in range(len(names) + 1)]
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line!r}") from None
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not {len(columns)} finite numbers: {line!r}")
+        for column, value in zip(columns, values):
+            column.append(value)
+    time = columns[0]
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def interpolate(time, value, at):
+    """value at time at, linear between points."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:.4g} s is outside the data ({time[0]:.4g} to {time[-1]:.4g} s)")
+    for k in range(1, len(time)):
+        if time[k] >= at:
+            share = (at - time[k - 1]) / (time[k] - time[k - 1])
+            return value[k - 1] + share * (value[k] - value[k - 1])
+    return value[-1]
+
+
+def rising_edges(time, value, level):
+    """Times at which value rises through level, linear between points."""
+    edges = []
+    for k in range(1, len(time)):
+        if value[k - 1] < level <= value[k]:
+            share = (level - value[k - 1]) / (value[k] - value[k - 1])
+            edges.append(time[k - 1] + share * (time[k] - time[k - 1]))
+    return edges
+
+
+def _leaves_band(points, reference, band):
+    """Distance along points (time, value), the first at the edge itself, to where value first
+    leaves reference +- band; None if it never does."""
+    start = points[0][0]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        d0, d1 = v0 - reference, v1 - reference
+        if abs(d1) > band:
+            limit = math.copysign(band, d1)
+            share = 0.0 if abs(d0) >= band else (limit - d0) / (d1 - d0)
+            return abs(t0 + share * (t1 - t0) - start)
+    return None
+
+
+def valid_window(time, value, edge, band):
+    """How long before edge value has stayed within band of its value at edge, and how long
+    after edge it stays there, in seconds."""
+    reference = interpolate(time, value, edge)
+    later = [(edge, reference)] + [(t, v) for t, v in zip(time, value) if t > edge]
+    earlier = [(edge, reference)] + [(t, v) for t, v in reversed(list(zip(time, value))) if t < edge]
+    after = _leaves_band(later, reference, band)
+    before = _leaves_band(earlier, reference, band)
+    if after is None or before is None:
+        raise MeasureError(f"value never leaves +-{band:.3g} of its value at {edge:.4g} s on one side; the data is too short")
+    return before, after
+
+
+def sample_edges(time, clock, nominal, tolerance):
+    """The clock's rising edge nearest each nominal time, at half its swing; each must lie
+    within tolerance."""
+    level = (max(clock) + min(clock)) / 2
+    edges = rising_edges(time, clock, level)
+    found = []
+    for want in nominal:
+        near = [edge for edge in edges if abs(edge - want) <= tolerance]
+        if len(near) != 1:
+            raise MeasureError(f"{len(near)} clock rises within {tolerance:.3g} s of {want:.4g} s, expected one")
+        found.append(near[0])
+    return found
+
+
+def crossing_after(time, value, level, start, rising):
+    """First time after start at which value rises (or falls) through level."""
+    for k in range(1, len(time)):
+        if time[k] <= start:
+            continue
+        before, after = value[k - 1], value[k]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            return max(start, time[k - 1] + share * (time[k] - time[k - 1]))
+    raise MeasureError(f"no {'rise' if rising else 'fall'} through {level:.4g} after {start:.4g} s")

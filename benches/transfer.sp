@@ -29,10 +29,15 @@ vhi hi_src 0 {vdd}
 rhi hi_src hi 1k
 xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo dout majlo
 
+* next stage: 1 pF sampled through a phase switch that tracks out in phase 2 and opens on the pcmp
+* fall at the clock rise; majlo has no pcmp pin, so the switch takes the clock generator's own net
+xnext_switch out out_next xdut.pcmp xdut.pcmpb vdd 0 tgate wn=3 wp=8
+xnext_cap out_next 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+
 .csparam vddc={vdd}
 .csparam half={vdd/2}
 
-.save v(out) v(pd) v(set) v(clk) v(xdut.vcm_s) v(xdut.p1e) v(xdut.pdx) v(xdut.pcmp) v(xdut.xamp.x) v(xdut.vcm_q) i(vdd)
+.save v(out) v(pd) v(set) v(clk) v(xdut.pug) v(xdut.pugb) v(xdut.vcm_s) v(xdut.p1e) v(xdut.pdx) v(xdut.pcmp) v(xdut.xamp.x) v(xdut.vcm_q) i(vdd)
 * vcm_q and vcm_s start at mid-supply, the DC value of their dividers. Without the hint the
 * operating point at sf, 1.98 V, -40 C fell back to a transient op that left vcm_q 0.3 V low on
 * its 40 us time constant (design failure notes, start of the benches at a crossing)
@@ -67,6 +72,11 @@ while k <= 13
   end
 end
 meas tran off_out find v(out) at=11u
+
+* out around each clock rise, for its valid window
+set wr_singlescale
+set wr_vecnames
+wrdata transfer_out.dat v(out) v(clk) v(xdut.pug) v(xdut.pugb)
 
 * vcm_s residue at the sampling edges: its change between the two stair ends (-6 and +6 mV), the part
 * that enters the gain; for sample k, x is frozen at the pdx fall near 1.4 + 2k us, phase 1 ends at the
