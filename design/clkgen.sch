@@ -22,8 +22,8 @@ C {opin.sym} 2900 5600 0 0 {name=p15 lab=pugb}
 C {opin.sym} 100 5600 0 0 {name=p16 lab=pcmp}
 C {opin.sym} 900 5600 0 0 {name=p17 lab=pcmpb}
 T {clock input} -100 -300 0 0 0.5 0.5 {}
-N -300 -130 1000 -130 {lab=vdd}
-N -300 130 1000 130 {lab=vss}
+N -300 -130 3000 -130 {lab=vdd}
+N -300 130 3000 130 {lab=vss}
 N -100 0 -20 0 {lab=clk}
 C {sky130_fd_pr/nfet3_01v8.sym} 0 100 0 0 {name=mn_clk_inv W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 -100 0 0 {name=mp_clk_inv W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
@@ -38,7 +38,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 400 -100 0 0 {name=mp_clk_buf W=1.68 L=0.15 nf=1
 N 420 -70 420 70 {}
 N 380 -100 380 100 {}
 T {twice n for equal edges} 380 -175 0 0 0.2 0.2 {}
-T {drives the rc line and three gates} 380 140 0 0 0.2 0.2 {}
+T {drives the delay and clk_bufb} 380 140 0 0 0.2 0.2 {}
 N 420 0 780 0 {lab=clk_buf}
 C {lab_wire.sym} 600 0 0 0 {name=l2 lab=clk_buf}
 C {sky130_fd_pr/nfet3_01v8.sym} 800 100 0 0 {name=mn_clk_bufb W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
@@ -46,14 +46,60 @@ C {sky130_fd_pr/pfet3_01v8.sym} 800 -100 0 0 {name=mp_clk_bufb W=0.84 L=0.15 nf=
 N 820 -70 820 70 {}
 N 780 -100 780 100 {}
 T {twice n for equal edges} 780 -175 0 0 0.2 0.2 {}
-T {two gate loads} 780 140 0 0 0.2 0.2 {}
+T {pcmp alone, which falls at the clk rise} 780 140 0 0 0.2 0.2 {}
 N 820 0 900 0 {lab=clk_bufb}
 C {lab_pin.sym} 900 0 0 1 {name=l3 lab=clk_bufb}
+T {delayed clock} 1140 -300 0 0 0.5 0.5 {}
+T {The reset chain, phase 1 and the start of phase 2 run from this copy of the clock, so the reset
+starts 20 ns after the clk rise at ff while only pcmp falls at the rise. Phase 1 keeps its length,
+and phase 2 gives up the delay.} 1140 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1200 100 0 0 {name=mn_clk_dly1 W=0.42 L=6 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 -100 0 0 {name=mp_clk_dly1 W=0.84 L=6 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 1220 -70 1220 70 {}
+N 1180 -100 1180 100 {}
+T {twice n for equal edges} 1180 -175 0 0 0.2 0.2 {}
+T {long stages, 20 ns of reset delay at ff} 1180 140 0 0 0.2 0.2 {}
+N 1140 0 1180 0 {lab=clk_buf}
+C {lab_pin.sym} 1140 0 0 0 {name=lk_clk_dly1 lab=clk_buf}
+N 1220 0 1580 0 {lab=clk_dly1}
+C {lab_wire.sym} 1400 0 0 0 {name=lk_clk_dly1_out lab=clk_dly1}
+C {sky130_fd_pr/nfet3_01v8.sym} 1600 100 0 0 {name=mn_clk_dly2 W=0.42 L=6 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1600 -100 0 0 {name=mp_clk_dly2 W=0.84 L=6 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 1620 -70 1620 70 {}
+N 1580 -100 1580 100 {}
+T {twice n for equal edges} 1580 -175 0 0 0.2 0.2 {}
+T {as the first stage} 1580 140 0 0 0.2 0.2 {}
+N 1620 0 1980 0 {lab=clk_dly2}
+C {lab_wire.sym} 1800 0 0 0 {name=lk_clk_dly2_out lab=clk_dly2}
+C {sky130_fd_pr/nfet3_01v8.sym} 2000 100 0 0 {name=mn_clk_dlyb W=0.42 L=6 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2000 -100 0 0 {name=mp_clk_dlyb W=0.84 L=6 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2020 -70 2020 70 {}
+N 1980 -100 1980 100 {}
+T {twice n for equal edges} 1980 -175 0 0 0.2 0.2 {}
+T {as the first stage} 1980 140 0 0 0.2 0.2 {}
+N 2020 0 2380 0 {lab=clk_dlyb}
+C {lab_wire.sym} 2200 0 0 0 {name=lk_clk_dlyb_out lab=clk_dlyb}
+C {sky130_fd_pr/nfet3_01v8.sym} 2400 100 0 0 {name=mn_clk_late W=0.84 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2400 -100 0 0 {name=mp_clk_late W=1.68 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2420 -70 2420 70 {}
+N 2380 -100 2380 100 {}
+T {twice n for equal edges} 2380 -175 0 0 0.2 0.2 {}
+T {restores the edge, drives the rc line and three gates} 2380 140 0 0 0.2 0.2 {}
+N 2420 0 2780 0 {lab=clk_late}
+C {lab_wire.sym} 2600 0 0 0 {name=lk_clk_late_out lab=clk_late}
+C {sky130_fd_pr/nfet3_01v8.sym} 2800 100 0 0 {name=mn_clk_lateb W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2800 -100 0 0 {name=mp_clk_lateb W=0.84 L=0.15 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+N 2820 -70 2820 70 {}
+N 2780 -100 2780 100 {}
+T {twice n for equal edges} 2780 -175 0 0 0.2 0.2 {}
+T {the rc line and the pug gate} 2780 140 0 0 0.2 0.2 {}
+N 2820 0 2900 0 {lab=clk_lateb}
+C {lab_pin.sym} 2900 0 0 1 {name=lk_clk_lateb_out lab=clk_lateb}
 T {reset ramps} -100 300 0 0 0.5 0.5 {}
 T {The two ramps run in antiphase and never fully discharge, so they cross at mid-rail
 whatever the inverter thresholds, and the crossing moves about a third as much as the rc does.} -100 360 0 0 0.2 0.2 {}
-N 0 540 70 540 {lab=clk_buf}
-C {lab_pin.sym} 0 540 0 0 {name=l4 lab=clk_buf}
+N 0 540 70 540 {lab=clk_late}
+C {lab_pin.sym} 0 540 0 0 {name=l4 lab=clk_late}
 N 130 540 330 540 {lab=ramp1}
 N 390 540 590 540 {lab=ramp2}
 N 650 540 850 540 {lab=ramp3}
@@ -77,8 +123,8 @@ crossing near 400 ns at tt} 320 450 0 0 0.2 0.2 {}
 T {one of four segments} 580 470 0 0 0.2 0.2 {}
 T {one of four segments} 840 470 0 0 0.2 0.2 {}
 T {about 1 pf} 1030 590 0 0 0.2 0.2 {}
-N 0 840 70 840 {lab=clk_bufb}
-C {lab_pin.sym} 0 840 0 0 {name=l7 lab=clk_bufb}
+N 0 840 70 840 {lab=clk_lateb}
+C {lab_pin.sym} 0 840 0 0 {name=l7 lab=clk_lateb}
 N 130 840 330 840 {lab=rampb1}
 N 390 840 590 840 {lab=rampb2}
 N 650 840 850 840 {lab=rampb3}
@@ -173,10 +219,10 @@ N 260 1330 260 1400 {lab=lateb}
 N 260 1460 260 1470 {lab=lateb_mid}
 N 260 1400 340 1400 {lab=lateb}
 C {lab_pin.sym} 340 1400 0 1 {name=ld3 lab=lateb}
-N -20 1300 -20 1430 {lab=clk_buf}
-N -20 1430 220 1430 {lab=clk_buf}
-N -60 1360 -20 1360 {lab=clk_buf}
-C {lab_pin.sym} -60 1360 0 0 {name=ld4 lab=clk_buf}
+N -20 1300 -20 1430 {lab=clk_late}
+N -20 1430 220 1430 {lab=clk_late}
+N -60 1360 -20 1360 {lab=clk_late}
+C {lab_pin.sym} -60 1360 0 0 {name=ld4 lab=clk_late}
 N 180 1300 220 1300 {lab=late}
 C {lab_pin.sym} 180 1300 0 0 {name=ld5 lab=late}
 N 180 1500 220 1500 {lab=late}
@@ -196,10 +242,10 @@ N 960 1330 960 1400 {lab=hold_nand}
 N 960 1460 960 1470 {lab=hold_mid}
 N 960 1400 1040 1400 {lab=hold_nand}
 C {lab_pin.sym} 1040 1400 0 1 {name=ld7 lab=hold_nand}
-N 680 1300 680 1430 {lab=clk_buf}
-N 680 1430 920 1430 {lab=clk_buf}
-N 640 1360 680 1360 {lab=clk_buf}
-C {lab_pin.sym} 640 1360 0 0 {name=ld8 lab=clk_buf}
+N 680 1300 680 1430 {lab=clk_late}
+N 680 1430 920 1430 {lab=clk_late}
+N 640 1360 680 1360 {lab=clk_late}
+C {lab_pin.sym} 640 1360 0 0 {name=ld8 lab=clk_late}
 N 880 1300 920 1300 {lab=hold_end}
 C {lab_pin.sym} 880 1300 0 0 {name=ld9 lab=hold_end}
 N 880 1500 920 1500 {lab=hold_end}
@@ -217,10 +263,10 @@ C {sky130_fd_pr/pfet3_01v8.sym} 1640 1300 0 0 {name=mp_req_b W=0.84 L=0.15 nf=1 
 N 1420 1330 1660 1330 {lab=req_b}
 N 1660 1330 1660 1400 {lab=req_b}
 N 1660 1460 1660 1470 {lab=req_mid}
-N 1380 1300 1380 1430 {lab=clk_buf}
-N 1380 1430 1620 1430 {lab=clk_buf}
-N 1340 1360 1380 1360 {lab=clk_buf}
-C {lab_pin.sym} 1340 1360 0 0 {name=ld11 lab=clk_buf}
+N 1380 1300 1380 1430 {lab=clk_late}
+N 1380 1430 1620 1430 {lab=clk_late}
+N 1340 1360 1380 1360 {lab=clk_late}
+C {lab_pin.sym} 1340 1360 0 0 {name=ld11 lab=clk_late}
 N 1580 1300 1620 1300 {lab=pdxb_late}
 C {lab_pin.sym} 1580 1300 0 0 {name=ld12 lab=pdxb_late}
 N 1580 1500 1620 1500 {lab=pdxb_late}
@@ -404,10 +450,10 @@ N 2700 2600 2700 2610 {lab=pug_mid2}
 N 2220 2670 2700 2670 {lab=pug_int}
 N 2700 2670 2800 2670 {lab=pug_int}
 C {lab_pin.sym} 2800 2670 0 1 {name=lf15 lab=pug_int}
-N 2140 2700 2180 2700 {lab=clk_bufb}
-C {lab_pin.sym} 2140 2700 0 0 {name=lf16 lab=clk_bufb}
-N 2620 2500 2660 2500 {lab=clk_bufb}
-C {lab_pin.sym} 2620 2500 0 0 {name=lf17 lab=clk_bufb}
+N 2140 2700 2180 2700 {lab=clk_lateb}
+C {lab_pin.sym} 2140 2700 0 0 {name=lf16 lab=clk_lateb}
+N 2620 2500 2660 2500 {lab=clk_lateb}
+C {lab_pin.sym} 2620 2500 0 0 {name=lf17 lab=clk_lateb}
 N 2380 2700 2420 2700 {lab=pcmp_late}
 C {lab_pin.sym} 2380 2700 0 0 {name=lf18 lab=pcmp_late}
 N 2620 2570 2660 2570 {lab=pcmp_late}
@@ -526,17 +572,16 @@ N 2220 3800 2300 3800 {lab=hold_end}
 C {lab_pin.sym} 2300 3800 0 1 {name=lh10 lab=hold_end}
 N 2740 3800 2780 3800 {lab=pcmp}
 C {lab_pin.sym} 2740 3800 0 0 {name=lh11 lab=pcmp}
-C {sky130_fd_pr/nfet3_01v8.sym} 2800 3900 0 0 {name=mn_pcmp_late1 W=0.42 L=7 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2800 3700 0 0 {name=mp_pcmp_late1 W=0.84 L=7 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2800 3900 0 0 {name=mn_pcmp_late1 W=0.42 L=3 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2800 3700 0 0 {name=mp_pcmp_late1 W=0.84 L=3 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 N 2820 3730 2820 3870 {}
 N 2780 3700 2780 3900 {}
 T {twice n for equal edges} 2780 3625 0 0 0.2 0.2 {}
-T {long stages hold out 20 ns
-after the clk rise at ff} 2780 3940 0 0 0.2 0.2 {}
+T {3 ns from pcmp fall to pug rise} 2780 3940 0 0 0.2 0.2 {}
 N 2820 3800 3180 3800 {lab=pcmp_late1}
 C {lab_wire.sym} 3000 3800 0 0 {name=lh12 lab=pcmp_late1}
-C {sky130_fd_pr/nfet3_01v8.sym} 3200 3900 0 0 {name=mn_pcmp_late2 W=0.42 L=7 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 3200 3700 0 0 {name=mp_pcmp_late2 W=0.84 L=7 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 3200 3900 0 0 {name=mn_pcmp_late2 W=0.42 L=3 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 3200 3700 0 0 {name=mp_pcmp_late2 W=0.84 L=3 nf=1 mult=1 body=vdd model=pfet_01v8 spiceprefix=X}
 N 3220 3730 3220 3870 {}
 N 3180 3700 3180 3900 {}
 T {twice n for equal edges} 3180 3625 0 0 0.2 0.2 {}
