@@ -1,0 +1,455 @@
+# majlo clock generator
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/clkgen.tcl
+
+# transistors, as in design/clkgen.sch
+#   name          model      drain       gate        source      w     l
+set mos {
+    mn_clk_inv     nfet_01v8  clk_inv     clk         vss         0.42  0.15
+    mp_clk_inv     pfet_01v8  clk_inv     clk         vdd         0.84  0.15
+    mn_clk_buf     nfet_01v8  clk_buf     clk_inv     vss         0.84  0.15
+    mp_clk_buf     pfet_01v8  clk_buf     clk_inv     vdd         1.68  0.15
+    mn_clk_bufb    nfet_01v8  clk_bufb    clk_buf     vss         0.42  0.15
+    mp_clk_bufb    pfet_01v8  clk_bufb    clk_buf     vdd         0.84  0.15
+    mn_clk_dly1    nfet_01v8  clk_dly1    clk_buf     vss         0.42  6
+    mp_clk_dly1    pfet_01v8  clk_dly1    clk_buf     vdd         0.84  6
+    mn_clk_dly2    nfet_01v8  clk_dly2    clk_dly1    vss         0.42  6
+    mp_clk_dly2    pfet_01v8  clk_dly2    clk_dly1    vdd         0.84  6
+    mn_clk_dlyb    nfet_01v8  clk_dlyb    clk_dly2    vss         0.42  6
+    mp_clk_dlyb    pfet_01v8  clk_dlyb    clk_dly2    vdd         0.84  6
+    mn_clk_late    nfet_01v8  clk_late    clk_dlyb    vss         0.84  0.15
+    mp_clk_late    pfet_01v8  clk_late    clk_dlyb    vdd         1.68  0.15
+    mn_clk_lateb   nfet_01v8  clk_lateb   clk_late    vss         0.42  0.15
+    mp_clk_lateb   pfet_01v8  clk_lateb   clk_late    vdd         0.84  0.15
+    mn_cmp_tail    nfet_01v8  cmp_tail    vdd         vss         0.42  8
+    mn_cmp_a       nfet_01v8  cmp_mirror  ramp        cmp_tail    1     1
+    mn_cmp_b       nfet_01v8  cmp_out     rampb       cmp_tail    1     1
+    mp_cmp_a       pfet_01v8  cmp_mirror  cmp_mirror  vdd         1     1
+    mp_cmp_b       pfet_01v8  cmp_out     cmp_mirror  vdd         1     1
+    mn_ramp_det    nfet_01v8  ramp_det    cmp_out     vss         0.42  0.5
+    mp_ramp_det    pfet_01v8  ramp_det    cmp_out     vdd         0.84  0.5
+    mn_late        nfet_01v8  late        ramp_det    vss         0.42  0.15
+    mp_late        pfet_01v8  late        ramp_det    vdd         0.84  0.15
+    mn_lateb_a     nfet_01v8  lateb       clk_late    net7        0.84  0.15
+    mn_lateb_b     nfet_01v8  net7        late        vss         0.84  0.15
+    mp_lateb_a     pfet_01v8  lateb       clk_late    vdd         0.84  0.15
+    mp_lateb_b     pfet_01v8  lateb       late        vdd         0.84  0.15
+    mn_hold_a      nfet_01v8  hold_nand   clk_late    net8        0.84  0.15
+    mn_hold_b      nfet_01v8  net8        hold_end    vss         0.84  0.15
+    mp_hold_a      pfet_01v8  hold_nand   clk_late    vdd         0.84  0.15
+    mp_hold_b      pfet_01v8  hold_nand   hold_end    vdd         0.84  0.15
+    mn_req_a       nfet_01v8  req_b       clk_late    net9        0.84  0.15
+    mn_req_b       nfet_01v8  net9        pdxb_late   vss         0.84  0.15
+    mp_req_a       pfet_01v8  req_b       clk_late    vdd         0.84  0.15
+    mp_req_b       pfet_01v8  req_b       pdxb_late   vdd         0.84  0.15
+    mn_req         nfet_01v8  req         req_b       vss         0.42  0.15
+    mp_req         pfet_01v8  req         req_b       vdd         0.84  0.15
+    mp_p1e_a       pfet_01v8  net10       req_b       vdd         1.68  0.15
+    mp_p1e_b       pfet_01v8  p1e_int     p2_late     net10       1.68  0.15
+    mn_p1e_a       nfet_01v8  p1e_int     req_b       vss         0.42  0.15
+    mn_p1e_b       nfet_01v8  p1e_int     p2_late     vss         0.42  0.15
+    mp_p1_a        pfet_01v8  net11       p1e_int     vdd         1.68  0.15
+    mp_p1_b        pfet_01v8  p1_nor      p1e_late    net11       1.68  0.15
+    mn_p1_a        nfet_01v8  p1_nor      p1e_int     vss         0.42  0.15
+    mn_p1_b        nfet_01v8  p1_nor      p1e_late    vss         0.42  0.15
+    mp_p2_a        pfet_01v8  net12       req         vdd         1.68  0.15
+    mp_p2_b        pfet_01v8  p2_int      p1_late     net12       1.68  0.15
+    mn_p2_a        nfet_01v8  p2_int      req         vss         0.42  0.15
+    mn_p2_b        nfet_01v8  p2_int      p1_late     vss         0.42  0.15
+    mn_pcmp_a      nfet_01v8  pcmp_nand   p2_int      net13       0.84  0.15
+    mn_pcmp_b      nfet_01v8  net13       clk_bufb    vss         0.84  0.15
+    mp_pcmp_a      pfet_01v8  pcmp_nand   p2_int      vdd         0.84  0.15
+    mp_pcmp_b      pfet_01v8  pcmp_nand   clk_bufb    vdd         0.84  0.15
+    mn_pdx_a       nfet_01v8  pdx_nand    p2_int      net14       0.84  0.15
+    mn_pdx_b       nfet_01v8  net14       hold_nand   vss         0.84  0.15
+    mp_pdx_a       pfet_01v8  pdx_nand    p2_int      vdd         0.84  0.15
+    mp_pdx_b       pfet_01v8  pdx_nand    hold_nand   vdd         0.84  0.15
+    mn_pj_a        nfet_01v8  pj_nand     p2_int      net15       0.84  0.15
+    mn_pj_b        nfet_01v8  net15       lateb       vss         0.84  0.15
+    mp_pj_a        pfet_01v8  pj_nand     p2_int      vdd         0.84  0.15
+    mp_pj_b        pfet_01v8  pj_nand     lateb       vdd         0.84  0.15
+    mp_pug_a       pfet_01v8  net16       clk_lateb   vdd         2.52  0.15
+    mp_pug_b       pfet_01v8  net17       pcmp_late   net16       2.52  0.15
+    mp_pug_c       pfet_01v8  pug_int     ug_end      net17       2.52  0.15
+    mn_pug_a       nfet_01v8  pug_int     clk_lateb   vss         0.42  0.15
+    mn_pug_b       nfet_01v8  pug_int     pcmp_late   vss         0.42  0.15
+    mn_pug_c       nfet_01v8  pug_int     ug_end      vss         0.42  0.15
+    mn_p1_late1    nfet_01v8  p1_late1    p1          vss         0.42  3
+    mp_p1_late1    pfet_01v8  p1_late1    p1          vdd         0.84  3
+    mn_p1_late2    nfet_01v8  p1_late     p1_late1    vss         0.42  3
+    mp_p1_late2    pfet_01v8  p1_late     p1_late1    vdd         0.84  3
+    mn_p2_late1    nfet_01v8  p2_late1    p2          vss         0.42  3
+    mp_p2_late1    pfet_01v8  p2_late1    p2          vdd         0.84  3
+    mn_p2_late2    nfet_01v8  p2_late     p2_late1    vss         0.42  3
+    mp_p2_late2    pfet_01v8  p2_late     p2_late1    vdd         0.84  3
+    mn_p1e_late1   nfet_01v8  p1e_late1   p1e         vss         0.42  2.5
+    mp_p1e_late1   pfet_01v8  p1e_late1   p1e         vdd         0.84  2.5
+    mn_p1e_late2   nfet_01v8  p1e_late    p1e_late1   vss         0.42  2.5
+    mp_p1e_late2   pfet_01v8  p1e_late    p1e_late1   vdd         0.84  2.5
+    mn_hold1       nfet_01v8  hold1       ug_end      vss         0.42  7
+    mp_hold1       pfet_01v8  hold1       ug_end      vdd         0.84  7
+    mn_hold2       nfet_01v8  hold2       hold1       vss         0.42  7
+    mp_hold2       pfet_01v8  hold2       hold1       vdd         0.84  7
+    mn_hold3       nfet_01v8  hold3       hold2       vss         0.42  7
+    mp_hold3       pfet_01v8  hold3       hold2       vdd         0.84  7
+    mn_hold4       nfet_01v8  hold_end    hold3       vss         0.42  7
+    mp_hold4       pfet_01v8  hold_end    hold3       vdd         0.84  7
+    mn_pcmp_late1  nfet_01v8  pcmp_late1  pcmp        vss         0.42  3
+    mp_pcmp_late1  pfet_01v8  pcmp_late1  pcmp        vdd         0.84  3
+    mn_pcmp_late2  nfet_01v8  pcmp_late   pcmp_late1  vss         0.42  3
+    mp_pcmp_late2  pfet_01v8  pcmp_late   pcmp_late1  vdd         0.84  3
+    mn_pdxb_late1  nfet_01v8  pdxb_late1  pdxb        vss         0.42  3
+    mp_pdxb_late1  pfet_01v8  pdxb_late1  pdxb        vdd         0.84  3
+    mn_pdxb_late2  nfet_01v8  pdxb_late   pdxb_late1  vss         0.42  3
+    mp_pdxb_late2  pfet_01v8  pdxb_late   pdxb_late1  vdd         0.84  3
+    mn_ug_end1     nfet_01v8  ug_end1     pjb         vss         0.42  4.5
+    mp_ug_end1     pfet_01v8  ug_end1     pjb         vdd         0.84  4.5
+    mn_ug_end2     nfet_01v8  ug_end2     ug_end1     vss         0.42  4.5
+    mp_ug_end2     pfet_01v8  ug_end2     ug_end1     vdd         0.84  4.5
+    mn_ug_end3     nfet_01v8  ug_end3     ug_end2     vss         0.42  4.5
+    mp_ug_end3     pfet_01v8  ug_end3     ug_end2     vdd         0.84  4.5
+    mn_ug_end4     nfet_01v8  ug_end      ug_end3     vss         0.42  4.5
+    mp_ug_end4     pfet_01v8  ug_end      ug_end3     vdd         0.84  4.5
+    mn_p1_out      nfet_01v8  p1          p1_nor      vss         1     0.15
+    mp_p1_out      pfet_01v8  p1          p1_nor      vdd         2     0.15
+    mn_p1b_pre     nfet_01v8  p1b_pre     p1_nor      vss         0.42  0.15
+    mp_p1b_pre     pfet_01v8  p1b_pre     p1_nor      vdd         0.84  0.15
+    mn_p1b_out     nfet_01v8  p1b         p1b_pre     vss         1     0.15
+    mp_p1b_out     pfet_01v8  p1b         p1b_pre     vdd         2     0.15
+    mn_p1eb_out    nfet_01v8  p1eb        p1e_int     vss         1     0.15
+    mp_p1eb_out    pfet_01v8  p1eb        p1e_int     vdd         2     0.15
+    mn_p1e_pre     nfet_01v8  p1e_pre     p1e_int     vss         0.42  0.15
+    mp_p1e_pre     pfet_01v8  p1e_pre     p1e_int     vdd         0.84  0.15
+    mn_p1e_out     nfet_01v8  p1e         p1e_pre     vss         1     0.15
+    mp_p1e_out     pfet_01v8  p1e         p1e_pre     vdd         2     0.15
+    mn_p2b_out     nfet_01v8  p2b         p2_int      vss         1     0.15
+    mp_p2b_out     pfet_01v8  p2b         p2_int      vdd         2     0.15
+    mn_p2_pre      nfet_01v8  p2_pre      p2_int      vss         0.42  0.15
+    mp_p2_pre      pfet_01v8  p2_pre      p2_int      vdd         0.84  0.15
+    mn_p2_out      nfet_01v8  p2          p2_pre      vss         1     0.15
+    mp_p2_out      pfet_01v8  p2          p2_pre      vdd         2     0.15
+    mn_pdx_out     nfet_01v8  pdx         pdx_nand    vss         1     0.15
+    mp_pdx_out     pfet_01v8  pdx         pdx_nand    vdd         2     0.15
+    mn_pdxb_pre    nfet_01v8  pdxb_pre    pdx_nand    vss         0.42  0.15
+    mp_pdxb_pre    pfet_01v8  pdxb_pre    pdx_nand    vdd         0.84  0.15
+    mn_pdxb_out    nfet_01v8  pdxb        pdxb_pre    vss         1     0.15
+    mp_pdxb_out    pfet_01v8  pdxb        pdxb_pre    vdd         2     0.15
+    mn_pcmp_out    nfet_01v8  pcmp        pcmp_nand   vss         1     0.15
+    mp_pcmp_out    pfet_01v8  pcmp        pcmp_nand   vdd         2     0.15
+    mn_pcmpb_pre   nfet_01v8  pcmpb_pre   pcmp_nand   vss         0.42  0.15
+    mp_pcmpb_pre   pfet_01v8  pcmpb_pre   pcmp_nand   vdd         0.84  0.15
+    mn_pcmpb_out   nfet_01v8  pcmpb       pcmpb_pre   vss         1     0.15
+    mp_pcmpb_out   pfet_01v8  pcmpb       pcmpb_pre   vdd         2     0.15
+    mn_pj_out      nfet_01v8  pj          pj_nand     vss         1     0.15
+    mp_pj_out      pfet_01v8  pj          pj_nand     vdd         2     0.15
+    mn_pjb_pre     nfet_01v8  pjb_pre     pj_nand     vss         0.42  0.15
+    mp_pjb_pre     pfet_01v8  pjb_pre     pj_nand     vdd         0.84  0.15
+    mn_pjb_out     nfet_01v8  pjb         pjb_pre     vss         1     0.15
+    mp_pjb_out     pfet_01v8  pjb         pjb_pre     vdd         2     0.15
+    mn_pugb_out    nfet_01v8  pugb        pug_int     vss         1     0.15
+    mp_pugb_out    pfet_01v8  pugb        pug_int     vdd         2     0.15
+    mn_pug_pre     nfet_01v8  pug_pre     pug_int     vss         0.42  0.15
+    mp_pug_pre     pfet_01v8  pug_pre     pug_int     vdd         0.84  0.15
+    mn_pug_out     nfet_01v8  pug         pug_pre     vss         1     0.15
+    mp_pug_out     pfet_01v8  pug         pug_pre     vdd         2     0.15
+}
+
+# each ramp resistor is the schematic's four 150 um sections in series, each with its own heads
+#   name    ends              w     l    sections
+set resistors {
+    rramp   clk_late  ramp     0.35  600  4
+    rrampb  clk_lateb rampb    0.35  600  4
+}
+#   name      top    w   l
+set ramp_caps {
+    cu_ramp   ramp   22  22
+    cu_rampb  rampb  22  22
+}
+
+# rows bottom to top, named without the mn_ or mp_ of their nmos and pmos. The hold and
+# unity-gain delay chains sit beside the gates that they feed, pdx beside its own delay, and the
+# clock delay with the other delay stages.
+# The p1 and p2 paths are mirrored about the middle of the second row, and their delay stages
+# stand at the two ends of the third.
+set rows {
+    {clk_inv clk_buf clk_bufb cmp_tail cmp_a cmp_b ramp_det late lateb_a lateb_b
+     hold1 hold2 hold3 hold4 hold_a hold_b req_a req_b req
+     pcmp_a pcmp_b pcmp_out pcmpb_pre pcmpb_out}
+    {p1e_out p1e_pre p1eb_out p1e_b p1e_a p1b_out p1b_pre p1_out p1_b p1_a
+     p2_a p2_b p2b_out p2_pre p2_out pj_a pj_b pj_out pjb_pre pjb_out
+     ug_end1 ug_end2 ug_end3 ug_end4 pug_a pug_b pug_c pugb_out pug_pre pug_out}
+    {clk_dly1 clk_dly2 clk_dlyb clk_late clk_lateb p1_late1 p1_late2 p1e_late1 p1e_late2 pcmp_late1 pcmp_late2
+     pdx_a pdx_b pdx_out pdxb_pre pdxb_out pdxb_late1 pdxb_late2 p2_late2 p2_late1}
+}
+set ports {vdd vss clk p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb pcmp pcmpb}
+
+file mkdir build/layout
+
+units internal
+snap internal
+drc off
+cellname create clkgen
+load clkgen
+
+source layout/geometry.tcl
+
+proc measure {cell layers} {
+    load $cell
+    box values -1000000 -1000000 1000000 1000000
+    select clear
+    select area $layers
+    set bbox [select bbox]
+    select clear
+    load clkgen
+    return [lmap v $bbox {u $v}]
+}
+proc cellbox {cell} {
+    load $cell
+    select top cell
+    set bbox [box values]
+    select clear
+    load clkgen
+    return [lmap v $bbox {u $v}]
+}
+proc place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    return [getcell $cell $orient child 0 0 parent [i $x] [i $y]]
+}
+proc order_tracks {nets} {
+    set plain [lsort [lmap n $nets {if {$n in {vss vdd}} continue; set n}]]
+    return [concat $plain [lmap n {vdd vss} {if {$n ni $nets} continue; set n}]]
+}
+
+foreach {name model drain gate source w l} $mos {
+    dict set device $name [dict create model $model d $drain g $gate s $source w $w l $l]
+}
+
+proc segment {name} {
+    global device
+    set d [dict get $device $name]
+    set model [dict get $d model]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w [dict get $d w] l [dict get $d l] \
+        nf 1 guard 0 topc 1 botc 0]
+    set diff [expr {[string index $model 0] eq "n" ? "ndiff,ndiffc" : "pdiff,pdiffc"}]
+    lassign [measure $cell $diff] dl db dr dt
+    lassign [measure $cell polycont] -> py1 -> py2
+    set cx [list [expr {$dl + 0.145}] [expr {$dr - 0.145}]]
+    return [dict create cell $cell orient 0 box [cellbox $cell] top $dt bottom $db \
+        pad [expr {($py1 + $py2) / 2.0}] cx $cx cy [lrepeat 2 [expr {$db + 0.2}]] \
+        cnet [list [dict get $d s] [dict get $d d]] gx [list [expr {($dl + $dr) / 2.0}]] \
+        gnet [list [dict get $d g]]]
+}
+
+proc plan_row {names rail} {
+    set x 0
+    set height 0
+    set above 0
+    set sdnets {}
+    set gnets {}
+    set placed {}
+    foreach name $names {
+        set s [segment $name]
+        lassign [dict get $s box] bx1 by1 bx2 by2
+        dict set s dx [expr {$x - $bx1}]
+        set x [expr {$x + $bx2 - $bx1 + 1.2}]
+        set height [expr {max($height, [dict get $s top] - [dict get $s bottom])}]
+        set above [expr {max($above, [dict get $s pad] - [dict get $s top] + 0.13)}]
+        lappend sdnets {*}[dict get $s cnet] $rail
+        lappend gnets {*}[dict get $s gnet]
+        lappend placed $s
+    }
+    return [dict create segs $placed width [expr {$x - 1.2}] height $height above $above \
+        sd [order_tracks [lsort -unique $sdnets]] gate [order_tracks [lsort -unique $gnets]]]
+}
+
+set pitch2 0.6
+set width2 0.3
+
+# a row drawn up from y0, its channel tracks running right to the trunk
+proc draw_row {plan x0 y0 width rail} {
+    global pitch2 width2 channel
+    set sd [dict get $plan sd]
+    set gates [dict get $plan gate]
+    set sdy [dict create]
+    set k 0
+    foreach n $sd {dict set sdy $n [expr {$y0 + 0.45 + $k * $pitch2}]; incr k}
+    set ytap [expr {$y0 + 0.65 + [llength $sd] * $pitch2}]
+    lassign [expr {$rail eq "vss" ? {psd psc} : {nsd nsc}}] tap tapc
+    rect $tap [expr {$x0 - 0.885}] [expr {$ytap - 0.085}] [expr {$x0 + $width + 0.885}] [expr {$ytap + 0.085}]
+    setbox [expr {$x0 + $width / 2.0}] $ytap [expr {$x0 + $width / 2.0}] $ytap
+    sky130::draw_contact [expr {$width + 1.0}] 0 0 0.08 0.17 $tap $tapc li horz
+    rect li [expr {$x0 - 0.885}] [expr {$ytap - 0.085}] [expr {$x0 + $width + 0.885}] [expr {$ytap + 0.085}]
+    set ytop [expr {$ytap + 0.7 + [dict get $plan height]}]
+    set ypad [expr {$ytop + [dict get $plan above]}]
+    set gy [dict create]
+    set k 0
+    foreach n $gates {dict set gy $n [expr {$ypad + 0.75 + $k * $pitch2}]; incr k}
+    set reach [dict create]
+    foreach s [dict get $plan segs] {
+        set ox [expr {$x0 + [dict get $s dx]}]
+        set oy [expr {$ytop - [dict get $s top]}]
+        place [dict get $s cell] $ox $oy [dict get $s orient]
+        foreach cx [dict get $s cx] cy [dict get $s cy] n [dict get $s cnet] {
+            set x [expr {$ox + $cx}]
+            set y [dict get $sdy $n]
+            # 0.2 um, so that a via pad 0.44 um away on a short gate keeps its 0.14 um
+            vwire m1 $x [expr {$y - 0.2}] [expr {$oy + $cy}] 0.2
+            via 1 $x $y
+            dict lappend reach $n $x
+        }
+        foreach gx [dict get $s gx] n [dict get $s gnet] {
+            set x [expr {$ox + $gx}]
+            set y [dict get $gy $n]
+            vwire m1 $x [expr {$oy + [dict get $s pad]}] [expr {$y + 0.2}] 0.26
+            via 1 $x $y
+            dict lappend reach g$n $x
+        }
+    }
+    foreach n $sd {
+        set xs [expr {[dict exists $reach $n] ? [dict get $reach $n] : [list $x0]}]
+        lappend channel [list $n [dict get $sdy $n] [tcl::mathfunc::min {*}$xs]]
+    }
+    foreach n $gates {
+        set xs [expr {[dict exists $reach g$n] ? [dict get $reach g$n] : [list $x0]}]
+        lappend channel [list $n [dict get $gy $n] [tcl::mathfunc::min {*}$xs]]
+    }
+    return [expr {$ypad + 0.45 + [llength $gates] * $pitch2 + 0.3}]
+}
+
+# one guard ring a row, the rings of a group all of one width
+proc draw_group {rows x0 y0 width rail} {
+    global ring
+    if {$rail eq "vss"} {
+        set type {plus_diff_type psd plus_contact_type psc sub_type psub}
+    } else {
+        set type {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    }
+    set gw [expr {$width + 1.6}]
+    set y $y0
+    foreach row $rows {
+        set y1 [expr {[draw_row $row $x0 [expr {$y + 1.2}] $width $rail] + 0.6}]
+        setbox [expr {$x0 + $width / 2.0}] [expr {($y + $y1) / 2.0}] \
+            [expr {$x0 + $width / 2.0}] [expr {($y + $y1) / 2.0}]
+        sky130::guard_ring $gw [expr {$y1 - $y - 1.0}] [dict merge $sky130::ruleset $type \
+            {viagl 100 viagr 100 full_metal 1}]
+        lappend ring [list $rail [expr {$x0 + $width / 2.0 + $gw / 2.0}] $y $y1]
+        set y [expr {$y1 + 0.8}]
+    }
+    if {$rail eq "vdd"} {rect nwell [expr {$x0 - 1.2}] [expr {$y0 + 0.2}] [expr {$x0 + $width + 1.2}] [expr {$y - 1.0}]}
+    return $y
+}
+
+# nmos rows, then pmos rows
+set channel {}
+set ring {}
+set nplans [lmap row $rows {plan_row [lmap n $row {if {![dict exists $device mn_$n]} continue; set n mn_$n}] vss}]
+set pplans [lmap row $rows {plan_row [lmap n $row {if {![dict exists $device mp_$n]} continue; set n mp_$n}] vdd}]
+set width [tcl::mathfunc::max {*}[lmap p [concat $nplans $pplans] {dict get $p width}]]
+set ytop [draw_group $nplans 0 0 $width vss]
+set ytop [draw_group $pplans 0 [expr {$ytop + 2.0}] $width vdd]
+
+
+# trunk, one m3 track a net right of the rows, vss last for the capacitor bottom plates
+set pitch3 0.75
+set width3 0.4
+set head {clk_late clk_lateb ramp rampb vdd vss}
+set trunk [concat [lmap n [lsort -unique [lmap t $channel {lindex $t 0}]] {if {$n in $head} continue; set n}] $head]
+set trunk_x0 [expr {$width + 3.0}]
+set trunk_x {}
+set k 0
+foreach n $trunk {lappend trunk_x [expr {$trunk_x0 + $k * $pitch3}]; incr k}
+proc trunk_of {n} {
+    global trunk trunk_x
+    return [lindex $trunk_x [lsearch $trunk $n]]
+}
+set trunk_right [expr {[lindex $trunk_x end] + $width3 / 2.0}]
+
+set trunk_y [dict create]
+foreach t $channel {
+    lassign $t n y x
+    set xt [trunk_of $n]
+    hwire m2 $y [expr {$x - 0.25}] [expr {$xt + 0.25}] $width2
+    via 2 $xt $y
+    dict lappend trunk_y $n $y
+}
+foreach {rail xr ylo yhi} [concat {*}$ring] {
+    foreach t $channel {
+        lassign $t n y
+        if {$n eq $rail && $y > $ylo && $y < $yhi} {via 1 $xr $y}
+    }
+}
+
+
+# ramp resistors right of the trunk, standing, their sections joined in series at alternate ends
+# and both ends at the bottom, each led down to an m2 track under the rows to the trunk
+set res_x [expr {$trunk_right + 1.5}]
+set lead_y -0.6
+foreach {name end1 end2 w l sections} $resistors {
+    set gen "res_high_po_[string map {. p} [format %.2f $w]]"
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$gen w $w \
+        l [expr {round(200.0 * $l / $sections) / 200.0}] nx $sections guard 0]
+    lassign [measure $cell metal1] -> -> -> y2
+    lassign [measure $cell xhrpoly] p1 -> p2
+    lassign [cellbox $cell] bx1 by1 bx2 by2
+    set reach [expr {$y2 - 0.6}]
+    set step [expr {($p2 - $p1 - $w) / ($sections - 1)}]
+    set ox [expr {$res_x - $bx1}]
+    set oy [expr {1.0 - $by1}]
+    place $cell $ox $oy
+    set lines {}
+    for {set k 0} {$k < $sections} {incr k} {
+        lappend lines [expr {$ox + ($k - ($sections - 1) / 2.0) * $step}]
+    }
+    for {set k 0} {$k < $sections - 1} {incr k} {
+        set y [expr {$oy + ($k % 2 ? -$reach : $reach)}]
+        rect m1 [expr {[lindex $lines $k] - 0.125}] [expr {$y - 0.3}] [expr {[lindex $lines [expr {$k + 1}]] + 0.125}] [expr {$y + 0.3}]
+    }
+    foreach x [list [lindex $lines 0] [lindex $lines end]] n [list $end1 $end2] {
+        vwire m1 $x $lead_y [expr {$oy - $reach}] 0.26
+        via 1 $x $lead_y
+        hwire m2 $lead_y [expr {[trunk_of $n] - 0.25}] [expr {$x + 0.25}] $width2
+        via 2 [trunk_of $n] $lead_y
+        dict lappend trunk_y $n $lead_y
+        set lead_y [expr {$lead_y - $pitch2}]
+    }
+    set res_x [expr {$res_x + $bx2 - $bx1 + 1.0}]
+}
+
+# ramp capacitors right of the resistors, bottom plates on the last trunk track
+set cap_y 2.0
+foreach {name top w l} $ramp_caps {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set c1 [lindex [measure $cell mimcap] 0]
+    lassign [measure $cell metal3] p1 p2 -> p4
+    set q1 [lindex [measure $cell mimcapcontact] 0]
+    set x [expr {$res_x + 1.5 - $c1}]
+    set y [expr {$cap_y - $p2}]
+    place $cell $x $y
+    hwire m3 $y [lindex $trunk_x end] [expr {$x + $p1 + 0.2}] 0.5
+    hwire m4 $y [expr {[trunk_of $top] - 0.3}] [expr {$x + $q1 + 0.2}] 0.5
+    via 3 [trunk_of $top] $y
+    dict lappend trunk_y $top $y
+    dict lappend trunk_y vss $y
+    set cap_y [expr {$y + $p4 + 2.0}]
+}
+
+foreach n $trunk x $trunk_x {
+    set ys [dict get $trunk_y $n]
+    vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {max([tcl::mathfunc::max {*}$ys] + 0.3, $n in $ports ? $ytop : 0)}] $width3
+}
+
+
+# ports at the top of their trunk tracks
+set index 1
+foreach n $ports {
+    set x [trunk_of $n]
+    setbox [expr {$x - 0.2}] [expr {$ytop - 0.4}] [expr {$x + 0.2}] $ytop
+    label $n c metal3
+    port make $index
+    incr index
+}
+
+select top cell
+lassign [box values] bx1 by1 bx2 by2
+puts [format "clkgen %.2f x %.2f um, %d transistors" [u [expr {$bx2 - $bx1}]] [u [expr {$by2 - $by1}]] [dict size $device]]
+gds write build/layout/clkgen.gds
+quit -noprompt
