@@ -279,3 +279,21 @@ The larger threshold side loads the ladder taps more when the mux moves, and ab 
 The testcmp rows at the four corners held (``signoff sim signoff/blocks.toml testcmp --corner tt,ss_cold,ss_hot,ff_cold --samples 0``), with comparator_error 0.85 mV at worst (ff_cold) and comparator_off 1.37 nA at worst (tt).
 
 The model bench at ss_hot gave model_agreement 0.376 % on the six-unit design (``signoff sim signoff/majlo.toml model --corner ss_hot``, commit 86965c0). The offset bench, whose row is judged on 30 mismatch samples at ss_cold, was not rerun.
+
+Reset delayed by the pug rise alone
+-----------------------------------
+out held its value only 4.9 ns (ff_cold) to 10.8 ns (ss_cold) after the clock rise before s_ug started to conduct (clkgen bench, hold_after_rise_ns), so a next stage that samples on the same edge had no hold time. The first fix lengthened the two pcmp_late stages of the pug gate from L = 3 to 7 um, which delayed only the pug rise and left the ramp, pj and every later edge in place. out then held 22.6 ns at ff_cold and 49.0 to 50.0 ns at ss, and phase 1 kept its 442.8 ns at ss_hot, but the unity interval lost the same 38 to 40 ns at ss (309.6 ns at ss_cold against 348.8 ns). After the lower-rail overload at ss_cold out takes about 200 ns to come back from the rail in the reset, and the shorter interval left x unsettled when s_j opened, so recovery_low rose from 0.654 % to 1.260 % and missed its 1 % (transfer bench, ss_cold, run without the next-stage load). At ss_hot the same cut moved gain_error from -0.176 % to -0.294 %.
+
+The reset chain, phase 1 and the start of phase 2 now run from a copy of the clock delayed by three L = 6 um inverters (clk_late and clk_lateb), and only the pcmp gate takes the undelayed clock, so the next stage still opens at the rise. Every interval of the clock-high half keeps its length and phase 1 ends later by the same delay, while phase 2 gives up the delay, which it has to spare. With the load, the transfer bench gave recovery_low 0.539 % at ss_cold and gain_error -0.084 % at ss_hot, and the clkgen bench holds out 22.5 ns at ff_cold (``signoff sim signoff/blocks.toml clkgen --corner ff_cold,ss_hot,tt,ss_cold --schematic``).
+
+Next-stage switch kick on out
+-----------------------------
+With the 1 pF next stage on out, out_valid_after_ns read 0.4 ns at tt and 0.8 ns at ss_hot, although the reset started 34 and 49 ns after the rise (transfer bench). The next stage's own switch (tgate wn=3 wp=8) kicks out by about -2 mV and then +5.5 mV as pcmp falls, and out needs about 23 ns at tt to come back within 0.384 mV. That kick comes after the next stage has taken its sample, so it is not a hold failure of the amplifier. The transfer bench therefore also prints out_reset_after_ns, the time from the rise until the reset has moved out by 0.384 mV from its value as s_ug starts to conduct, and the datasheet's hold entry is that figure.
+
+Via pads beside short gates
+---------------------------
+The first clkgen layout had 94 KLayout and 418 Magic m1.2 errors (m1 spacing under 0.14 um). On an L = 0.15 um device the source and drain contacts are only 0.44 um apart, and a via1 pad, 0.36 um wide on m1, left 0.13 um to the 0.26 um m1 lead of the other contact. The source and drain leads are now 0.2 um wide.
+
+Clock generator wiring too heavy to extract
+-------------------------------------------
+The first clkgen layout (layout/clkgen.tcl) passes DRC in Magic and KLayout and matches its schematic, but routes every net from its row to one m3 trunk track on the far side, as the core does. That gives each net 100 to 170 fF of wiring (4709 fF in all), against a few fF of gate load. The extracted cell misses its rows: at ff_cold gap_12 is 29.0 ns against at most 20, phase1_window 394.6 ns against at least 440 and edges 1.99 ns, and at ss_hot phase 1 does not start within the period (``signoff sim signoff/blocks.toml clkgen --corner ff_cold,ss_hot`` with the layout listed). The cell is therefore not listed with its layout in signoff/blocks.toml or signoff/majlo.toml. It must be redrawn with each gate's nmos and pmos side by side and local wiring between neighbouring gates, so that only the outputs and a few long nets reach a trunk.
