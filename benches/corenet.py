@@ -135,3 +135,9 @@ def parasitic(core, name):
             if other not in partners:
                 total += farads
     return total
+
+
+def between(path, cell, first, second):
+    """Wiring capacitance of cell between two of its nets (its ports by their own names)."""
+    _, wires = read(path, cell)
+    return sum(farads for one, other, farads in wires if {one, other} == {first, second})

@@ -66,6 +66,22 @@ def x_switches(amp_text, node="xn"):
     return lines
 
 
+def out_to_x(amp_text, netlist):
+    """Capacitance from out to x, which feeds back around the ota: each open switch between them,
+    read from its own cell in the netlist, and the core's wiring from x to oa and out."""
+    cells = corenet.subcircuits(Path(netlist).read_text())
+    total = 0.0
+    for line in amp_text.splitlines():
+        words = line.split()
+        if len(words) != 8 or words[7] not in SWITCH_CELLS or set(words[1:3]) != {"out", "x"}:
+            continue
+        if words[7] not in cells:
+            raise MeasureError(f"{netlist}: no subcircuit {words[7]}")
+        ports = cells[words[7]][0]
+        total += corenet.between(netlist, words[7], ports[0], ports[1])
+    return total + corenet.between(netlist, "core", "x", "oa") + corenet.between(netlist, "core", "x", "out")
+
+
 def x_load(switches):
     """Deck lines that hold x of a core at mid-supply through its own ota and drive it from vn,
     so that cx = abs(i(vn)) / (2 pi f) is the whole capacitance on x; needs vdd, mid and vq."""
@@ -306,10 +322,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
 
+    amp_text = (ROOT / "design" / "amp.spice").read_text()
+
     # block runs and the transistor stair, side by side
     transfer = start_ngspice(folder, "transfer", transfer_deck(header, netlist))
     try:
-        switches = x_switches((ROOT / "design" / "amp.spice").read_text())
+        switches = x_switches(amp_text)
         run_ngspice(folder, "blocks", blocks_deck(header, netlist, switches))
     finally:
         finish_ngspice(folder, "transfer", transfer)
@@ -321,7 +339,10 @@ def main():
     core = corenet.read(Path(netlist))
     counts = corenet.groups(core, unit)
     wiring_j = corenet.parasitic(core, "j")
-    cpx = named["cx"] - counts["co"] * unit
+    # cx holds out's coupling to x too, since out is ac ground in that run, so it is taken out of
+    # the capacitance to ground and given to the model as the feedback it is
+    cox = out_to_x(amp_text, netlist)
+    cpx = named["cx"] - counts["co"] * unit - cox
     if cpx <= 0:
         raise MeasureError(f"capacitance on x {named['cx']:.4g} F is below Co")
 
@@ -335,7 +356,7 @@ def main():
         "ota_gain": f"{ota_gain:.6g}", "ota_ugf_hz": f"{named['ugf']:.6g}",
         "c1": f"{counts['c1']:.6f}", "cb": f"{counts['cb']:.6f}", "ca_small": f"{counts['ca_small']:.6f}",
         "ca_large": f"{counts['ca_large']:.6f}", "co": f"{counts['co']:.6f}", "cm": f"{counts['cm']:.6f}",
-        "unit_f": f"{unit:.6g}", "cpx_f": f"{cpx:.6g}", "cpj_f": f"{wiring_j:.6g}", "vdd": f"{vdd:.6g}",
+        "unit_f": f"{unit:.6g}", "cpx_f": f"{cpx:.6g}", "cpj_f": f"{wiring_j:.6g}", "cox_f": f"{cox:.6g}", "vdd": f"{vdd:.6g}",
         "noise_uv": "0",
     }
     plusargs.update({name: f"{value:.4f}" for name, value in edges.items()})
@@ -356,6 +377,7 @@ def main():
     print(f"unit_ff = {unit * 1e15:.2f}")
     print(f"cpx_ff = {cpx * 1e15:.2f}")
     print(f"cpj_ff = {wiring_j * 1e15:.2f}")
+    print(f"cox_ff = {cox * 1e15:.3f}")
     print(f"k_first_step = {kfactor:.3f}")
     print(f"ota_gain_mid_db = {20 * math.log10(gains[0.0]):.2f}")
     print(f"ota_gain_low_db = {20 * math.log10(min(gains.values())):.2f}")

@@ -355,3 +355,7 @@ The first clkgen layout had 94 KLayout and 418 Magic m1.2 errors (m1 spacing und
 Clock generator wiring too heavy to extract
 -------------------------------------------
 The first clkgen layout (layout/clkgen.tcl) passes DRC in Magic and KLayout and matches its schematic, but routes every net from its row to one m3 trunk track on the far side, as the core does. That gives each net 100 to 170 fF of wiring (4709 fF in all), against a few fF of gate load. The extracted cell misses its rows: at ff_cold gap_12 is 29.0 ns against at most 20, phase1_window 394.6 ns against at least 440 and edges 1.99 ns, and at ss_hot phase 1 does not start within the period (``signoff sim signoff/blocks.toml clkgen --corner ff_cold,ss_hot`` with the layout listed). The cell is therefore not listed with its layout in signoff/blocks.toml or signoff/majlo.toml. It must be redrawn with each gate's nmos and pmos side by side and local wiring between neighbouring gates, so that only the outputs and a few long nets reach a trunk.
+
+Model agreement with the drawn switches
+---------------------------------------
+With the switch cells extracted, model_agreement read 0.538 % at tt against 0.5 % (``signoff sim signoff/majlo.toml model --corner tt``, after the merge of the drawn switches). The transistor gain had fallen by about 0.4 %, from the 0.216 fF that the open s_ug keeps between out and x and 0.024 fF of the core's wiring from oa to x. The model bench counted that capacitance as part of the capacitance on x to ground, because out is an ac ground in its capacitance run, while in the amplifier it feeds back around the OTA in both phases. The bench now reads the coupling from out to x from the extracted cells (cox_ff, 0.240 fF at tt), takes it out of cpx, and the model carries it in its phase-1 and phase-2 charge equations. model_agreement is then 0.041 % at tt (same command).

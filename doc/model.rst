@@ -62,26 +62,26 @@ phase2_start_ns  14      phase 2 starts, after the clk fall
 Equations
 ---------
 
-The OTA is out = vdd/2 + A (vcm_q - x), and vcm_q = vcm_s = vdd/2. The capacitors are C1, CB, Ca, CA and Co in farads (count times UNIT_F). Cpx and Cpj are the parasitics of x and j, and Cj = C1 + CB + Co + Cpj.
+The OTA is out = vdd/2 + A (vcm_q - x), and vcm_q = vcm_s = vdd/2. The capacitors are C1, CB, Ca, CA and Co in farads (count times UNIT_F). Cpx and Cpj are the parasitics of x and j to quiet nodes, Cox the capacitance from out to x (the open s_ug and the core's wiring), and Cj = C1 + CB + Co + Cpj.
 
 Reset. x, d and out are joined in unity gain, so out = x = vcm_q + (vdd/2 - vcm_q)/(1 + A). When s_j opens, j keeps
 
     q_j = C1 (vcm_s - set) + Co (vcm_s - x) + Cpj vcm_s
 
-and when s_dx opens, x keeps q_x = Co (x - j) + Cpx x. x is frozen at the reset level, because the phase-2 loop only holds it through the hold.
+and when s_dx opens, x keeps q_x = Co (x - j) + Cpx x + Cox (x - out). x is frozen at the reset level, because the phase-2 loop only holds it through the hold.
 
 Phase 1. s1 is on pd and r on out, and j and x float:
 
-    (Co + Cpx) x - Co j = q_x
+    (Co + Cpx + Cox) x - Co j - Cox out = q_x
     Cj j - Co x - CB out = q_j + C1 pd
 
-so out = (M a - q_j - C1 pd - Cj q_x / Co) / (CB + M / A), with M = Cj (Co + Cpx)/Co - Co and a = vcm_q + vdd/(2 A). When s_d_cm opens, d keeps q_d = (Ca + CA)(vcm_s - out).
+so out = (M a - q_j - C1 pd - Cj q_x / Co) / (CB + Cj Cox / Co + M / A), with M = Cj (Co + Cpx + Cox)/Co - Co and a = vcm_q + vdd/(2 A). When s_d_cm opens, d keeps q_d = (Ca + CA)(vcm_s - out).
 
 Phase 2. s_dx joins d to x, and r and j return to vcm_s:
 
-    (Co + Cpx + Ca + CA) x - CA out = q_x + q_d + (Co + Ca) vcm_s
+    (Co + Cpx + Cox + Ca + CA) x - (CA + Cox) out = q_x + q_d + (Co + Ca) vcm_s
 
-The gain is (C1/CB)(Ca + CA)/CA, and its finite-gain error is (K + C_x2/CA)/A, with K = (1 + C1/CB + Cpj/CB)(1 + Cpx/Co) + Cpx/CB and C_x2 = Co + Cpx + Ca + CA. The phase-2 error is not stored on Co, because x is frozen at the reset level. With the default parameters the error is 27.3/A.
+With Cox = 0 the gain is (C1/CB)(Ca + CA)/CA, and its finite-gain error is (K + C_x2/CA)/A, with K = (1 + C1/CB + Cpj/CB)(1 + Cpx/Co) + Cpx/CB and C_x2 = Co + Cpx + Ca + CA. The phase-2 error is not stored on Co, because x is frozen at the reset level. With the default parameters the error is 27.3/A. Cox lowers the gain by about 1.9 % per fF, mostly in phase 1, where it stands beside CB multiplied by Cj/Co.
 
 Settling. Each phase settles from the output level at its start with the time constant 1/(2 pi f_u beta), where beta is 1/K in phase 1 and CA/C_x2 in phase 2. A step larger than the slew rate times that time constant slews first. Phase 1 lasts from its start to the s_d_cm edge, and phase 2 from its start to the next clk rise plus sample_ns.
 

@@ -7,6 +7,7 @@ module majlo_model #(
   parameter real C1 = 8.0, CB = 1.0, CA_SMALL = 1.0, CA_LARGE = 7.0, CO = 8.0, CM = 3.0,  // unit counts (C_A = CA_SMALL, C_a = CA_LARGE)
   parameter real UNIT_F = 150e-15,
   parameter real CPX_F = 100e-15, CPJ_F = 30e-15,
+  parameter real COX_F = 0.0,            // out to x, across the open s_ug
   parameter real VDD = 1.8,
   parameter real NOISE_UV = 0.0,         // input-referred rms noise of the estimate, added per sample
   parameter int  SEED = 1
@@ -36,7 +37,7 @@ module majlo_model #(
   // the remaining parameters may be replaced at run time, so the bench needs no recompile per corner
   real gain = OTA_GAIN, ugf = OTA_UGF_HZ, slew = OTA_SLEW;
   real n_c1 = C1, n_cb = CB, n_ca_small = CA_SMALL, n_ca_large = CA_LARGE, n_co = CO, n_cm = CM;
-  real unit = UNIT_F, cpx = CPX_F, cpj = CPJ_F, vdd = VDD, noise_uv = NOISE_UV;
+  real unit = UNIT_F, cpx = CPX_F, cpj = CPJ_F, cox = COX_F, vdd = VDD, noise_uv = NOISE_UV;
   int  seed = SEED;
 
   // capacitances in farads
@@ -74,6 +75,7 @@ module majlo_model #(
     void'($value$plusargs("unit_f=%f", unit));
     void'($value$plusargs("cpx_f=%f", cpx));
     void'($value$plusargs("cpj_f=%f", cpj));
+    void'($value$plusargs("cox_f=%f", cox));
     void'($value$plusargs("vdd=%f", vdd));
     void'($value$plusargs("noise_uv=%f", noise_uv));
     void'($value$plusargs("seed=%d", seed));
@@ -191,7 +193,7 @@ module majlo_model #(
     // s_ug opens, the phase-2 loop holds x; s_dx opens and freezes x
     #(freeze_ns - j_open_ns);
     v_j = (q_j + c_o * v_x + c_1 * set_in + c_b * vcm_s) / (c_1 + c_b + c_o + cpj);
-    q_x = c_o * (v_x - v_j) + cpx * v_x;
+    q_x = c_o * (v_x - v_j) + cpx * v_x + cox * (v_x - out);
 
     #(phase1_start_ns - freeze_ns);
     phase1 = 1'b1;
@@ -200,15 +202,15 @@ module majlo_model #(
   end
 
   // phase 1: s1 on pd, r on out, d on vcm_s; j and x float
-  // charge on x: (Co + Cpx) x - Co j = q_x
+  // charge on x: (Co + Cpx + Cox) x - Co j - Cox out = q_x
   // charge on j: (C1 + CB + Co + Cpj) j - Co x - CB out = q_j + C1 pd
   task automatic phase1_settle();
     real c_j, m, a, rhs, final_level;
     c_j = c_1 + c_b + c_o + cpj;
-    m = c_j * (c_o + cpx) / c_o - c_o;
+    m = c_j * (c_o + cpx + cox) / c_o - c_o;
     a = vcm_q + v_balance / gain;
     rhs = q_j + c_1 * pd_in + c_j * q_x / c_o;
-    final_level = (m * a - rhs) / (c_b + m / gain);
+    final_level = (m * a - rhs) / (c_b + c_j * cox / c_o + m / gain);
     out_phase1 = settle(out_start1, final_level, phase1_length, tau1);
     out = out_phase1;
   endtask
@@ -225,7 +227,7 @@ module majlo_model #(
     phase1 = 1'b0;
 
     // phase 2: s_dx joins d to x, r and j return to vcm_s, CA alone is the feedback
-    // charge on x and d: (Co + Cpx + Ca + CA) x - CA out = q_x + q_d + (Co + Ca) vcm_s
+    // charge on x and d: (Co + Cpx + Cox + Ca + CA) x - (CA + Cox) out = q_x + q_d + (Co + Ca) vcm_s
     #(phase2_start_ns - phase1_end_ns);
     az_held = az_sel;
     hi_held = hi_sel;
@@ -235,10 +237,10 @@ module majlo_model #(
 
   task automatic phase2_settle();
     real c_x, a, rhs, final_level, gain_ideal;
-    c_x = c_o + cpx + c_a_large + c_a_small;
+    c_x = c_o + cpx + cox + c_a_large + c_a_small;
     a = vcm_q + v_balance / gain;
     rhs = q_x + q_d + (c_o + c_a_large) * vcm_s;
-    final_level = (c_x * a - rhs) / (c_a_small + c_x / gain);
+    final_level = (c_x * a - rhs) / (c_a_small + cox + c_x / gain);
     gain_ideal = (n_c1 / n_cb) * (n_ca_large + n_ca_small) / n_ca_small;
     out_phase2 = settle(out_phase1, final_level, phase2_length, tau2) + gain_ideal * noise_sample();
     out = out_phase2;

@@ -133,6 +133,33 @@ xs_dx x d pdx pdxb vdd vss sw_dx
         with self.assertRaises(measure.MeasureError):
             model.x_switches("xs_j j vcm_s pj pjb vdd vss sw_j\n")
 
+class OutToX(unittest.TestCase):
+    NETLIST = """.subckt sw_ug a b en enb vdd vss
+Cw0 a b 2e-16
+Cw1 a vss 1e-15
+.ends
+.subckt core vdd vss ibias vcm_q j x d r oa out s1
+C0 x oa 3e-17
+C1 out x 1e-17
+C2 x vss 5e-15
+.ends
+"""
+
+    def test_switch_and_core_wiring(self):
+        amp = "xs_ug out x pug pugb vdd vss sw_ug\nxs_ug_dummy x x pugb pug vdd vss sw_ug_dummy\n"
+        self.assertAlmostEqual(model.out_to_x(amp, write(self.NETLIST)), 2.4e-16, delta=1e-21)
+
+    def test_either_end_order(self):
+        amp = "xs_ug x out pug pugb vdd vss sw_ug\n"
+        self.assertAlmostEqual(model.out_to_x(amp, write(self.NETLIST)), 2.4e-16, delta=1e-21)
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            model.out_to_x("xs_ug out x pug pugb vdd vss sw_ug\n", write(self.NETLIST.split(".subckt core")[0]))
+        with self.assertRaises(measure.MeasureError):
+            model.out_to_x("xs_ug out x pug pugb vdd vss sw_ug\n", write(".subckt core vdd\n.ends\n"))
+
+
 class Model(unittest.TestCase):
     """The SystemVerilog model itself, on a known stair."""
 
@@ -155,6 +182,13 @@ class Model(unittest.TestCase):
         low = measure.slope([p[0] for p in points], [p[1] for p in points])
         # (K + C_x2 / CA) / A with the default capacitors, K = 10.63 and C_x2 / CA = 16.67
         self.assertAlmostEqual(low / 64.0 - 1, -27.3 / 1000, delta=0.001)
+
+    def test_out_to_x_feedback(self):
+        # 1.5 fF across s_ug: phase 1 loses Cj Cox / Co against CB (2.58 pF x 1.5 fF / 1.2 pF = 3.2 fF
+        # on 150 fF) and phase 2 gains Cox on CA: 150 / 153.2 x 1200 / (8 x 151.5) = 0.9693
+        points = self.run_model("+ota_gain=1e9", "+cox_f=1.5e-15")
+        gain = measure.slope([p[0] for p in points], [p[1] for p in points])
+        self.assertAlmostEqual(gain / 64.0, 0.9693, delta=0.002)
 
     def test_ratio_follows_the_counts(self):
         points = self.run_model("+ota_gain=1e9", "+cb=2")
