@@ -104,7 +104,8 @@ Figure                Source
 ===================== ==============================================================================
 c1_units to cm_units  mim units of each group in the core netlist, plus the wiring between its two nets, over the unit
 unit_ff               a unit cap_mim_m3_1 in an ac run at the corner
-cpx_ff                the whole capacitance of x in an ac run of the core with the switches on x (off, dummies on, as in both phases), less Co
+cpx_ff                the whole capacitance of x in an ac run of the core with the switches on x (off, dummies on, as in both phases), less Co and cox
+cox_ff                the wiring between the two ends of each switch from out to x in its own extracted cell, and the core's wiring from x to oa and out
 cpj_ff                the wiring of j to nets that no capacitor group joins it to
 ota_gain_db           DC gain of the core's OTA at the phase-1 swing (vdd/2 +- 48 mV) and the phase-2 swing (+-384 mV), weighted by K and C_x2/CA
 ota_ugf_mhz           unity-gain frequency of the core's OTA into 1.5 pF
@@ -112,6 +113,7 @@ clock_*               the clock-generator edges of the transistor run
 model_gain            fitted slope of the model on the transistor run's inputs
 transistor_gain       fitted slope of the whole circuit over -6, -2, +2 and +6 mV after one sample at zero input
 gain_diff_pct         model_gain against transistor_gain, in % (row model_agreement, within +-0.5 %)
+model_gain_error_pct  model_gain against 64, in % (project row model_gain_error, within +-1 %)
 ===================== ==============================================================================
 
 The transistor run is the transfer bench's circuit with the stair shortened to 11.1 us. The slew rate is left at its default, because no phase of the stair slews.
