@@ -39,6 +39,7 @@ CA_SMALL (CA)  1          second-step feedback capacitor, in units
 CO, CM         8, 3       offset-storage and deglitch capacitors, in units
 UNIT_F         150 fF     unit capacitor
 CPX_F, CPJ_F   100, 30 fF parasitic capacitance of x and j to ground
+COX_F          0          capacitance from out to x
 VDD            1.8 V      supply, vcm_q and vcm_s at VDD/2
 NOISE_UV       0          input-referred rms noise added to each sample
 SEED           1          seed of $dist_normal
