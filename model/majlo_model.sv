@@ -25,14 +25,14 @@ module majlo_model #(
   // clock generator edges in ns, typical corner; every one can be overridden by a plusarg
   // (+sample_ns=, +reset_ns=, +j_open_ns=, +freeze_ns=, +phase1_start_ns=, after the clk rise, and
   // +d_open_ns=, +phase1_end_ns=, +phase2_start_ns=, after the clk fall)
-  real sample_ns = 1.0;
-  real reset_ns = 9.0;
-  real j_open_ns = 327.0;
-  real freeze_ns = 441.0;
-  real phase1_start_ns = 453.0;
-  real d_open_ns = 2.0;
-  real phase1_end_ns = 7.0;
-  real phase2_start_ns = 14.0;
+  real sample_ns = 0.6;
+  real reset_ns = 35.0;
+  real j_open_ns = 359.0;
+  real freeze_ns = 473.0;
+  real phase1_start_ns = 484.0;
+  real d_open_ns = 41.0;
+  real phase1_end_ns = 46.0;
+  real phase2_start_ns = 53.0;
 
   // the remaining parameters may be replaced at run time, so the bench needs no recompile per corner
   real gain = OTA_GAIN, ugf = OTA_UGF_HZ, slew = OTA_SLEW;
