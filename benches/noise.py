@@ -32,7 +32,8 @@ from model import x_load, x_switches  # noqa: E402
 
 BAND = "dec 20 1k 10g"
 # sampling instants after the clock rise: x freeze, end of phase 1, end of phase 2
-INSTANTS = {"freeze": 0.28e-6, "phase1": 1.0e-6, "phase2": 2.0e-6}
+# at tt, as the model's default edges: the pdx fall, the p1e fall and the pcmp fall of the next rise
+INSTANTS = {"freeze": 0.473e-6, "phase1": 1.041e-6, "phase2": 2.0006e-6}
 # the core holds the ota and capacitors alone, so every noise source in it is the ota's,
 # in the extracted core too, whose devices lose the ota's own level
 OTA = ".xcore."

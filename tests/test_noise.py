@@ -1,3 +1,4 @@
+import re
 import sys
 import tempfile
 import unittest
@@ -66,6 +67,17 @@ class FreezeWeights(unittest.TestCase):
         self.assertGreater(weight["s1"], 1)
         self.assertLess(weight["s1"], 1.1)
         self.assertGreater(weight["r"], 1 / 8)
+
+
+class Instants(unittest.TestCase):
+    def test_follow_the_model_edges(self):
+        # the model's defaults are the clock generator's tt edges; each instant must sit within 10 ns
+        text = (Path(__file__).resolve().parent.parent / "model" / "majlo_model.sv").read_text()
+        edge = {name: float(re.search(rf"real {name} = ([0-9.]+);", text)[1]) * 1e-9
+                for name in ("freeze_ns", "d_open_ns", "sample_ns")}
+        self.assertAlmostEqual(noise.INSTANTS["freeze"], edge["freeze_ns"], delta=10e-9)
+        self.assertAlmostEqual(noise.INSTANTS["phase1"], 1e-6 + edge["d_open_ns"], delta=10e-9)
+        self.assertAlmostEqual(noise.INSTANTS["phase2"], 2e-6 + edge["sample_ns"], delta=10e-9)
 
 
 class Correlated(unittest.TestCase):
