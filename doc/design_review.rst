@@ -230,3 +230,25 @@ The fixes for findings 19, 20 and 26 and the drawing of the leaves were read bef
      - loses margin on offset and charge_x
      - Inside the drawn switch cells the gate lines end at their gates and the s_dx dummy has a trim tab for its gate coupling on x (design failure notes, gate coupling on x as s_dx opens). The coupling between cells waits for the assembly of the macro, which places them; a print of each clock net's coupling to x, j and d comes with it.
      - tgate bench on the extracted switch cells (charge_x); offset bench at ss_cold; the macro assembly, not built
+
+Review of the delayed clock
+---------------------------
+
+The delay of the pug rise alone shortened the unity-gain interval at ss by 38 to 40 ns and missed recovery_low at ss_cold (1.26 %), so the clock generator was changed further: the reset chain, phase 1 and the start of phase 2 run from a copy of the clock delayed by three inverter stages, and only pcmp falls at the undelayed clock rise. That change was read after it was built and before it landed, by a reviewer with the specification, the plan and the change, on copies of the design at the schematic level. The testmode bench passed at the four corners on it (test_step -0.196 % at tt, -0.878 % at ss_hot against -1.070 % before the change).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1. The noise bench sampled the OTA noise at fixed instants (freeze 0.28 us, phase 1 1.0 us after the rise) while the freeze now falls 0.37 to 0.59 us after it. Recombined from the stored ff_cold spectra, the estimate read 188.4 uV against 191.0 uV at the real edges.
+     - minor
+     - The instants are the delayed clock's tt edges, and a unit test holds them within 10 ns of the model's default edges, which come from the same clock.
+     - noise bench at 85 C on every corner; tests/test_noise.py
+   * - 2. The datasheet gave the old phase timing and no valid window of out.
+     - minor
+     - The datasheet gives the phase edges and the valid window from the clkgen and transfer benches.
+     - datasheet, figures named by their run
