@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out design/ladder.sch and .sym: the test-mode string of identical res_high_po units."""
+"""Type out design/ladder.sch and .sym: the test-mode string of res_high_po units of one geometry."""
 import sys
 from pathlib import Path
 
@@ -7,21 +7,24 @@ from xsymbol import symbol
 
 UNITS = 200
 TAPS = {25: "t_ref", 82: "t_pdlo", 83: "t_set", 84: "t_pdhi", 151: "t_lo", 155: "t_hi"}
-UNIT = "W=25 L=16"
-# each step unit is two strings of two units in parallel: the same resistance from four draws
-STEP_UNITS = (83, 84)
+UNIT = "W=12.5 L=8"
+# The step units 83 and 84 and their neighbours 82 and 85 are each GROUP strings of GROUP units in
+# parallel. A group has the resistance of one unit and the same head share, so the window ratios
+# hold at every corner and temperature, and it averages GROUP * GROUP draws.
+GROUPS = (82, 83, 84, 85)
+GROUP = 4
 PORTS = [("vref", "inout"), ("vss", "inout"), ("en", "in"), ("enb", "in"), ("t_set", "out"),
          ("t_pdlo", "out"), ("t_pdhi", "out"), ("t_ref", "out"), ("t_lo", "out"), ("t_hi", "out")]
 
 PER_ROW = 20
-PITCH_X, PITCH_Y = 100, 200
+PITCH_X, PITCH_Y = 100, 400
 LEFT = 100
 SPINE = LEFT + PER_ROW * PITCH_X + 100
 
 
 def slot(index):
-    """Grid slot of unit index (1 at the foot); a step unit takes two slots."""
-    return index + sum(1 for step in STEP_UNITS if step < index)
+    """Grid slot of unit index (1 at the foot); a group takes GROUP slots."""
+    return index + (GROUP - 1) * sum(1 for group in GROUPS if group < index)
 
 
 def place(number):
@@ -34,15 +37,23 @@ def resistor(name, x, y):
     return f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 3 0 {{name={name} {UNIT} mult=1 model=res_high_po spiceprefix=X}}"
 
 
-def step_unit(index, x, y):
-    """Two series pairs in parallel between x - 30 and x + 130; the lower pair sits on the row."""
-    lines = [resistor(f"r{index}a", x, y), f"N {x + 30} {y} {x + 70} {y} {{}}", resistor(f"r{index}b", x + 100, y)]
-    upper = y - 50
-    lines += [resistor(f"r{index}c", x, upper), f"N {x + 30} {upper} {x + 70} {upper} {{}}",
-              resistor(f"r{index}d", x + 100, upper),
-              f"N {x - 30} {y} {x - 30} {upper} {{}}", f"N {x + 130} {y} {x + 130} {upper} {{}}",
-              f"N {x} {upper + 20} {x + 100} {upper + 20} {{lab=vss}}",
-              f"C {{lab_pin.sym}} {x + 100} {upper + 20} 0 1 {{name=l_b{index} lab=vss}}"]
+def group(index, x, y):
+    """GROUP series strings in parallel between x - 30 and the last slot's x + 30; the lowest string sits on
+    the row, the others above it."""
+    right = x + (GROUP - 1) * PITCH_X + 30
+    lines = []
+    for string in range(GROUP):
+        level = y - 50 * string
+        letter = "abcdefgh"[string]
+        for bar in range(GROUP):
+            lines.append(resistor(f"r{index}{letter}{bar + 1}", x + bar * PITCH_X, level))
+            if bar < GROUP - 1:
+                lines.append(f"N {x + bar * PITCH_X + 30} {level} {x + bar * PITCH_X + 70} {level} {{}}")
+        if string:
+            lines.append(f"N {x} {level + 20} {right - 30} {level + 20} {{lab=vss}}")
+            lines.append(f"C {{lab_pin.sym}} {right - 30} {level + 20} 0 1 {{name=l_b{index}{letter} lab=vss}}")
+    top = y - 50 * (GROUP - 1)
+    lines += [f"N {x - 30} {y} {x - 30} {top} {{}}", f"N {right} {y} {right} {top} {{}}"]
     return lines
 
 
@@ -57,7 +68,7 @@ def schematic():
     # enable switch at the foot
     lines.append("C {sky130_fd_pr/nfet3_01v8.sym} 0 100 0 0 "
                  "{name=men W=20 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X}")
-    lines.append("T {about 50 ohm, a quarter of a unit and common to every tap} 40 160 0 0 0.2 0.2 {}")
+    lines.append("T {about 50 ohm, a fifth of a unit and common to every tap} 40 160 0 0 0.2 0.2 {}")
     lines.append(f"N {LEFT - 30} 0 20 0 {{lab=n0}}")
     lines.append("N 20 0 20 70 {lab=n0}")
     lines.append("N -100 100 -20 100 {lab=en}")
@@ -68,10 +79,10 @@ def schematic():
     # string
     for index in range(1, UNITS + 1):
         number = slot(index)
-        if index in STEP_UNITS:
+        if index in GROUPS:
             x, y = place(number)
-            lines += step_unit(index, x, y)
-            number += 1
+            lines += group(index, x, y)
+            number += GROUP - 1
             x, y = place(number)
         else:
             x, y = place(number)
@@ -91,8 +102,10 @@ def schematic():
                 lines.append(f"N {start[0]} {start[1]} {end[0]} {end[1]} {{}}")
         if number % PER_ROW == 1:
             lines.append(f"N {x} {y + 20} {SPINE} {y + 20} {{lab=vss}}")
-    lines.append("T {215 ohm unit, 10 kohm at t_set so a tap settles in tens of ns. The two step units are each four units "
-                 "in two parallel pairs, 1600 um2 a step unit, because the 2-unit step sets the window ratios} "
+    lines.append("T {240 ohm unit, 11 kohm at t_set so a tap settles in tens of ns. The step units 83 and 84 are each "
+                 "16 units in four parallel strings, 1600 um2 a step unit, because the 2-unit step sets the window "
+                 "ratios; their neighbours 82 and 85 are drawn the same way around them. The rest of the string is "
+                 "single units, because the 126-unit window span averages its own draws} "
                  f"{LEFT - 30} 40 0 0 0.2 0.2 {{}}")
     lines.append(f"N {SPINE} {place(slot(UNITS))[1] + 20} {SPINE} 130 {{lab=vss}}")
     return "\n".join(lines) + "\n"
