@@ -445,6 +445,32 @@ With four units on each side the spread was mostly the matching of the two capac
 
 The same run gave the nominal decision errors 0.26 mV (tt), -0.03 mV (ss_cold), 0.03 mV (ss_hot) and 0.85 mV (ff_cold), and an off current of 1.37 nA at most (tt).
 
+The ladder was then rebuilt from one unit geometry, W=12.5 L=8, with the step units 83 and 84 and their neighbours 82 and 85 each sixteen units in four parallel strings, and drawn by layout/ladder.tcl, so that the large groups sit only where the step's matching needs them. The spread was rerun with the same 30 seeds at tt before and after the change. The first two runs were ``signoff sim signoff/blocks.toml ladder --corner tt --samples 30``, on the schematic, and the mean and sigma were read from the 30 run logs. The run on the extracted ladder came from the configuration that ``python3 tools/sweep.py mismatch --config blocks`` writes, built by the script's own functions under build/sweeps/mismatch_ladder/ with the two ladder spread rows only, and run on the ladder bench alone:
+
+    signoff sim build/sweeps/mismatch_ladder/config.toml ladder --out build/sweeps/mismatch_ladder/out --samples 30 -j 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ladder
+     - Netlist
+     - Low window ratio (63), mean +- 3 sigma
+     - High window ratio (65), mean +- 3 sigma
+   * - 206 units of W=25 L=16, commit 9fbea72
+     - schematic
+     - 62.935 to 63.074 (3 sigma 0.110 %)
+     - 64.931 to 65.077 (3 sigma 0.112 %)
+   * - 260 units of W=12.5 L=8, commit 6997832
+     - schematic
+     - 62.911 to 63.109 (3 sigma 0.158 %)
+     - 64.908 to 65.114 (3 sigma 0.158 %)
+   * - the same, drawn, commit 3753169
+     - extracted
+     - 62.888 to 63.113 (3 sigma 0.178 %)
+     - 64.885 to 65.117 (3 sigma 0.179 %)
+
+Both spread rows are met against the ladder's 0.25 %. The extracted netlist orders its devices differently, so the same seeds give other draws, and the two after-runs differ by about what 30 samples resolve. The kit's model gives the W=12.5 L=8 unit 0.27 % sigma, so a group of sixteen has 0.068 % and the two step units 0.048 % in the ratio, and the window span adds 0.024 %. This predicts 0.16 % at 3 sigma.
+
 Offset
 ~~~~~~
 

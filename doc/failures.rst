@@ -337,3 +337,7 @@ With vcm_q following the supply the rejection of fast ripple fell. At tt the pri
 vcm_gen layout
 --------------
 The first drawing took vcm_s up to its m4 strap in the 2.6 um gap between two rows of MIM units, where the via2 pad sat closer to the plates than capm.11 (1.34 um to the capacitor) and capm.2b (1.2 um to the bottom plate) allow. Before that, the divider units had their bodies on an untied substrate, because the cell had no substrate tie. The vcm_s divider now sits beside the array, with a substrate ring around every MOS unit and a tie below the vss end of the vcm_q divider (``signoff run signoff/majlo_core.toml --only drc,lvs``). With the layout extracted, shift_mv was 0.029 mV at tt and 0.031 mV at ss_hot (supply bench), and at ss_hot the vcm_gen bench gave 3.82 kohm, 10.19 pF and 38.4 ns.
+
+Ladder layout
+-------------
+The first drawing of the ladder had 120 Magic errors (met1.2) and 24 KLayout errors (m1.2) in the four group rows. Each tap stub left its bottom joint below the joint's strap, which was 1.6 um tall, and there it ran 0.06 um beside the head m1 of the next bar. The joints between heads are now 2.3 um tall, over the 2.05 um of the heads' m1, so a stub leaves a joint clear of both heads. Both decks then found no errors, and LVS matched 261 devices and 10 ports (``signoff run`` on a copy of signoff/blocks.toml cut down to the ladder, ``--only drc,lvs,pex``).

@@ -102,7 +102,7 @@ def schematic():
                 lines.append(f"N {start[0]} {start[1]} {end[0]} {end[1]} {{}}")
         if number % PER_ROW == 1:
             lines.append(f"N {x} {y + 20} {SPINE} {y + 20} {{lab=vss}}")
-    lines.append("T {240 ohm unit, 11 kohm at t_set so a tap settles in tens of ns. The step units 83 and 84 are each "
+    lines.append("T {240 ohm unit, 12 kohm at t_set so a tap settles in tens of ns. The step units 83 and 84 are each "
                  "16 units in four parallel strings, 1600 um2 a step unit, because the 2-unit step sets the window "
                  "ratios; their neighbours 82 and 85 are drawn the same way around them. The rest of the string is "
                  "single units, because the 126-unit window span averages its own draws} "
