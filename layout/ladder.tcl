@@ -1,7 +1,7 @@
 # majlo test ladder, 260 res_high_po units of one geometry in rows with the enable switch below
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ladder.tcl
 
-# unit and array, as in tools/mkladder.py
+# unit of tools/mkladder.py, and the array
 set w 12.5
 set l 8
 set columns 19
@@ -11,9 +11,10 @@ set x0 14.0
 set y0 9.0
 
 # The string snakes through rows of 17 units between a dummy column at each side. Rows 6 to 9
-# hold the groups: each row is one string of every group in series, n82 n83 n84 n85, mirrored
-# in every other row, so the four groups share one centroid and the step units sit in the middle
-# with their neighbours outside them.
+# hold the groups: each row is one string of every group in series, units 82 to 85, mirrored in
+# every other row, so the four groups share one centroid and the step units sit in the middle
+# with their neighbours outside them. That centroid lies within 6 um of the window span's own,
+# so a linear gradient across the array leaves the window ratios alone.
 set block_rows {6 7 8 9}
 set track_pitch 0.8
 # joints between heads are a little taller than the heads' m1, so a stub leaves a joint clear of both heads
@@ -225,6 +226,7 @@ via 1 $gate_x $sy
 hwire m2 $sy [dict get $channel en] [expr {$gate_x + 0.2}] 0.4
 via 2 [dict get $channel en] $sy
 vwire m3 [dict get $channel en] 0 [expr {$sy + 0.3}] 0.6
+# enb is a pin of the symbol only; the switch needs en alone
 vwire m3 [dict get $channel enb] 0 1.5 0.6
 
 
