@@ -98,6 +98,12 @@ After the comparator's input and threshold sides grew to six units each (commit 
 
 It gave comparator_error 0.20 mV and comparator_off 0.30 nA.
 
+After the ladder was rebuilt from one unit geometry and drawn (commit cd5b6f8), the ladder bench was run alone on the extracted ladder at the seven crossings, from the configuration that ``make crossings`` writes for the blocks, built by the script's own functions under build/sweeps/crossings_ladder/:
+
+    signoff sim build/sweeps/crossings_ladder/config.toml ladder --out build/sweeps/crossings_ladder/out --corner ff_hot_low,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_hot_low_rc,ff_cold_high_rc --samples 0 -j 2
+
+ladder_source was 13.07 kohm at most (ff_cold_high_rc), ladder_off 0.11 nA at most (sf_hot_low), and the window ratios were 63 and 65 at every crossing.
+
 The phase margin of the amplifier's networks on the schematic was 74.7 deg or more at every crossing (with Cm at one unit; the extracted figures are below), and the clock generator's rows all held, the reset lasting 272 ns at its shortest (ss_hot_low_rc).
 
 Switches on x and j after the resize
