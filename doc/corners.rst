@@ -98,6 +98,12 @@ After the comparator's input and threshold sides grew to six units each (commit 
 
 It gave comparator_error 0.20 mV and comparator_off 0.30 nA.
 
+After the ladder was rebuilt from one unit geometry and drawn (commit cd5b6f8), the ladder bench was run alone on the extracted ladder at the seven crossings, from the configuration that ``make crossings`` writes for the blocks, built by the script's own functions under build/sweeps/crossings_ladder/:
+
+    signoff sim build/sweeps/crossings_ladder/config.toml ladder --out build/sweeps/crossings_ladder/out --corner ff_hot_low,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_hot_low_rc,ff_cold_high_rc --samples 0 -j 2
+
+ladder_source was 13.07 kohm at most (ff_cold_high_rc), ladder_off 0.11 nA at most (sf_hot_low), and the window ratios were 63 and 65 at every crossing.
+
 The phase margin of the amplifier's networks on the schematic was 74.7 deg or more at every crossing (with Cm at one unit; the extracted figures are below), and the clock generator's rows all held, the reset lasting 272 ns at its shortest (ss_hot_low_rc).
 
 Switches on x and j after the resize
@@ -444,6 +450,32 @@ With four units on each side the spread was mostly the matching of the two capac
     signoff sim build/sweeps/mismatch_testcmp/config.toml testcmp --out build/sweeps/mismatch_testcmp/out --samples 30 -j 2
 
 The same run gave the nominal decision errors 0.26 mV (tt), -0.03 mV (ss_cold), 0.03 mV (ss_hot) and 0.85 mV (ff_cold), and an off current of 1.37 nA at most (tt).
+
+The ladder was then rebuilt from one unit geometry, W=12.5 L=8, with the step units 83 and 84 and their neighbours 82 and 85 each sixteen units in four parallel strings, and drawn by layout/ladder.tcl, so that the large groups sit only where the step's matching needs them. The spread was rerun with the same 30 seeds at tt before and after the change. The first two runs were ``signoff sim signoff/blocks.toml ladder --corner tt --samples 30``, on the schematic, and the mean and sigma were read from the 30 run logs. The run on the extracted ladder came from the configuration that ``python3 tools/sweep.py mismatch --config blocks`` writes, built by the script's own functions under build/sweeps/mismatch_ladder/ with the two ladder spread rows only, and run on the ladder bench alone:
+
+    signoff sim build/sweeps/mismatch_ladder/config.toml ladder --out build/sweeps/mismatch_ladder/out --samples 30 -j 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ladder
+     - Netlist
+     - Low window ratio (63), mean +- 3 sigma
+     - High window ratio (65), mean +- 3 sigma
+   * - 206 units of W=25 L=16, commit 9fbea72
+     - schematic
+     - 62.935 to 63.074 (3 sigma 0.110 %)
+     - 64.931 to 65.077 (3 sigma 0.112 %)
+   * - 260 units of W=12.5 L=8, commit 6997832
+     - schematic
+     - 62.911 to 63.109 (3 sigma 0.158 %)
+     - 64.908 to 65.114 (3 sigma 0.158 %)
+   * - the same, drawn, commit 3753169
+     - extracted
+     - 62.888 to 63.113 (3 sigma 0.178 %)
+     - 64.885 to 65.117 (3 sigma 0.179 %)
+
+Both spread rows are met against the ladder's 0.25 %. The extracted netlist orders its devices differently, so the same seeds give other draws, and the two after-runs differ by about what 30 samples resolve. The kit's model gives the W=12.5 L=8 unit 0.27 % sigma, so a group of sixteen has 0.068 % and the two step units 0.048 % in the ratio, and the window span adds 0.024 %. This predicts 0.16 % at 3 sigma.
 
 Offset
 ~~~~~~

@@ -359,3 +359,7 @@ The first clkgen layout (layout/clkgen.tcl) passes DRC in Magic and KLayout and 
 Model agreement with the drawn switches
 ---------------------------------------
 With the switch cells extracted, model_agreement read 0.538 % at tt against 0.5 % (``signoff sim signoff/majlo.toml model --corner tt``, after the merge of the drawn switches). The transistor gain had fallen by about 0.4 %, from the 0.216 fF that the open s_ug keeps between out and x and 0.024 fF of the core's wiring from oa to x. The model bench counted that capacitance as part of the capacitance on x to ground, because out is an ac ground in its capacitance run, while in the amplifier it feeds back around the OTA in both phases. The bench now reads the coupling from out to x from the extracted cells (cox_ff, 0.240 fF at tt), takes it out of cpx, and the model carries it in its phase-1 and phase-2 charge equations. model_agreement is then 0.041 % at tt (same command).
+
+Ladder layout
+-------------
+The first drawing of the ladder had 120 Magic errors (met1.2) and 24 KLayout errors (m1.2) in the four group rows. Each tap stub left its bottom joint below the joint's strap, which was 1.6 um tall, and there it ran 0.06 um beside the head m1 of the next bar. The joints between heads are now 2.3 um tall, over the 2.05 um of the heads' m1, so a stub leaves a joint clear of both heads. Both decks then found no errors, and LVS matched 261 devices and 10 ports (``signoff run`` on a copy of signoff/blocks.toml cut down to the ladder, ``--only drc,lvs,pex``).
