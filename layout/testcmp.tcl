@@ -127,38 +127,45 @@ set mos {
 set split {mhead 4 mhead1 2}
 
 # rows bottom to top, each a list of segments of one polarity, every pfet segment in its own
-# well. Stage 1, the sample switch and the threshold mux sit in the top row under the array,
-# each switch beside its dummy, so that g1, ab and th stay short.
+# well. The segments are short, so that the n and p halves of a gate sit close together and
+# the clock nets stay short: the delay chains were sized with no wiring on them.
+# Stage 1, the sample switch and the threshold mux sit in the top row under the array, each
+# switch beside its dummy, and the row below holds the chains that release them.
 set rows {
-    {{mwtn mwkn mwin mwfn mhtn mhkn mhin mhfn} {mwtp mwkp mwip mwfp mhtp mhkp mhip mhfp}
-     {mshn1 mshn2 msln1 msln2 mshbn mslbn} {mshp1 mshp2 mslp1 mslp2 mshbp mslbp}}
-    {{mhead mhead1 menbp} {menbn mdoff mpdxn maznn1 maznn2 mazn mselbn mlen1 mlen2 mlebn}
-     {mpdxp maznp1 maznp2 mazp mselbp mlep1 mlep2 mlebp}}
-    {{maz1bn maz1n_d msd1n msd2n msd3n msd4n msmpn msmpbn msmpoff maz2n_d maz2bn maz3n_d maz3bn mazdn mazdbn}
-     {maz1bp maz1p_d msd1p msd2p msd3p msd4p msmpp msmpbp maz2p_d maz2bp maz3p_d maz3bp mazdp mazdbp}}
+    {{mwtn mwkn mwin mwfn} {mwtp mwkp mwip mwfp} {mhtn mhkn mhin mhfn} {mhtp mhkp mhip mhfp}
+     {mshn1 mshn2 mshbn} {mshp1 mshp2 mshbp} {msln1 msln2 mslbn} {mslp1 mslp2 mslbp}}
+    {{mhead mhead1 menbp} {menbn mdoff mpdxn} {mpdxp maznp1 maznp2 mazp mselbp}
+     {maznn1 maznn2 mazn mselbn mlen1 mlen2 mlebn} {mlep1 mlep2 mlebp}}
     {{mn2 maz2n mn3 maz3n} {mp2 maz2p mp3 maz3p}
-     {mb1n mb2n mltn mq1n mq2n mfbn mon} {mb1p mb2p mltp mq1p mq2p mfbp mop}}
+     {mb1n mb2n mltn mfbn mq1n mq2n mon} {mb1p mb2p mltp mfbp mq1p mq2p mop}}
+    {{maz1bn maz1n_d msd1n msd2n} {maz1bp maz1p_d msd1p msd2p} {msd3n msd4n msmpn msmpbn msmpoff}
+     {msd3p msd4p msmpp msmpbp} {maz2n_d maz2bn maz3n_d maz3bn mazdn mazdbn}
+     {maz2p_d maz2bp maz3p_d maz3bp mazdp mazdbp}}
     {{mn1 maz1n mdum1n} {mp1 maz1p mdum1p} {msan msadn mrefn mlon mthin} {msap msadp mrefp mlop mthip}}
 }
 
 # capacitor array, 7 x 7 um units, top row first; each kind lists its top and bottom plate.
-# The input (A) and threshold (T) units are common centroid inside a ring of dummies (d), the
-# threshold loads (D) and the stage couplings (c2, c3) take ring places.
+# The input (A) and threshold (T) units are a checkerboard of two rows, so every row and
+# every column of the pair holds as many of one as of the other, inside a ring of dummies
+# (d). The threshold loads (D) take the corners and the stage couplings (c2, c3) sit under an
+# A and a T unit.
 set kinds {A {g1 ab} T {g1 th} D {th vss} c2 {g2 o1} c3 {g3 o2} d {vss vss}}
 set floorplan {
-    d  d  D  D  d  d
-    d  A  T  T  A  d
-    d  T  A  A  T  d
-    d  A  T  T  A  d
-    d  c2 D  D  c3 d
+    D  d  d  d  d  d  d  D
+    d  T  A  T  A  T  A  d
+    d  A  T  A  T  A  T  d
+    D  c2 d  d  d  d  c3 D
 }
-set columns 6
+set columns 8
 
-# The stage inputs and the capacitor bottom plates run on m3 trunks left of the rows, each
-# between vss trunks, so no clock or select track passes under them; every other net that
-# joins two channels has its trunk right of the rows.
-set shielded {g1 g2 g3 ab th}
-set left_trunks {vss th vss ab vss g3 vss g2 vss g1 vss}
+# The stage inputs and the capacitor plates run on m3 trunks left of the rows, each between
+# vss trunks. g1 is outermost, so no track of ab or th passes under it and every g1 track
+# passes under both. Supplies have full tracks and trunks right of the rows; every other net
+# that joins two channels takes a short m3 link near its own stubs.
+set left_trunks {vss g1 vss ab vss th vss g2 vss g3 vss o1 vss o2 vss}
+set near {g1 g2 g3}
+set far {ab th}
+set rails {vss vdd vddg}
 set ports {vdd vss en a t_ref t_lo t_hi pcmp az_sel hi_sel dout}
 
 file mkdir build/layout
@@ -196,20 +203,6 @@ proc stub_via {x y} {
     paint m2
 }
 
-# tracks of a channel, nearest the devices first: each shielded net followed by a vss track
-proc order_tracks {nets} {
-    global shielded
-    set order {}
-    foreach n $shielded {
-        if {$n in $nets} {lappend order $n vss}
-    }
-    if {[llength $order] == 0 && "vss" in $nets} {lappend order vss}
-    foreach n [lsort $nets] {
-        if {$n ni $order} {lappend order $n}
-    }
-    return $order
-}
-
 
 # devices
 foreach {name model d g s w l} $mos {
@@ -238,9 +231,8 @@ proc device_cell {name} {
     return $info
 }
 
-# every stub of a channel lands on its net's track: channel -> net -> list of x
+# every stub of a channel lands on its net's track: channel -> list of net and x
 set stubs [dict create]
-set channel_y [dict create]
 proc add_stub {channel net x} {
     global stubs
     dict lappend stubs $channel $net $x
@@ -251,10 +243,15 @@ proc channel_nets {channel} {
     foreach {n x} [dict get $stubs $channel] {lappend nets $n}
     return [lsort -unique $nets]
 }
+proc net_xs {channel net} {
+    global stubs
+    return [lmap {n x} [dict get $stubs $channel] {if {$n ne $net} continue; set x}]
+}
 
 # rows placed left to right from x0: a gap of 0.6 um between devices, 0.9 um where the
 # threshold implant changes and 2 um between segments, for the wells
-set x0 [expr {[llength $left_trunks] * 0.8 + 1.5}]
+set pitch3 0.8
+set x0 [expr {[llength $left_trunks] * $pitch3 + 1.5}]
 set plans {}
 foreach row $rows {
     set x $x0
@@ -262,15 +259,14 @@ foreach row $rows {
     set segments {}
     set height 0
     set above 0
-    set last ""
     foreach segment $row {
-        set first 1
+        set last ""
         set seg_left $x
         foreach name $segment {
             set dev [dict get $device $name]
             set info [device_cell $name]
             set model [dict get $dev model]
-            if {!$first} {set x [expr {$x + ($model eq $last ? 0.6 : 0.9)}]}
+            if {$last ne ""} {set x [expr {$x + ($model eq $last ? 0.6 : 0.9)}]}
             for {set k 0} {$k < [dict get $dev parts]} {incr k} {
                 if {$k} {set x [expr {$x + 0.6}]}
                 lappend placed [list $name $x $info]
@@ -279,7 +275,6 @@ foreach row $rows {
             set height [expr {max($height, [dict get $info btop] - [dict get $info bottom])}]
             set above [expr {max($above, [dict get $info m1top] - [dict get $info bottom])}]
             set last $model
-            set first 0
         }
         lappend segments [list [string index [dict get $device [lindex $segment 0] model] 0] $seg_left $x]
         set x [expr {$x + 2.0}]
@@ -306,7 +301,8 @@ foreach plan $plans {
     incr k
 }
 
-# capacitor array geometry
+# capacitor array: unit columns from x0, and the stubs that each unit row sends down to the
+# gap below it, the top plate at the left of the unit and the bottom plate at the right
 set ucell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
 lassign [measure $ucell metal3] m3x1 m3y1 m3x2 m3y2
 lassign [measure $ucell mimcapcontact] tpx1 -> tpx2
@@ -316,8 +312,6 @@ proc kind_at {r c} {
     global floorplan columns arows
     return [lindex $floorplan [expr {($arows - 1 - $r) * $columns + $c}]]
 }
-# unit centres in x, and the stubs that each unit row sends down to the gap below it:
-# the top plate at the left of the unit, the bottom plate at the right
 set top_dx [expr {$tpx1 + 1.0}]
 set bottom_dx [expr {$m3x2 - 1.0}]
 for {set c 0} {$c < $columns} {incr c} {
@@ -332,38 +326,160 @@ for {set r 0} {$r < $arows} {incr r} {
         if {$kind ne "d"} {add_stub gap$r $top [expr {$cx + $top_dx}]}
     }
 }
+set array_right [expr {[dict get $column_x [expr {$columns - 1}]] + $m3x2}]
+set rows_right [tcl::mathfunc::max {*}[lmap p $plans {dict get $p right}]]
+set right_edge [expr {max($rows_right, $array_right) + 1.0}]
+
+# trunks: the left ones as listed, the supplies right of the rows and the array
+set trunks {}
+set k 0
+foreach n $left_trunks {lappend trunks [list $n [expr {0.6 + $k * $pitch3}]]; incr k}
+set k 0
+foreach n $rails {lappend trunks [list $n [expr {$right_edge + 1.0 + $k * $pitch3}]]; incr k}
+proc trunk_xs {n} {
+    global trunks
+    return [lmap t $trunks {if {[lindex $t 0] ne $n} continue; lindex $t 1}]
+}
+set left_nets [lsort -unique [lmap n $left_trunks {if {$n eq "vss"} continue; set n}]]
+set rail_span [list [tcl::mathfunc::min {*}[trunk_xs vss]] [tcl::mathfunc::max {*}[trunk_xs vss]]]
+
+
+# channels bottom up, and an m3 link for every other net found in more than one of them,
+# placed near the middle of its stubs and 0.8 um clear of every link beside it
+set channels {}
+for {set k 0} {$k < [llength $plans]} {incr k} {lappend channels sd$k gate$k}
+for {set r 0} {$r < $arows} {incr r} {lappend channels gap$r}
+set found [dict create]
+set k 0
+foreach channel $channels {
+    foreach n [channel_nets $channel] {dict lappend found $n $k}
+    incr k
+}
+set links {}
+set link_x [dict create]
+dict for {n where} $found {
+    if {$n in $rails || $n in $left_nets || [llength $where] < 2} continue
+    set xs [lsort -real [concat {*}[lmap k $where {net_xs [lindex $channels $k] $n}]]]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    set lo [tcl::mathfunc::min {*}$where]
+    set hi [tcl::mathfunc::max {*}$where]
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$middle + 0.35 + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.4}]
+        if {$x < $x0 + 0.5 || $x > $rows_right} continue
+        set clear 1
+        foreach l $links {
+            lassign $l -> xl l1 l2
+            if {$l1 <= $hi && $l2 >= $lo && abs($xl - $x) < 0.8} {set clear 0; break}
+        }
+        if {$clear} break
+    }
+    if {!$clear} {error "no room for the link of $n"}
+    lappend links [list $n $x $lo $hi]
+    dict set link_x $n $x
+}
+
+
+# tracks of each channel, from the devices out: each near net with a vss beyond it, the other
+# nets packed by their spans, the supplies, then each far net behind a vss. The array gaps
+# put g1 midway between ab and th, and every track of a gap runs its full width.
+proc span {channel n} {
+    global link_x rail_span right_edge
+    set xs [net_xs $channel $n]
+    if {$n in $::rails} {return [list [lindex $rail_span 0] [expr {$right_edge + 1.0 + ([llength $::rails] - 1) * $::pitch3}]]}
+    lappend xs {*}[trunk_xs $n]
+    if {[dict exists $link_x $n]} {lappend xs [dict get $link_x $n]}
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+set pitch2 0.6
+set tracks [dict create]
+foreach channel $channels {
+    set nets [channel_nets $channel]
+    set order {}
+    if {[string match gap* $channel]} {
+        if {"g1" in $nets} {
+            set order {vss ab vss g1 vss th vss}
+        } else {
+            set order {vss}
+            foreach n $nets {if {$n ne "vss"} {lappend order $n vss}}
+        }
+        set gap_xs [concat {*}[lmap n $nets {span $channel $n}]]
+        set full [list [tcl::mathfunc::min {*}$gap_xs] [expr {[tcl::mathfunc::max {*}$gap_xs] + 1.0}]]
+        dict set tracks $channel [lmap n $order {list $n {*}$full}]
+        continue
+    }
+    foreach n $near {if {$n in $nets} {lappend order [list $n {*}[span $channel $n]] [list vss {*}$rail_span]}}
+    set packed {}
+    set rest [lmap n $nets {if {$n in [concat $near $far $rails]} continue; list $n {*}[span $channel $n]}]
+    foreach item [lsort -real -index 1 $rest] {
+        set placed 0
+        for {set t 0} {$t < [llength $packed]} {incr t} {
+            if {[lindex $packed $t end 2] + 0.6 < [lindex $item 1]} {
+                lset packed $t [concat [lindex $packed $t] [list $item]]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {lappend packed [list $item]}
+    }
+    foreach group $packed {lappend order $group}
+    foreach n {vdd vddg vss} {if {$n in $nets} {lappend order [list $n {*}[span $channel $n]]}}
+    foreach n $far {if {$n in $nets} {lappend order [list vss {*}$rail_span] [list $n {*}[span $channel $n]]}}
+    if {[llength $order] && [lindex $order end 0 0] in $far} {lappend order [list vss {*}$rail_span]}
+    dict set tracks $channel $order
+}
+
+# a track entry is one or more {net x1 x2}; each net of a channel gets the y of its track
+proc entries {item} {
+    if {[llength [lindex $item 0]] == 1} {return [list $item]}
+    return $item
+}
 
 
 # vertical stack, bottom up: per row its sd channel, the devices and its gate channel, then the
-# gap under each unit row of the array
-set pitch2 0.6
+# gap under each unit row of the array. Every m3 of another net keeps 1.34 um from a unit's
+# capm (capm.11), which sets the via3 of a top plate and the gap heights.
 set y 0.0
 set row_y {}
+set unit_y {}
+set net_y [dict create]
 set k 0
 foreach plan $plans {
-    set order [order_tracks [channel_nets sd$k]]
+    set order [dict get $tracks sd$k]
     set top [expr {$y + ([llength $order] - 1) * $pitch2}]
     set t 0
-    foreach n $order {dict set channel_y sd$k $n [expr {$top - $t * $pitch2}]; incr t}
+    foreach item $order {
+        foreach e [entries $item] {dict lappend net_y sd$k,[lindex $e 0] [expr {$top - $t * $pitch2}]}
+        incr t
+    }
     set y0 [expr {$top + 1.2}]
     lappend row_y $y0
-    set order [order_tracks [channel_nets gate$k]]
+    set order [dict get $tracks gate$k]
     set bottom [expr {$y0 + [dict get $plan above] + 0.6}]
     set t 0
-    foreach n $order {dict set channel_y gate$k $n [expr {$bottom + $t * $pitch2}]; incr t}
+    foreach item $order {
+        foreach e [entries $item] {dict lappend net_y gate$k,[lindex $e 0] [expr {$bottom + $t * $pitch2}]}
+        incr t
+    }
     set y [expr {$bottom + ([llength $order] - 1) * $pitch2 + 0.9}]
     incr k
 }
-set unit_y {}
 for {set r 0} {$r < $arows} {incr r} {
-    set order [order_tracks [channel_nets gap$r]]
-    if {[lindex $order 0] ne "vss"} {set order [concat vss $order]}
+    set order [dict get $tracks gap$r]
     set top [expr {$y + ([llength $order] - 1) * $pitch2}]
     set t 0
-    foreach n $order {dict set channel_y gap$r $n [expr {$top - $t * $pitch2}]; incr t}
+    foreach item $order {
+        dict lappend net_y gap$r,[lindex $item 0] [expr {$top - $t * $pitch2}]
+        incr t
+    }
+    dict set gap_bottom $r [expr {$y - 0.2}]
     set cy [expr {$top + 2.0 - $m3y1}]
     lappend unit_y $cy
     set y [expr {$cy + $m3y2 + 1.6}]
+}
+# the first track of a net in a channel, where its stubs land
+proc track_y {channel n} {
+    global net_y
+    return [lindex [dict get $net_y $channel,$n] 0]
 }
 
 
@@ -379,12 +495,12 @@ foreach plan $plans {
         place [dict get $info cell] $ox $oy
         set width [expr {[dict get $info right] - [dict get $info left]}]
         foreach xs [list [expr {$x + 0.145}] [expr {$x + $width - 0.145}]] n [list [dict get $dev d] [dict get $dev s]] {
-            set yt [dict get $channel_y sd$k $n]
+            set yt [track_y sd$k $n]
             vwire m1 $xs [expr {$yt - 0.18}] [expr {$y0 + 0.2}] 0.26
             stub_via $xs $yt
         }
         set xg [expr {$ox + [dict get $info gx]}]
-        set yt [dict get $channel_y gate$k [dict get $dev g]]
+        set yt [track_y gate$k [dict get $dev g]]
         vwire m1 $xg [expr {$oy + [dict get $info gy]}] [expr {$yt + 0.18}] 0.26
         stub_via $xg $yt
     }
@@ -403,7 +519,7 @@ foreach plan $plans {
         set xl [expr {$right + 0.45}]
         setbox [expr {$xl - 0.085}] [expr {$ytap - 0.085}] [expr {$xl + 0.085}] [expr {$ytap + 0.085}]
         sky130::mcon_draw horz
-        set yt [dict get $channel_y sd$k $rail]
+        set yt [track_y sd$k $rail]
         vwire m1 $xl [expr {$yt - 0.18}] [expr {$ytap + 0.115}] 0.26
         stub_via $xl $yt
         if {$kind eq "p"} {
@@ -415,20 +531,20 @@ foreach plan $plans {
 }
 
 
-# capacitor units and their stubs down to the gap below each row. Every m3 of another net keeps
-# 1.34 um from a unit's capm (capm.11), which sets the via3 of a top plate and the gap heights.
+# capacitor units. Every stub runs the full height of its gap, past its own track, so that each
+# unit's top plate crosses the ab and the th track and each bottom plate crosses the g1 track.
 set top_via_dy [expr {$m3y1 - 1.35}]
 for {set r 0} {$r < $arows} {incr r} {
     set cy [lindex $unit_y $r]
+    set ylow [dict get $gap_bottom $r]
     for {set c 0} {$c < $columns} {incr c} {
         set cx [dict get $column_x $c]
         set kind [kind_at $r $c]
         lassign [dict get $kinds $kind] top bottom
         place $ucell $cx $cy
         set xb [expr {$cx + $bottom_dx}]
-        set yt [dict get $channel_y gap$r $bottom]
-        vwire m3 $xb [expr {$yt - 0.2}] [expr {$cy + $m3y1 + 0.3}] 0.5
-        via 2 $xb $yt
+        vwire m3 $xb $ylow [expr {$cy + $m3y1 + 0.3}] 0.5
+        via 2 $xb [track_y gap$r $bottom]
         if {$kind eq "d"} {
             # dummy top plate tied to its own bottom-plate contact
             rect m4 [expr {$cx + $tpx2 - 0.2}] [expr {$cy - 1.0}] [expr {$cx + $m3x2 - 0.1}] [expr {$cy + 1.0}]
@@ -438,74 +554,67 @@ for {set r 0} {$r < $arows} {incr r} {
         set yv [expr {$cy + $top_via_dy}]
         vwire m4 $xt [expr {$yv - 0.25}] [expr {$cy + $m3y1 + 1.0}] 0.5
         via 3 $xt $yv
-        set yt [dict get $channel_y gap$r $top]
-        vwire m3 $xt [expr {$yt - 0.2}] [expr {$yv + 0.2}] 0.4
-        via 2 $xt $yt
+        vwire m3 $xt $ylow [expr {$yv + 0.2}] 0.4
+        via 2 $xt [track_y gap$r $top]
     }
 }
-set array_right [expr {[dict get $column_x [expr {$columns - 1}]] + $m3x2}]
-set array_top [expr {[lindex $unit_y end] + $m3y2}]
 
 
-# trunks: the left ones as listed, then on the right vss, vdd and every other net that joins two
-# channels or is a port
-set pitch3 0.8
-set nets_at [dict create]
-foreach channel [dict keys $channel_y] {
-    foreach n [dict keys [dict get $channel_y $channel]] {dict lappend nets_at $n $channel}
-}
-set right_trunks {vss vdd}
-foreach n [lsort [dict keys $nets_at]] {
-    if {$n in $left_trunks || $n in $right_trunks} continue
-    if {[llength [dict get $nets_at $n]] > 1 || $n in $ports} {lappend right_trunks $n}
-}
-set rows_right [tcl::mathfunc::max $array_right {*}[lmap p $plans {dict get $p right}]]
-set trunks {}
-set k 0
-foreach n $left_trunks {lappend trunks [list $n [expr {0.6 + $k * $pitch3}]]; incr k}
-set k 0
-foreach n $right_trunks {lappend trunks [list $n [expr {$rows_right + 2.0 + $k * $pitch3}]]; incr k}
-proc trunk_xs {n} {
-    global trunks
-    return [lmap t $trunks {if {[lindex $t 0] ne $n} continue; lindex $t 1}]
-}
-
-# channel tracks on m2, each from its stubs to its trunks, with a via2 on every trunk of its net
-dict for {channel tracks} $channel_y {
-    set pairs [dict get $stubs $channel]
-    dict for {n yt} $tracks {
-        set xs [lmap {m x} $pairs {if {$m ne $n} continue; set x}]
-        set txs [trunk_xs $n]
-        set all [concat $xs $txs]
-        hwire m2 $yt [expr {[tcl::mathfunc::min {*}$all] - 0.25}] [expr {[tcl::mathfunc::max {*}$all] + 0.25}] 0.3
-        foreach xt $txs {
-            via 2 $xt $yt
-            dict lappend trunk_reach $n,$xt $yt
+# channel tracks on m2, each with a via2 on every trunk and link of its net
+set reach [dict create]
+foreach channel $channels {
+    foreach key [dict keys $net_y $channel,*] {
+        set n [lindex [split $key ,] 1]
+        set count 0
+        foreach item [dict get $tracks $channel] {
+            foreach e [entries $item] {
+                if {[lindex $e 0] ne $n} continue
+                lassign $e -> x1 x2
+                set yt [lindex [dict get $net_y $key] $count]
+                incr count
+                hwire m2 $yt [expr {$x1 - 0.25}] [expr {$x2 + 0.25}] 0.3
+                set xs [trunk_xs $n]
+                if {[dict exists $link_x $n]} {lappend xs [dict get $link_x $n]}
+                foreach xv $xs {
+                    if {$xv < $x1 - 0.01 || $xv > $x2 + 0.01} continue
+                    via 2 $xv $yt
+                    dict lappend reach $n,$xv $yt
+                }
+            }
         }
     }
 }
 
-# m3 trunks from their lowest track to their highest; a port trunk carries its label at its foot
-set port_box [dict create]
-foreach t $trunks {
+# m3 trunks and links from their lowest track to their highest
+foreach t [concat $trunks [lmap l $links {lrange $l 0 1}]] {
     lassign $t n x
-    if {![dict exists $trunk_reach $n,$x]} continue
-    set ys [dict get $trunk_reach $n,$x]
+    if {![dict exists $reach $n,$x]} continue
+    set ys [dict get $reach $n,$x]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
     set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.25, $y1 + 1.0)}]
-    vwire m3 $x $y1 $y2 0.4
-    if {$n in $ports && ![dict exists $port_box $n]} {
-        dict set port_box $n [list [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [expr {$y1 + 0.4}]]
-    }
+    vwire m3 $x $y1 $y2 [expr {$n in $rails || $n in $left_trunks ? 0.4 : 0.3}]
+    if {$n in $rails} {dict set port_box $n [list [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [expr {$y1 + 0.4}]]}
 }
 
 
-# ports, in the order of the symbol
+# ports, in the order of the symbol: the supplies on their trunks, the others on the left end
+# of their lowest track
 set index 1
 foreach n $ports {
-    lassign [dict get $port_box $n] x1 y1 x2 y2
-    setbox $x1 $y1 $x2 $y2
-    label $n c metal3
+    if {[dict exists $port_box $n]} {
+        lassign [dict get $port_box $n] x1 y1 x2 y2
+        setbox $x1 $y1 $x2 $y2
+        label $n c metal3
+    } else {
+        set key [lindex [lsort [dict keys $net_y *,$n]] 0]
+        set channel [lindex [split $key ,] 0]
+        foreach item [dict get $tracks $channel] {
+            foreach e [entries $item] {if {[lindex $e 0] eq $n} {set x1 [lindex $e 1]}}
+        }
+        set yt [lindex [dict get $net_y $key] 0]
+        setbox [expr {$x1 - 0.25}] [expr {$yt - 0.15}] [expr {$x1 + 0.15}] [expr {$yt + 0.15}]
+        label $n c metal2
+    }
     port make $index
     incr index
 }
