@@ -164,6 +164,8 @@ set columns 8
 # that joins two channels takes a short m3 link near its own stubs.
 set left_trunks {vss g1 vss ab vss th vss g2 vss g3 vss o1 vss o2 vss}
 set near {g1 g2 g3}
+set beside {g1 a}
+set jog {a}
 set far {ab th}
 set rails {vss vdd vddg}
 set ports {vdd vss en a t_ref t_lo t_hi pcmp az_sel hi_sel dout}
@@ -219,7 +221,7 @@ proc device_cell {name} {
     if {[dict exists $cells $key]} {return [dict get $cells $key]}
     lassign $key model w l
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 guard 0 \
-        topc 1 botc 0 viasrc 100 viadrn 100 viagate 100]
+        topc 1 botc 0 viasrc 0 viadrn 0 viagate 100]
     set diff [expr {[string index $model 0] eq "n" ? "ndiff,ndiffc" : "pdiff,pdiffc"}]
     lassign [measure $cell $diff] dl db dr dt
     lassign [measure $cell polycont] px1 py1 px2 py2
@@ -231,6 +233,12 @@ proc device_cell {name} {
     return $info
 }
 
+# The contact columns carry li alone, with one mcon where the stub leaves at the bottom.
+# With the generator's m1 over each column, the drain and source of the sample switch faced
+# each other and, with their stubs, coupled a to the floating ab by 0.7 fF, which moved ab
+# as the amplifier reset after the sample.
+# The stub of a on the sample switch leaves its contact sideways first, away from the stub of
+# ab beside it.
 # every stub of a channel lands on its net's track: channel -> list of net and x
 set stubs [dict create]
 proc add_stub {channel net x} {
@@ -290,7 +298,7 @@ foreach plan $plans {
     foreach p [dict get $plan devices] {
         lassign $p name x info
         set dev [dict get $device $name]
-        add_stub sd$k [dict get $dev d] [expr {$x + 0.145}]
+        add_stub sd$k [dict get $dev d] [expr {$x + 0.145 - ([dict get $dev d] in $jog ? 0.6 : 0)}]
         add_stub sd$k [dict get $dev s] [expr {$x + [dict get $info right] - [dict get $info left] - 0.145}]
         add_stub gate$k [dict get $dev g] [expr {$x + [dict get $info gx] - [dict get $info left]}]
     }
@@ -345,7 +353,20 @@ set rail_span [list [tcl::mathfunc::min {*}[trunk_xs vss]] [tcl::mathfunc::max {
 
 
 # channels bottom up, and an m3 link for every other net found in more than one of them,
-# placed near the middle of its stubs and 0.8 um clear of every link beside it
+# placed near the middle of its stubs and 0.8 um clear of every link beside it. No link
+# passes over the stages, whose input tracks a crossing would couple to a clock or select.
+set link_min {}
+foreach plan $plans {
+    set edge [expr {$x0 + 0.5}]
+    foreach p [dict get $plan devices] {
+        lassign $p name x info
+        set dev [dict get $device $name]
+        if {[llength [lmap t {d g s} {if {[dict get $dev $t] ni $near} continue; set t}]]} {
+            set edge [expr {max($edge, $x + [dict get $info right] - [dict get $info left] + 1.5)}]
+        }
+    }
+    lappend link_min $edge $edge
+}
 set channels {}
 for {set k 0} {$k < [llength $plans]} {incr k} {lappend channels sd$k gate$k}
 for {set r 0} {$r < $arows} {incr r} {lappend channels gap$r}
@@ -363,9 +384,10 @@ dict for {n where} $found {
     set middle [lindex $xs [expr {[llength $xs] / 2}]]
     set lo [tcl::mathfunc::min {*}$where]
     set hi [tcl::mathfunc::max {*}$where]
+    set xmin [tcl::mathfunc::max {*}[lrange [concat $link_min [lrepeat $arows 0]] $lo $hi]]
     for {set step 0} {$step < 400} {incr step} {
         set x [expr {$middle + 0.35 + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.4}]
-        if {$x < $x0 + 0.5 || $x > $rows_right} continue
+        if {$x < $xmin || $x > $rows_right} continue
         set clear 1
         foreach l $links {
             lassign $l -> xl l1 l2
@@ -407,9 +429,20 @@ foreach channel $channels {
         dict set tracks $channel [lmap n $order {list $n {*}$full}]
         continue
     }
-    foreach n $near {if {$n in $nets} {lappend order [list $n {*}[span $channel $n]] [list vss {*}$rail_span]}}
+    set shared {}
+    foreach n $near {
+        if {$n ni $nets} continue
+        set entry [list [list $n {*}[span $channel $n]]]
+        if {[dict exists $beside $n] && [dict get $beside $n] in $nets} {
+            set other [dict get $beside $n]
+            lappend entry [list $other {*}[span $channel $other]]
+            lappend shared $other
+            if {[lindex $entry 0 2] + 0.6 > [lindex $entry 1 1]} {error "$n and $other overlap in $channel"}
+        }
+        lappend order $entry [list vss {*}$rail_span]
+    }
     set packed {}
-    set rest [lmap n $nets {if {$n in [concat $near $far $rails]} continue; list $n {*}[span $channel $n]}]
+    set rest [lmap n $nets {if {$n in [concat $near $far $rails $shared]} continue; list $n {*}[span $channel $n]}]
     foreach item [lsort -real -index 1 $rest] {
         set placed 0
         for {set t 0} {$t < [llength $packed]} {incr t} {
@@ -435,7 +468,8 @@ proc entries {item} {
 }
 
 
-# vertical stack, bottom up: per row its sd channel, the devices and its gate channel, then the
+# vertical stack, bottom up: per row its sd channel, its first track over the li of the tap
+# strip to keep the stubs short, the devices and its gate channel, then the
 # gap under each unit row of the array. Every m3 of another net keeps 1.34 um from a unit's
 # capm (capm.11), which sets the via3 of a top plate and the gap heights.
 set y 0.0
@@ -451,7 +485,7 @@ foreach plan $plans {
         foreach e [entries $item] {dict lappend net_y sd$k,[lindex $e 0] [expr {$top - $t * $pitch2}]}
         incr t
     }
-    set y0 [expr {$top + 1.2}]
+    set y0 [expr {$top + 0.6}]
     lappend row_y $y0
     set order [dict get $tracks gate$k]
     set bottom [expr {$y0 + [dict get $plan above] + 0.6}]
@@ -495,8 +529,14 @@ foreach plan $plans {
         place [dict get $info cell] $ox $oy
         set width [expr {[dict get $info right] - [dict get $info left]}]
         foreach xs [list [expr {$x + 0.145}] [expr {$x + $width - 0.145}]] n [list [dict get $dev d] [dict get $dev s]] {
+            setbox [expr {$xs - 0.085}] [expr {$y0 + 0.1}] [expr {$xs + 0.085}] [expr {$y0 + 0.27}]
+            sky130::mcon_draw vert
             set yt [track_y sd$k $n]
-            vwire m1 $xs [expr {$yt - 0.18}] [expr {$y0 + 0.2}] 0.26
+            if {$n in $jog} {
+                hwire m1 [expr {$y0 + 0.185}] [expr {$xs - 0.73}] [expr {$xs + 0.13}] 0.26
+                set xs [expr {$xs - 0.6}]
+            }
+            vwire m1 $xs [expr {$yt - 0.18}] [expr {$y0 + 0.33}] 0.26
             stub_via $xs $yt
         }
         set xg [expr {$ox + [dict get $info gx]}]
