@@ -317,3 +317,19 @@ Leakage on x of the extracted switches
 leakage_x is 1.47 pA at ss_hot on the extracted switches against 1 pA, and 0.73 pA on the schematics (``signoff sim signoff/blocks.toml tgate --corner ss_hot``, with and without ``--schematic``). A first version whose every pfet had the wider contact spacing gave 1.52 pA, and the diffusions on x were put back to the schematic's 0.29 um. The remaining excess is the simulator's gmin across each junction. Extraction splits the two-finger pfet of s_ug into two devices, each with a junction on x, against one nfet junction, so one gmin current of about 0.8 pA is no longer cancelled. At ss_cold, where the schematic leaks nothing, the extracted switches show the same 0.81 pA. A copy of the tgate bench with ``.option gmin=1e-15`` gave 0.731 pA extracted and 0.732 pA on the schematics at ss_hot (copy outside the project). The row stays missed on the extracted switches.
 
 The extracted devices are also simulated at their finger width. A two-finger nfet_01v8_lvt of 2 um conducts 15 % more in these models than two one-finger devices of 1 um (ngspice operating point at ss, -40 C), so the on-resistance of s_dx rose from 4.47 to 4.72 kohm at ss_cold, still within 5 kohm (tgate bench).
+
+Comparator array coupling g1 unequally to ab and th
+---------------------------------------------------
+The first drawn comparator had 38.07 fF of wiring from g1 to ab and 32.97 fF from g1 to th (``signoff extract signoff/blocks.toml testcmp``). The step is judged by the ratio of the two sides, so the 5.1 fF would have moved the trip point by about 0.8 % of 756 mV. Two layout variants, one with the A and T units swapped and one with the two tracks swapped in every gap, showed that the difference followed the order of the tracks in the gaps under the unit rows, not the place of the units. Magic couples m2 tracks 1.2 um apart across a vss track between them. The input and threshold units are now a two-row checkerboard, so every row and every column holds three of each. g1 runs midway between ab and th in every gap, every gap track runs the full width, and every stub runs the full height of its gap, so each top plate crosses both the ab and the th track. g1 is the outermost left trunk, so no ab or th track passes under it. The couplings are 33.55 and 33.68 fF.
+
+Comparator clock nets too slow when drawn
+-----------------------------------------
+On the first extracted comparator dout never went high, and the search stopped at its limit of 29.97 mV (``signoff sim signoff/blocks.toml testcmp --corner ff_cold``). Each net had one m2 track a channel, run to a trunk right of the rows, and the clock nets carried 35 to 65 fF of wiring where the schematic has none. The delay chains were sized with no wiring, so stage 1 released 2.9 ns after the pcmp fall and the sample switch opened 6.9 ns after it (0.43 and 0.8 ns on the schematic, ngspice run of the bench deck at astep = 0.80). The amplifier output resets 3 ns after the fall, and ab followed it down by 0.28 V before the switch opened. The tracks are now packed to each net's own span, a net in two channels takes a short m3 link near its stubs instead of a trunk, and the n and p halves of each gate sit in short segments side by side. That brought the clock nets to 7 to 22 fF and the sample switch opening to 1.9 ns after the fall, and the figure to 2.14 mV against 1.5 mV (same run).
+
+ab drifting while it holds the sample
+-------------------------------------
+With the clock nets shortened, the decision error was 2.14 mV at ff_cold against 0.85 mV on the schematic, with both windows moved by the same amount. The extracted netlist was run with groups of its capacitors removed, bench cut to the low window: without every coupling between g1, g2, g3, ab, th and the clock and select nets 1.67 mV, with no wiring on the clock nets 2.08 mV, and without every ab and th capacitor but those to g1 1.03 mV. Stage 2 is released 0.3 us after stage 1 and holds g1 as it is then. In between, ab floats and the amplifier output steps down by 0.38 V at its reset, and 0.97 fF from a to ab moved ab by about 1 mV, which the decision took as error. Most of it came from the a and ab stubs of the sample switch, which ran side by side for 1.5 um 0.44 um apart. The second part was 0.12 fF from g1 and from g2 to wl, whose link crossed the stages and which changes state between the release and the decision. The a stub of the sample switch now leaves its contact sideways, a lands on the free part of the g1 track, the contact columns carry li alone, the first track of a channel lies over the tap strip, and no link passes over the stages. a to ab is 0.39 fF, g1 and g2 to wl are gone, and the figure is 1.38 mV at ff_cold (``signoff sim signoff/blocks.toml testcmp --corner ff_cold``, commit 9356f23).
+
+Comparator release too late at tt and ss_cold
+---------------------------------------------
+On the same layout the decision error is 2.14 mV at tt and 10.6 mV at ss_cold against 1.5 mV, where the schematic gives -0.03 mV at ss_cold (``signoff sim signoff/blocks.toml testcmp --corner tt`` and ``--corner ss_cold``, with and without ``--schematic``). At ss_cold stage 1 releases 2.6 ns and the sample switch opens 4.0 ns after the pcmp fall, against 0.9 and 1.55 ns on the schematic, while the amplifier output starts to move 2.5 ns after the fall (ngspice run of the bench deck at astep = 0.757). The nets of the release path still carry 6 to 26 fF, about twice the gate load of the long-channel chain. Two placements were tried and not kept. The first put the pcmp inverter and the auto-zero decode in the row of the chains, gave the release nets the tracks nearest the devices and kept their links 2 um apart (2.20 mV at tt). The second put the chains in the top row beside stage 1, which lengthened the tracks back to the switches and made stage 1 release later still (3.05 ns at ss_cold). The release path needs a compact drawing of its own, with the n and p gates of each stage on one poly line and each output joined to the next gate in li, before the row can hold at tt and ss_cold.
