@@ -332,4 +332,4 @@ With the clock nets shortened, the decision error was 2.14 mV at ff_cold against
 
 Comparator release too late at tt and ss_cold
 ---------------------------------------------
-On the same layout the decision error is 2.14 mV at tt and 10.6 mV at ss_cold against 1.5 mV, where the schematic gives -0.03 mV at ss_cold (``signoff sim signoff/blocks.toml testcmp --corner tt`` and ``--corner ss_cold``, with and without ``--schematic``). At ss_cold stage 1 releases 2.6 ns and the sample switch opens 4.0 ns after the pcmp fall, against 0.9 and 1.55 ns on the schematic, while the amplifier output starts to move 2.5 ns after the fall (ngspice run of the bench deck at astep = 0.757). The nets of the release path still carry 6 to 26 fF, about twice the gate load of the long-channel chain. Two placements were tried and not kept. The first put the pcmp inverter and the auto-zero decode in the row of the chains, gave the release nets the tracks nearest the devices and kept their links 2 um apart (2.20 mV at tt). The second put the chains in the top row beside stage 1, which lengthened the tracks back to the switches and made stage 1 release later still (3.05 ns at ss_cold). The release path needs a compact drawing of its own, with the n and p gates of each stage on one poly line and each output joined to the next gate in li, before the row can hold at tt and ss_cold.
+On the same layout the decision error is 2.14 mV at tt, 10.6 mV at ss_cold and 26.2 mV at ss_hot against 1.5 mV, where the schematic gives 0.26 mV at tt and -0.03 mV at ss_cold (``signoff sim signoff/blocks.toml testcmp`` at each corner, with and without ``--schematic``). The testmode bench still decides right at tt (test_step -0.203 %, verdict pass, ``signoff sim signoff/majlo.toml testmode --corner tt``). At ss_cold stage 1 releases 2.6 ns and the sample switch opens 4.0 ns after the pcmp fall, against 0.9 and 1.55 ns on the schematic, while the amplifier output starts to move 2.5 ns after the fall (ngspice run of the bench deck at astep = 0.757). The nets of the release path still carry 6 to 26 fF, about twice the gate load of the long-channel chain. Two placements were tried and not kept. The first put the pcmp inverter and the auto-zero decode in the row of the chains, gave the release nets the tracks nearest the devices and kept their links 2 um apart (2.20 mV at tt). The second put the chains in the top row beside stage 1, which lengthened the tracks back to the switches and made stage 1 release later still (3.05 ns at ss_cold). The release path needs a compact drawing of its own, with the n and p gates of each stage on one poly line and each output joined to the next gate in li, before the row can hold at tt and ss_cold.
