@@ -56,9 +56,10 @@ build/layout/core.spice: design/core.spice netlist
 	    sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$$cell.spice; \
 	  done; } > $@
 
-# picture of the core for the documents, outside CI
-plot-layout: build/layout/core.gds
-	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core_layout.png
+# picture of every drawn cell for the documents, outside CI
+plot-layout: layout
+	$(PYTHON_EXE) doc/plot_layout.py doc/layout.png "drawn from commit $(shell git rev-parse --short HEAD)" \
+	  $(foreach cell,core vcm_gen ladder testcmp clkgen shunts $(SWITCHES),build/layout/$(cell).gds)
 
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
