@@ -6,7 +6,7 @@ CONFIG := signoff/majlo.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: plots flow all schematics netlist check-schematics test sim check clean layout plot-layout crossings mismatch
+.PHONY: results plots flow all schematics netlist check-schematics test sim check clean layout plot-layout crossings mismatch
 
 all: netlist
 
@@ -72,6 +72,11 @@ sim: netlist layout
 RUN ?= $(shell git rev-parse --short HEAD)
 plots: plot-layout
 	python3 doc/plots.py build/signoff/majlo/spec "run: signoff run signoff/majlo.toml at $(RUN)"
+
+# the datasheet's tables from the last signoff runs of majlo.toml and blocks.toml, outside CI
+results:
+	python3 tools/results.py "signoff run at $(RUN)" doc/results.rst \
+	  signoff/majlo.toml=build/signoff/majlo/spec/values.csv signoff/blocks.toml=build/signoff/blocks/spec/values.csv
 
 # the sequencer's stock flow, also run by signoff as the bench flow
 flow:
