@@ -48,6 +48,9 @@ build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 # the switch cells share one drawing
 $(SWITCHES:%=build/layout/%.gds): layout/switch.tcl
 
+# the core places the drawn ota
+build/layout/core.gds: build/layout/ota.gds
+
 # the core with its two children, for the match and the extracted runs
 build/layout/core.spice: design/core.spice netlist
 	mkdir -p build/layout
