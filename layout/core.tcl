@@ -360,9 +360,17 @@ foreach group $track_groups {
 
 
 # cgn and cgp of the ota sit right of the trunk, above the array
+load ota
+select top cell
+expand
+box values -1000000 -1000000 1000000 1000000
+select clear
+select area mimcap
+set ota_mim_bottom [u [lindex [select bbox] 1]]
+select clear
+load core
+if {$ota_mim_bottom - $array_top < 3.0} {error "the array runs into cgn"}
 lassign [port_box ota vss] -> ota_bottom
-set ota_caps_bottom 87.2
-if {$array_top + 3.0 > $ota_caps_bottom} {error "the array reaches cgn"}
 
 
 # the inn track down to the x row of the bus, and the bus rows from the trunk across the array

@@ -67,8 +67,8 @@ set pmos_rows {
     {{single mpc1} {single mpc2} {pair mp1 mp2}}
 }
 
-# The tracks of a channel and of the trunk are ordered by the names that the core gives these
-# nets, so the drawing stays the one that the core was first extracted with.
+# Channel and trunk tracks are sorted by the core's names for inp, inn and out, which keeps the
+# track order of the drawn core.
 set core_names {inp vcm_q inn x out oa}
 set shielded {inn}
 
@@ -401,8 +401,7 @@ foreach {rail xr ylo yhi} [concat {*}$ring] {
 }
 
 
-# cgn and cgp right of the trunk near its top. The core keeps its capacitor array at least
-# 3 um below them.
+# cgn and cgp right of the trunk, where the core leaves room above its capacitor array
 set cap_y 87.2
 foreach {name top w l} $ota_caps {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
