@@ -48,8 +48,8 @@ build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 # the switch cells share one drawing
 $(SWITCHES:%=build/layout/%.gds): layout/switch.tcl
 
-# the core places the drawn ota
-build/layout/core.gds: build/layout/ota.gds
+# the core places the drawn ota and capacitor array
+build/layout/core.gds: build/layout/ota.gds build/layout/cap_array.gds
 
 # the core with its two children, for the match and the extracted runs
 build/layout/core.spice: design/core.spice netlist
