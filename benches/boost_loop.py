@@ -10,8 +10,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 from loop_post import read_case  # noqa: E402
 from measure import MeasureError, margin, worst  # noqa: E402
 
-# each booster drives the gate of its cascode
-CASCODES = {"nmos": "xmnc2", "pmos": "xmpc2"}
+# each booster drives the gate of its cascode (mnc2, mpc2), named by its gate and channel nets
+# because the extracted ota has one device a finger
+CASCODES = {"nmos": ("gn", {"out", "sn2"}), "pmos": ("gp", {"out", "fp2"})}
 LEVELS = {"low": -0.48, "mid": 0.0, "high": 0.48}
 BAND = "dec 40 1k 5g"
 
@@ -26,17 +27,17 @@ def subcircuit(netlist):
 
 def probed(ports, body, loop):
     """The ota with the gate of one cascode cut from its booster; both sides become ports."""
-    cascode = CASCODES[loop]
+    gate, channel = CASCODES[loop]
     lines, drive = [], None
     for line in body:
         words = line.split()
-        if words and words[0].lower() == cascode:
+        if len(words) > 4 and words[0][0] in "xX" and words[2] == gate and {words[1], words[3]} == channel:
             drive = words[2]
             words[2] = "probe_load"
             line = " ".join(words)
         lines.append(line)
     if drive is None:
-        raise MeasureError(f"no {cascode} in the ota subcircuit")
+        raise MeasureError(f"no cascode on {gate} in the ota subcircuit")
     header = f".subckt ota_{loop} {' '.join(ports)} {drive} probe_load"
     return "\n".join([header, *lines, f".ends ota_{loop}"])
 
