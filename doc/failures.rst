@@ -363,3 +363,9 @@ With the switch cells extracted, model_agreement read 0.538 % at tt against 0.5 
 Ladder layout
 -------------
 The first drawing of the ladder had 120 Magic errors (met1.2) and 24 KLayout errors (m1.2) in the four group rows. Each tap stub left its bottom joint below the joint's strap, which was 1.6 um tall, and there it ran 0.06 um beside the head m1 of the next bar. The joints between heads are now 2.3 um tall, over the 2.05 um of the heads' m1, so a stub leaves a joint clear of both heads. Both decks then found no errors, and LVS matched 261 devices and 10 ports (``signoff run`` on a copy of signoff/blocks.toml cut down to the ladder, ``--only drc,lvs,pex``).
+
+Booster loops of the drawn ota
+------------------------------
+Once the ota was drawn in its own cell (layout/ota.tcl, the same drawing as inside the core), the bench boost_loop could not find the cascodes in the extracted netlist, where mnc2 and mpc2 are one device a finger (``boost_loop: no xmnc2 in the ota subcircuit``). The bench now cuts the gate of every device on the booster net whose channel joins the cascode's two nets, and the schematic still gives 71.85 deg at ff_cold (``signoff sim signoff/blocks.toml boost_loop --corner ff_cold --schematic``).
+
+On the extracted ota the pmos booster loop misses booster_pm at every corner: 53.97 deg at ff_cold, 55.67 deg at tt, 58.42 deg at ss_cold and 58.33 deg at ss_hot against 60 deg, with its unity gain at 11.0 MHz at ff_cold against 20.8 MHz on the schematic. The nmos loop keeps 73.7 deg or more. With every wiring capacitance taken out of the extracted ota the pmos loop reads 64.7 deg at ff_cold, so the drawn devices cost about 7 deg. With the coupling between signal nets moved to ground it reads 60.5 deg, and with only the couplings among the booster's own nets moved to ground (bf1 to bf2 20.9 fF, bf2 to bo1 17.9 fF, fp2 to gp 8.6 fF) it reads 59.9 deg. Most of that coupling is between neighbouring tracks, because bf1, bf2 and bo1 sit side by side in the trunk and in the channels. The ota therefore stays on its schematic in signoff/blocks.toml. The fix is to shield or separate these tracks and to rework the booster's compensation, which changes the drawn core, so it is left to a change of its own.
