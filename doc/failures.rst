@@ -368,4 +368,4 @@ Booster loops of the drawn ota
 ------------------------------
 Once the ota was drawn in its own cell (layout/ota.tcl, the same drawing as inside the core), the bench boost_loop could not find the cascodes in the extracted netlist, where mnc2 and mpc2 are one device a finger (``boost_loop: no xmnc2 in the ota subcircuit``). The bench now cuts the gate of every device on the booster net whose channel joins the cascode's two nets, and the schematic still gives 71.85 deg at ff_cold (``signoff sim signoff/blocks.toml boost_loop --corner ff_cold --schematic``).
 
-On the extracted ota the pmos booster loop misses booster_pm at every corner: 53.97 deg at ff_cold, 55.67 deg at tt, 58.42 deg at ss_cold and 58.33 deg at ss_hot against 60 deg, with its unity gain at 11.0 MHz at ff_cold against 20.8 MHz on the schematic. The nmos loop keeps 73.7 deg or more. With every wiring capacitance taken out of the extracted ota the pmos loop reads 64.7 deg at ff_cold, so the drawn devices cost about 7 deg. With the coupling between signal nets moved to ground it reads 60.5 deg, and with only the couplings among the booster's own nets moved to ground (bf1 to bf2 20.9 fF, bf2 to bo1 17.9 fF, fp2 to gp 8.6 fF) it reads 59.9 deg. Most of that coupling is between neighbouring tracks, because bf1, bf2 and bo1 sit side by side in the trunk and in the channels. The ota therefore stays on its schematic in signoff/blocks.toml. The fix is to shield or separate these tracks and to rework the booster's compensation, which changes the drawn core, so it is left to a change of its own.
+On the extracted ota the pmos booster loop misses booster_pm at every corner: 53.97 deg at ff_cold, 55.67 deg at tt, 58.42 deg at ss_cold and 58.33 deg at ss_hot against 60 deg, with its unity gain at 11.0 MHz at ff_cold against 20.8 MHz on the schematic (``signoff sim signoff/blocks.toml boost_loop --corner ff_cold,tt,ss_cold,ss_hot`` with the ota's ``layout = ""`` entry removed). The nmos loop keeps 73.7 deg or more. The bench was then run by hand (benches/boost_loop.py on edited copies of the extracted ff_cold netlist). With every wiring capacitance taken out the pmos loop reads 64.7 deg, so the drawn devices cost about 7 deg. With the coupling between signal nets moved to ground it reads 60.5 deg, and with only the couplings among the booster's own nets moved to ground (bf1 to bf2 20.9 fF, bf2 to bo1 17.9 fF, fp2 to gp 8.6 fF) it reads 59.9 deg. These nets lie on neighbouring tracks in the trunk and in the channels, which are sorted by name. The ota therefore stays on its schematic in signoff/blocks.toml. The fix is to shield or separate these tracks and to rework the booster's compensation, which changes the drawn core, so it is left to a change of its own.
