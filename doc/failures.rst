@@ -379,3 +379,9 @@ With the clock nets shortened, the decision error was 2.14 mV at ff_cold against
 Comparator release too late at tt and ss_cold
 ---------------------------------------------
 On the same layout the decision error is 2.14 mV at tt, 10.6 mV at ss_cold and 26.2 mV at ss_hot against 1.5 mV, where the schematic gives 0.26 mV at tt and -0.03 mV at ss_cold (``signoff sim signoff/blocks.toml testcmp`` at each corner, with and without ``--schematic``). The testmode bench still decides right at tt (test_step -0.203 %, verdict pass, ``signoff sim signoff/majlo.toml testmode --corner tt``). At ss_cold stage 1 releases 2.6 ns and the sample switch opens 4.0 ns after the pcmp fall, against 0.9 and 1.55 ns on the schematic, while the amplifier output starts to move 2.5 ns after the fall (ngspice run of the bench deck at astep = 0.757). The nets of the release path still carry 6 to 26 fF, about twice the gate load of the long-channel chain. Two placements were tried and not kept. The first put the pcmp inverter and the auto-zero decode in the row of the chains, gave the release nets the tracks nearest the devices and kept their links 2 um apart (2.20 mV at tt). The second put the chains in the top row beside stage 1, which lengthened the tracks back to the switches and made stage 1 release later still (3.05 ns at ss_cold). The release path needs a compact drawing of its own, with the n and p gates of each stage on one poly line and each output joined to the next gate in li, before the row can hold at tt and ss_cold.
+
+Booster loops of the drawn ota
+------------------------------
+Once the ota was drawn in its own cell (layout/ota.tcl, the same drawing as inside the core), the bench boost_loop could not find the cascodes in the extracted netlist, where mnc2 and mpc2 are one device a finger (``boost_loop: no xmnc2 in the ota subcircuit``). The bench now cuts the gate of every device on the booster net whose channel joins the cascode's two nets, and the schematic still gives 71.85 deg at ff_cold (``signoff sim signoff/blocks.toml boost_loop --corner ff_cold --schematic``).
+
+On the extracted ota the pmos booster loop misses booster_pm at every corner: 53.97 deg at ff_cold, 55.67 deg at tt, 58.42 deg at ss_cold and 58.33 deg at ss_hot against 60 deg, with its unity gain at 11.0 MHz at ff_cold against 20.8 MHz on the schematic (``signoff sim signoff/blocks.toml boost_loop --corner ff_cold,tt,ss_cold,ss_hot`` with the ota's ``layout = ""`` entry removed). The nmos loop keeps 73.7 deg or more. The bench was then run by hand (benches/boost_loop.py on edited copies of the extracted ff_cold netlist). With every wiring capacitance taken out the pmos loop reads 64.7 deg, so the drawn devices cost about 7 deg. With the coupling between signal nets moved to ground it reads 60.5 deg, and with only the couplings among the booster's own nets moved to ground (bf1 to bf2 20.9 fF, bf2 to bo1 17.9 fF, fp2 to gp 8.6 fF) it reads 59.9 deg. These nets lie on neighbouring tracks in the trunk and in the channels, which are sorted by name. The ota therefore stays on its schematic in signoff/blocks.toml. The fix is to shield or separate these tracks and to rework the booster's compensation, which changes the drawn core, so it is left to a change of its own.
