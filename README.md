@@ -22,15 +22,15 @@ The schematic of each leaf cell is drawn in xschem, and its layout by its own Ma
 
 | Cell | Schematic | Contents | Layout | In the whole circuit |
 |---|---|---|---|---|
-| ota | drawn | single-ended folded cascode, gain-boosted cascodes, cascode bias from the 10 uA ibias, filtered cascode references | inside the core (layout/core.tcl) | extracted, as part of the core |
-| cap_array | typed (tools/mkcaparray.py) | C1 8, CB 1, Ca 7, CA 1, Co 8 and Cm 3 units of 150 fF cap_mim_m3_1, one instance each, with 28 dummies | inside the core | extracted, as part of the core |
+| ota | drawn | single-ended folded cascode, gain-boosted cascodes, cascode bias from the 10 uA ibias, filtered cascode references | layout/ota.tcl, 92 x 125 um | extracted, as part of the core |
+| cap_array | typed (tools/mkcaparray.py) | C1 8, CB 1, Ca 7, CA 1, Co 8 and Cm 3 units of 150 fF cap_mim_m3_1, one instance each, with 28 dummies | layout/cap_array.tcl, common centroid in a ring of dummies, 125 x 90 um | extracted, as part of the core |
 | sw_phase, sw_j, sw_d_dummy, sw_ug, sw_ug_dummy, sw_dx, sw_dx_dummy | drawn | low-threshold CMOS transmission gates, one fixed-size cell per size of the amplifier's switches | layout/sw_*.tcl with layout/switch.tcl, 31 to 56 um2 each | extracted |
 | shunts | drawn | the matched 10 kohm res_high_po pair, four units each | layout/shunts.tcl, one row abba abba with a dummy at each end, 48 x 37 um | extracted |
 | vcm_gen | drawn | vcm_q divider (about 1.15 Mohm) decoupled by 20 pF of MIM to vdd and 20 pF to vss, vcm_s divider (3.8 kohm) with 10 pF of MOS to vss | layout/vcm_gen.tcl, vcm_q inside a vss ring, 152 x 236 um | extracted |
 | ladder | typed (tools/mkladder.py) | 200 unit resistances of res_high_po (W=12.5 L=8) from vref; units 82 to 85 around the step each 16 units in four parallel strings (260 instances), enabled in test mode | layout/ladder.tcl, the four large groups on one centroid, 260 x 270 um | extracted |
 | clkgen | drawn | cross-coupled NOR non-overlap generator, an RC ramp pair that ends the reset, delay chains for the s_j lead and the hold, and a delayed copy of clk for the reset and phase 1, so that out holds after the clock rise | layout/clkgen.tcl, DRC clean and LVS matched, 187 x 205 um | schematic: the drawing's wiring load misses its timing rows (signoff/pending) |
 | testcmp | drawn | three-stage auto-zeroed inverter comparator with its threshold mux and output latch, powered in test mode | layout/testcmp.tcl, DRC clean and LVS matched, 97 x 127 um | schematic: the drawn comparator misses comparator_error at three corners (signoff/pending) |
-| core | SPICE | ota and cap_array, drawn as one cell by layout/core.tcl, 209 x 125 um | | extracted |
+| core | SPICE | ota and cap_array, placed and wired by layout/core.tcl, 209 x 125 um | | extracted |
 | amp | SPICE | core, phase switches and test-mode steering | | |
 | sequencer | SystemVerilog | production-test steps and the majority verdict (rtl/majlo_sequencer.sv), placed and routed by the stock OpenROAD flow (flow/) | | RTL in Icarus through d_cosim |
 | model | SystemVerilog | real-number model from the charge equations (model/majlo_model.sv), parameters from block runs at the same corner | | |
