@@ -10,7 +10,7 @@ at the falling edge of phase 2. The gain is two capacitor ratios of 8 in one swi
 Operation
 ---------
 
-Phase 1 follows clk high. In phase 1 the input is amplified by C1/CB = 8 and the result is sampled on Ca and CA. In phase 2 that charge moves onto CA alone for the second factor of 8, and out is valid at the clock rise that ends phase 2. After that edge a reset joins the OTA input x, the sampling node d and out in unity gain while j and r sit on vcm_s. s_j then opens, then s_ug, and after a hold of at least 40 ns s_dx opens, which freezes x in the narrow phase-2 loop. Phase 1 starts after the reset, 0.43 to 0.62 us after the clock rise depending on the corner, and ends at the clock fall.
+Phase 1 follows clk high. In phase 1 the input is amplified by C1/CB = 8 and the result is sampled on Ca and CA. In phase 2 that charge moves onto CA alone for the second factor of 8, and out is valid at the clock rise that ends phase 2. The clock generator runs the reset, phase 1 and the start of phase 2 from a copy of clk delayed by three slow inverter stages, and only pcmp, the sampling edge of the test comparator and of the next stage, falls at the clock rise itself. out therefore holds its value for at least 20 ns after the rise. The reset then joins the OTA input x, the sampling node d and out in unity gain while j and r sit on vcm_s. s_j then opens, then s_ug, and after a hold of at least 40 ns s_dx opens, which freezes x in the narrow phase-2 loop. Phase 1 starts 0.38 to 0.61 us after the clock rise and ends 27 to 61 ns after the clock fall, depending on the corner (clkgen bench).
 
 .. list-table:: Capacitors (unit: 150 fF cap_mim_m3_1)
    :header-rows: 1
