@@ -165,22 +165,25 @@ set ramp_caps {
     cu_rampb  rampb  22  22
 }
 
-# rows bottom to top, named without the mn_ or mp_ of their nmos and pmos. The hold and
-# unity-gain delay chains sit beside the gates that they feed, pdx beside its own delay, and the
-# clock delay with the other delay stages.
-# The p1 and p2 paths are mirrored about the middle of the second row, and their delay stages
-# stand at the two ends of the third.
-set rows {
-    {clk_inv clk_buf clk_bufb cmp_tail cmp_a cmp_b ramp_det late lateb_a lateb_b
-     hold1 hold2 hold3 hold4 hold_a hold_b req_a req_b req
-     pcmp_a pcmp_b pcmp_out pcmpb_pre pcmpb_out}
+# strips bottom to top, named without the mn_ or mp_ of their nmos and pmos. Each strip is an
+# nmos row with the pmos row above it, every pmos over its own nmos. The clock enters at the right
+# of the first strip, next to the trunk, the ramp and the clk_late and clk_lateb fan-out.
+# The p1 and p2 paths are mirrored about the middle of the second strip, and their delay stages
+# stand below them in the third.
+set strips {
+    {pcmpb_out pcmpb_pre pcmp_out pcmp_b pcmp_a req req_b req_a hold_b hold_a hold4 hold3 hold2 hold1
+     lateb_b lateb_a late ramp_det cmp_b cmp_a cmp_tail clk_bufb clk_buf clk_inv}
     {p1e_out p1e_pre p1eb_out p1e_b p1e_a p1b_out p1b_pre p1_out p1_b p1_a
      p2_a p2_b p2b_out p2_pre p2_out pj_a pj_b pj_out pjb_pre pjb_out
      ug_end1 ug_end2 ug_end3 ug_end4 pug_a pug_b pug_c pugb_out pug_pre pug_out}
-    {clk_dly1 clk_dly2 clk_dlyb clk_late clk_lateb p1_late1 p1_late2 p1e_late1 p1e_late2 pcmp_late1 pcmp_late2
-     pdx_a pdx_b pdx_out pdxb_pre pdxb_out pdxb_late1 pdxb_late2 p2_late2 p2_late1}
+    {p1_late1 p1_late2 p1e_late1 p1e_late2 pcmp_late1 pcmp_late2
+     pdx_a pdx_b pdx_out pdxb_pre pdxb_out pdxb_late1 pdxb_late2 p2_late2 p2_late1
+     clk_dly1 clk_dly2 clk_dlyb clk_late clk_lateb}
 }
 set ports {vdd vss clk p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb pcmp pcmpb}
+
+# nets on the m3 trunk right of the rows: the rails, and the ramp ends beside the resistors
+set head {clk_late clk_lateb ramp rampb vdd vss}
 
 file mkdir build/layout
 
@@ -214,10 +217,6 @@ proc place {cell x y {orient 0}} {
     box values 0 0 0 0
     return [getcell $cell $orient child 0 0 parent [i $x] [i $y]]
 }
-proc order_tracks {nets} {
-    set plain [lsort [lmap n $nets {if {$n in {vss vdd}} continue; set n}]]
-    return [concat $plain [lmap n {vdd vss} {if {$n ni $nets} continue; set n}]]
-}
 
 foreach {name model drain gate source w l} $mos {
     dict set device $name [dict create model $model d $drain g $gate s $source w $w l $l]
@@ -239,40 +238,138 @@ proc segment {name} {
         gnet [list [dict get $d g]]]
 }
 
-proc plan_row {names rail} {
+# one slot a gate position, as wide as the wider of its nmos and pmos
+proc plan_strip {names} {
+    global device
     set x 0
-    set height 0
-    set above 0
-    set sdnets {}
-    set gnets {}
-    set placed {}
+    set rows {n {} p {}}
     foreach name $names {
-        set s [segment $name]
-        lassign [dict get $s box] bx1 by1 bx2 by2
-        dict set s dx [expr {$x - $bx1}]
-        set x [expr {$x + $bx2 - $bx1 + 1.2}]
-        set height [expr {max($height, [dict get $s top] - [dict get $s bottom])}]
-        set above [expr {max($above, [dict get $s pad] - [dict get $s top] + 0.13)}]
-        lappend sdnets {*}[dict get $s cnet] $rail
-        lappend gnets {*}[dict get $s gnet]
-        lappend placed $s
+        set segs {}
+        set slot 0
+        foreach side {n p} {
+            if {![dict exists $device m${side}_$name]} continue
+            set s [segment m${side}_$name]
+            lassign [dict get $s box] bx1 by1 bx2 by2
+            dict set segs $side $s
+            set slot [expr {max($slot, $bx2 - $bx1)}]
+        }
+        dict for {side s} $segs {
+            lassign [dict get $s box] bx1
+            dict set s dx [expr {$x + ($slot - ([lindex [dict get $s box] 2] - $bx1)) / 2.0 - $bx1}]
+            dict lappend rows $side $s
+        }
+        set x [expr {$x + $slot + 1.2}]
     }
-    return [dict create segs $placed width [expr {$x - 1.2}] height $height above $above \
-        sd [order_tracks [lsort -unique $sdnets]] gate [order_tracks [lsort -unique $gnets]]]
+    set plans {}
+    foreach side {n p} {
+        set segs [dict get $rows $side]
+        set height 0
+        set above 0
+        foreach s $segs {
+            set height [expr {max($height, [dict get $s top] - [dict get $s bottom])}]
+            set above [expr {max($above, [dict get $s pad] - [dict get $s top] + 0.13)}]
+        }
+        lappend plans [dict create segs $segs height $height above $above \
+            rail [expr {$side eq "n" ? "vss" : "vdd"}]]
+    }
+    return [list $plans [expr {$x - 1.2}]]
 }
 
 set pitch2 0.6
-set width2 0.3
+set width2 0.4
+set pitch3 0.75
+set width3 0.4
 
-# a row drawn up from y0, its channel tracks running right to the trunk
-proc draw_row {plan x0 y0 width rail} {
-    global pitch2 width2 channel
-    set sd [dict get $plan sd]
-    set gates [dict get $plan gate]
-    set sdy [dict create]
-    set k 0
-    foreach n $sd {dict set sdy $n [expr {$y0 + 0.45 + $k * $pitch2}]; incr k}
-    set ytap [expr {$y0 + 0.65 + [llength $sd] * $pitch2}]
+# rows bottom to top, each with its channel below (sources and drains) and above (gates)
+set plans {}
+set width 0
+foreach strip $strips {
+    lassign [plan_strip $strip] pair w
+    lappend plans {*}$pair
+    set width [expr {max($width, $w)}]
+}
+
+# every contact, by channel (two a row) and net
+set trunk_x0 [expr {$width + 3.0}]
+set trunk_x {}
+set k 0
+foreach n $head {lappend trunk_x [expr {$trunk_x0 + $k * $pitch3}]; incr k}
+proc trunk_of {n} {
+    global head trunk_x
+    return [lindex $trunk_x [lsearch $head $n]]
+}
+set ring_x [expr {$width + 0.8}]
+set contacts [dict create]
+set level 0
+foreach plan $plans {
+    dict lappend contacts [list $level [dict get $plan rail]] $ring_x
+    foreach s [dict get $plan segs] {
+        set ox [dict get $s dx]
+        foreach cx [dict get $s cx] n [dict get $s cnet] {dict lappend contacts [list $level $n] [expr {$ox + $cx}]}
+        foreach gx [dict get $s gx] n [dict get $s gnet] {dict lappend contacts [list [expr {$level + 1}] $n] [expr {$ox + $gx}]}
+    }
+    incr level 2
+}
+set top_level $level
+
+# one m3 column a net that leaves its channel, near the middle of its contacts; columns of
+# different nets share an x only where their levels do not overlap
+set nets [lsort -unique [lmap key [dict keys $contacts] {lindex $key 1}]]
+set column [dict create]
+set span [dict create]
+set used {}
+foreach n $nets {
+    set levels [lsort -integer -unique [lmap key [dict keys $contacts [list * $n]] {lindex $key 0}]]
+    set lo [lindex $levels 0]
+    set hi [expr {$n in $ports && $n ni $head ? $top_level : [lindex $levels end]}]
+    if {$n in $head} {
+        dict set column $n [trunk_of $n]
+    } elseif {$lo != $hi} {
+        set xs [lsort -real [concat {*}[lmap key [dict keys $contacts [list * $n]] {dict get $contacts $key}]]]
+        set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch3)}]
+        for {set step 0} {1} {incr step} {
+            set k [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+            if {$k < 1 || $k * $pitch3 > $width - 0.5} continue
+            set free 1
+            foreach u $used {
+                lassign $u uk ulo uhi
+                if {$uk == $k && $ulo <= $hi && $lo <= $uhi} {set free 0; break}
+            }
+            if {$free} break
+        }
+        lappend used [list $k $lo $hi]
+        dict set column $n [expr {$k * $pitch3}]
+    }
+    dict set span $n [list $lo $hi]
+}
+
+# m2 pieces, packed on the fewest tracks of each channel
+set track [dict create]
+set tracks [dict create]
+for {set lv 0} {$lv < $top_level} {incr lv} {
+    set pieces {}
+    foreach key [dict keys $contacts [list $lv *]] {
+        set n [lindex $key 1]
+        set xs [dict get $contacts $key]
+        if {[dict exists $column $n]} {lappend xs [dict get $column $n]}
+        lappend pieces [list $n [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]]
+    }
+    set ends {}
+    foreach p [lsort -real -index 1 $pieces] {
+        lassign $p n x1 x2
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + 0.5 > $x1} {incr t}
+        if {$t == [llength $ends]} {lappend ends $x2} else {lset ends $t $x2}
+        dict set track [list $lv $n] [list $t $x1 $x2]
+    }
+    dict set tracks $lv [llength $ends]
+}
+
+# a row drawn up from y0; returns the top of its gate channel
+proc draw_row {plan lv x0 y0 width} {
+    global pitch2 width2 track tracks via2_at
+    set rail [dict get $plan rail]
+    set ytap [expr {$y0 + 0.65 + [dict get $tracks $lv] * $pitch2}]
     lassign [expr {$rail eq "vss" ? {psd psc} : {nsd nsc}}] tap tapc
     rect $tap [expr {$x0 - 0.885}] [expr {$ytap - 0.085}] [expr {$x0 + $width + 0.885}] [expr {$ytap + 0.085}]
     setbox [expr {$x0 + $width / 2.0}] $ytap [expr {$x0 + $width / 2.0}] $ytap
@@ -280,107 +377,72 @@ proc draw_row {plan x0 y0 width rail} {
     rect li [expr {$x0 - 0.885}] [expr {$ytap - 0.085}] [expr {$x0 + $width + 0.885}] [expr {$ytap + 0.085}]
     set ytop [expr {$ytap + 0.7 + [dict get $plan height]}]
     set ypad [expr {$ytop + [dict get $plan above]}]
-    set gy [dict create]
-    set k 0
-    foreach n $gates {dict set gy $n [expr {$ypad + 0.75 + $k * $pitch2}]; incr k}
-    set reach [dict create]
+    proc track_y {lv n base} {
+        global track pitch2
+        return [expr {$base + [lindex [dict get $track [list $lv $n]] 0] * $pitch2}]
+    }
     foreach s [dict get $plan segs] {
         set ox [expr {$x0 + [dict get $s dx]}]
         set oy [expr {$ytop - [dict get $s top]}]
         place [dict get $s cell] $ox $oy [dict get $s orient]
         foreach cx [dict get $s cx] cy [dict get $s cy] n [dict get $s cnet] {
             set x [expr {$ox + $cx}]
-            set y [dict get $sdy $n]
+            set y [track_y $lv $n [expr {$y0 + 0.45}]]
             # 0.2 um, so that a via pad 0.44 um away on a short gate keeps its 0.14 um
             vwire m1 $x [expr {$y - 0.2}] [expr {$oy + $cy}] 0.2
             via 1 $x $y
-            dict lappend reach $n $x
         }
         foreach gx [dict get $s gx] n [dict get $s gnet] {
             set x [expr {$ox + $gx}]
-            set y [dict get $gy $n]
+            set y [track_y [expr {$lv + 1}] $n [expr {$ypad + 0.75}]]
             vwire m1 $x [expr {$oy + [dict get $s pad]}] [expr {$y + 0.2}] 0.26
             via 1 $x $y
-            dict lappend reach g$n $x
         }
     }
-    foreach n $sd {
-        set xs [expr {[dict exists $reach $n] ? [dict get $reach $n] : [list $x0]}]
-        lappend channel [list $n [dict get $sdy $n] [tcl::mathfunc::min {*}$xs]]
+    foreach {l base} [list $lv [expr {$y0 + 0.45}] [expr {$lv + 1}] [expr {$ypad + 0.75}]] {
+        dict for {key t} $track {
+            lassign $key kl n
+            if {$kl != $l} continue
+            lassign $t k x1 x2
+            set y [expr {$base + $k * $pitch2}]
+            hwire m2 $y $x1 $x2 $width2
+            dict lappend via2_at $n $y
+            if {$n eq $rail} {via 1 [expr {$x0 + $width + 0.8}] $y}
+        }
     }
-    foreach n $gates {
-        set xs [expr {[dict exists $reach g$n] ? [dict get $reach g$n] : [list $x0]}]
-        lappend channel [list $n [dict get $gy $n] [tcl::mathfunc::min {*}$xs]]
-    }
-    return [expr {$ypad + 0.45 + [llength $gates] * $pitch2 + 0.3}]
+    return [expr {$ypad + 0.45 + [dict get $tracks [expr {$lv + 1}]] * $pitch2 + 0.3}]
 }
 
-# one guard ring a row, the rings of a group all of one width
-proc draw_group {rows x0 y0 width rail} {
-    global ring
+# one guard ring a row, nwell over each pmos row
+proc draw_ring {plan lv x0 y width} {
+    set rail [dict get $plan rail]
     if {$rail eq "vss"} {
         set type {plus_diff_type psd plus_contact_type psc sub_type psub}
     } else {
         set type {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
     }
     set gw [expr {$width + 1.6}]
-    set y $y0
-    foreach row $rows {
-        set y1 [expr {[draw_row $row $x0 [expr {$y + 1.2}] $width $rail] + 0.6}]
-        setbox [expr {$x0 + $width / 2.0}] [expr {($y + $y1) / 2.0}] \
-            [expr {$x0 + $width / 2.0}] [expr {($y + $y1) / 2.0}]
-        sky130::guard_ring $gw [expr {$y1 - $y - 1.0}] [dict merge $sky130::ruleset $type \
-            {viagl 100 viagr 100 full_metal 1}]
-        lappend ring [list $rail [expr {$x0 + $width / 2.0 + $gw / 2.0}] $y $y1]
-        set y [expr {$y1 + 0.8}]
-    }
-    if {$rail eq "vdd"} {rect nwell [expr {$x0 - 1.2}] [expr {$y0 + 0.2}] [expr {$x0 + $width + 1.2}] [expr {$y - 1.0}]}
-    return $y
+    set y1 [expr {[draw_row $plan $lv $x0 [expr {$y + 1.2}] $width] + 0.6}]
+    setbox [expr {$x0 + $width / 2.0}] [expr {($y + $y1) / 2.0}] \
+        [expr {$x0 + $width / 2.0}] [expr {($y + $y1) / 2.0}]
+    sky130::guard_ring $gw [expr {$y1 - $y - 1.0}] [dict merge $sky130::ruleset $type \
+        {viagl 100 viagr 100 full_metal 1}]
+    if {$rail eq "vdd"} {rect nwell [expr {$x0 - 1.2}] [expr {$y + 0.2}] [expr {$x0 + $width + 1.2}] [expr {$y1 - 0.2}]}
+    return [expr {$y1 + 0.8}]
 }
 
-# nmos rows, then pmos rows
-set channel {}
-set ring {}
-set nplans [lmap row $rows {plan_row [lmap n $row {if {![dict exists $device mn_$n]} continue; set n mn_$n}] vss}]
-set pplans [lmap row $rows {plan_row [lmap n $row {if {![dict exists $device mp_$n]} continue; set n mp_$n}] vdd}]
-set width [tcl::mathfunc::max {*}[lmap p [concat $nplans $pplans] {dict get $p width}]]
-set ytop [draw_group $nplans 0 0 $width vss]
-set ytop [draw_group $pplans 0 [expr {$ytop + 2.0}] $width vdd]
-
-
-# trunk, one m3 track a net right of the rows, vss last for the capacitor bottom plates
-set pitch3 0.75
-set width3 0.4
-set head {clk_late clk_lateb ramp rampb vdd vss}
-set trunk [concat [lmap n [lsort -unique [lmap t $channel {lindex $t 0}]] {if {$n in $head} continue; set n}] $head]
-set trunk_x0 [expr {$width + 3.0}]
-set trunk_x {}
-set k 0
-foreach n $trunk {lappend trunk_x [expr {$trunk_x0 + $k * $pitch3}]; incr k}
-proc trunk_of {n} {
-    global trunk trunk_x
-    return [lindex $trunk_x [lsearch $trunk $n]]
+set via2_at [dict create]
+set ytop 0
+set lv 0
+foreach plan $plans {
+    set ytop [expr {[draw_ring $plan $lv 0 $ytop $width] + 2.0}]
+    incr lv 2
 }
-set trunk_right [expr {[lindex $trunk_x end] + $width3 / 2.0}]
-
-set trunk_y [dict create]
-foreach t $channel {
-    lassign $t n y x
-    set xt [trunk_of $n]
-    hwire m2 $y [expr {$x - 0.25}] [expr {$xt + 0.25}] $width2
-    via 2 $xt $y
-    dict lappend trunk_y $n $y
-}
-foreach {rail xr ylo yhi} [concat {*}$ring] {
-    foreach t $channel {
-        lassign $t n y
-        if {$n eq $rail && $y > $ylo && $y < $yhi} {via 1 $xr $y}
-    }
-}
-
+set ytop [expr {$ytop - 2.0}]
 
 # ramp resistors right of the trunk, standing, their sections joined in series at alternate ends
 # and both ends at the bottom, each led down to an m2 track under the rows to the trunk
+set trunk_right [expr {[lindex $trunk_x end] + $width3 / 2.0}]
 set res_x [expr {$trunk_right + 1.5}]
 set lead_y -0.6
 foreach {name end1 end2 w l sections} $resistors {
@@ -407,8 +469,7 @@ foreach {name end1 end2 w l sections} $resistors {
         vwire m1 $x $lead_y [expr {$oy - $reach}] 0.26
         via 1 $x $lead_y
         hwire m2 $lead_y [expr {[trunk_of $n] - 0.25}] [expr {$x + 0.25}] $width2
-        via 2 [trunk_of $n] $lead_y
-        dict lappend trunk_y $n $lead_y
+        dict lappend via2_at $n $lead_y
         set lead_y [expr {$lead_y - $pitch2}]
     }
     set res_x [expr {$res_x + $bx2 - $bx1 + 1.0}]
@@ -416,6 +477,7 @@ foreach {name end1 end2 w l sections} $resistors {
 
 # ramp capacitors right of the resistors, bottom plates on the last trunk track
 set cap_y 2.0
+set cap_at [dict create]
 foreach {name top w l} $ramp_caps {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
     set c1 [lindex [measure $cell mimcap] 0]
@@ -427,21 +489,25 @@ foreach {name top w l} $ramp_caps {
     hwire m3 $y [lindex $trunk_x end] [expr {$x + $p1 + 0.2}] 0.5
     hwire m4 $y [expr {[trunk_of $top] - 0.3}] [expr {$x + $q1 + 0.2}] 0.5
     via 3 [trunk_of $top] $y
-    dict lappend trunk_y $top $y
-    dict lappend trunk_y vss $y
+    dict lappend cap_at $top $y
+    dict lappend cap_at vss $y
     set cap_y [expr {$y + $p4 + 2.0}]
 }
 
-foreach n $trunk x $trunk_x {
-    set ys [dict get $trunk_y $n]
-    vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {max([tcl::mathfunc::max {*}$ys] + 0.3, $n in $ports ? $ytop : 0)}] $width3
+# m3 columns, up to the top edge for the ports
+dict for {n x} $column {
+    set ys [dict get $via2_at $n]
+    foreach y $ys {via 2 $x $y}
+    if {[dict exists $cap_at $n]} {lappend ys {*}[dict get $cap_at $n]}
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    if {$n in $ports} {set y2 [expr {max($y2, $ytop)}]}
+    vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] $y2 $width3
 }
 
-
-# ports at the top of their trunk tracks
+# ports at the top of their columns
 set index 1
 foreach n $ports {
-    set x [trunk_of $n]
+    set x [dict get $column $n]
     setbox [expr {$x - 0.2}] [expr {$ytop - 0.4}] [expr {$x + 0.2}] $ytop
     label $n c metal3
     port make $index
