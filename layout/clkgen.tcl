@@ -305,7 +305,10 @@ foreach plan $plans {
     dict lappend contacts [list $level [dict get $plan rail]] $ring_x
     foreach s [dict get $plan segs] {
         set ox [dict get $s dx]
-        foreach cx [dict get $s cx] n [dict get $s cnet] {dict lappend contacts [list $level $n] [expr {$ox + $cx}]}
+        foreach cx [dict get $s cx] n [dict get $s cnet] {
+            if {$n eq [dict get $plan rail]} continue
+            dict lappend contacts [list $level $n] [expr {$ox + $cx}]
+        }
         foreach gx [dict get $s gx] n [dict get $s gnet] {dict lappend contacts [list [expr {$level + 1}] $n] [expr {$ox + $gx}]}
     }
     incr level 2
@@ -327,15 +330,26 @@ foreach n $nets {
     } elseif {$lo != $hi} {
         set xs [lsort -real [concat {*}[lmap key [dict keys $contacts [list * $n]] {dict get $contacts $key}]]]
         set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch3)}]
-        for {set step 0} {1} {incr step} {
-            set k [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
-            if {$k < 1 || $k * $pitch3 > $width - 0.5} continue
-            set free 1
+        # a free column with free neighbours within a few steps, else the nearest free one
+        proc taken {k lo hi} {
+            global used
             foreach u $used {
                 lassign $u uk ulo uhi
-                if {$uk == $k && $ulo <= $hi && $lo <= $uhi} {set free 0; break}
+                if {$uk == $k && $ulo <= $hi && $lo <= $uhi} {return 1}
             }
-            if {$free} break
+            return 0
+        }
+        set found 0
+        foreach spread {1 0} reach {8 1000} {
+            for {set step 0} {$step < $reach} {incr step} {
+                set k [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+                if {$k < 1 || $k * $pitch3 > $width - 0.5} continue
+                if {[taken $k $lo $hi]} continue
+                if {$spread && ([taken [expr {$k - 1}] $lo $hi] || [taken [expr {$k + 1}] $lo $hi])} continue
+                set found 1
+                break
+            }
+            if {$found} break
         }
         lappend used [list $k $lo $hi]
         dict set column $n [expr {$k * $pitch3}]
@@ -365,7 +379,8 @@ for {set lv 0} {$lv < $top_level} {incr lv} {
     dict set tracks $lv [llength $ends]
 }
 
-# a row drawn up from y0; returns the top of its gate channel
+# a row drawn up from y0; returns the top of its gate channel. Sources on the rail drop
+# straight onto the row's tap in li, so the rail keeps only a short track to the trunk.
 proc draw_row {plan lv x0 y0 width} {
     global pitch2 width2 track tracks via2_at
     set rail [dict get $plan rail]
@@ -387,6 +402,10 @@ proc draw_row {plan lv x0 y0 width} {
         place [dict get $s cell] $ox $oy [dict get $s orient]
         foreach cx [dict get $s cx] cy [dict get $s cy] n [dict get $s cnet] {
             set x [expr {$ox + $cx}]
+            if {$n eq $rail} {
+                vwire li $x $ytap [expr {$oy + $cy + 0.1}] 0.17
+                continue
+            }
             set y [track_y $lv $n [expr {$y0 + 0.45}]]
             # 0.2 um, so that a via pad 0.44 um away on a short gate keeps its 0.14 um
             vwire m1 $x [expr {$y - 0.2}] [expr {$oy + $cy}] 0.2
@@ -436,6 +455,7 @@ set ytop 0
 set lv 0
 foreach plan $plans {
     set ytop [expr {[draw_ring $plan $lv 0 $ytop $width] + 2.0}]
+    puts "row $lv top $ytop tracks [dict get $tracks $lv] [dict get $tracks [expr {$lv + 1}]]"
     incr lv 2
 }
 set ytop [expr {$ytop - 2.0}]
