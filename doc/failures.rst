@@ -363,3 +363,13 @@ With the switch cells extracted, model_agreement read 0.538 % at tt against 0.5 
 Ladder layout
 -------------
 The first drawing of the ladder had 120 Magic errors (met1.2) and 24 KLayout errors (m1.2) in the four group rows. Each tap stub left its bottom joint below the joint's strap, which was 1.6 um tall, and there it ran 0.06 um beside the head m1 of the next bar. The joints between heads are now 2.3 um tall, over the 2.05 um of the heads' m1, so a stub leaves a joint clear of both heads. Both decks then found no errors, and LVS matched 261 devices and 10 ports (``signoff run`` on a copy of signoff/blocks.toml cut down to the ladder, ``--only drc,lvs,pex``).
+
+Via pads on the clock generator's m2 tracks
+-------------------------------------------
+The redrawn clkgen first had 56 KLayout m2.2 and 168 Magic met2.2 errors (m2 spacing under 0.14 um). Its m2 tracks were 0.3 um wide, and where a net's via2 to its m3 column landed within 0.5 um of one of its own via1 landings, the two pads, 0.38 um tall, stood out of the track with a notch of 0.09 um between them. The tracks are now 0.4 um wide at the same 0.6 um pitch, so every pad lies inside its track. Both decks then found no errors, and LVS matched (``signoff run`` on a copy of signoff/blocks.toml cut down to clkgen with its layout listed, ``--only drc,lvs,pex``).
+
+Clock generator margin at the slow corners
+------------------------------------------
+clkgen is now drawn in three strips of gates, each pmos over its own nmos, with each net on short m2 pieces in its rows' channels and one m3 column near its contacts. Only the rails and the ramp ends use the trunk beside the resistors. The wiring fell from 4709 fF to 1062 fF in all, most of it on the rails, and the 83 other nets carry 11.2 fF on average. ramp and rampb carry the most, 59 and 63 fF, of which 43 fF is the generator's own MIM cell (its top plate to its bottom plate, extracted from the 22 x 22 um cell alone). Every clkgen row is met at ff_cold and tt, but phase1_window misses at both slow corners, with 364.8 ns at ss_hot and 386.2 ns at ss_cold against at least 440 ns (``signoff sim`` of the clkgen bench on a copy of signoff/blocks.toml with clkgen's layout listed, commit 384ca12, the ss_cold figure from commit 27a540b).
+
+Phase 1 starts after the clock-high half has run the ramp, the unity-gain end chain and the hold chain, so every delay added before the phase-1 rise is taken from the window. The schematic leaves only 13.6 ns of it at ss_hot (453.6 ns, ``--schematic``). Against the schematic at ss_hot the extracted cell adds 19.2 ns to the ramp (unity_interval 384.1 ns against 364.9 ns), 18.8 ns to the unity-gain end chain (lead_j), 36.8 ns to the hold chain and 18 ns from pdx to the phase-1 rise, and gains 3 ns at the phase-1 fall. The MIM cell's own 43 fF is about 4.4 % of the ramp capacitance and alone takes about 16 ns, more than the schematic's margin, so no wiring of this schematic can meet the row at ss_hot. The L = 7 and L = 4.5 um delay stages drive loads of a few tens of fF, and their 10 to 16 fF of wiring each slows them by a third. clkgen keeps its ``layout = ""`` entries in signoff/blocks.toml and signoff/majlo.toml, so its rows still run on the schematic.

@@ -455,7 +455,6 @@ set ytop 0
 set lv 0
 foreach plan $plans {
     set ytop [expr {[draw_ring $plan $lv 0 $ytop $width] + 2.0}]
-    puts "row $lv top $ytop tracks [dict get $tracks $lv] [dict get $tracks [expr {$lv + 1}]]"
     incr lv 2
 }
 set ytop [expr {$ytop - 2.0}]
