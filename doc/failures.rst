@@ -372,4 +372,4 @@ Clock generator margin at the slow corners
 ------------------------------------------
 clkgen is now drawn in three strips of gates, each pmos over its own nmos, with each net on short m2 pieces in its rows' channels and one m3 column near its contacts. Only the rails and the ramp ends use the trunk beside the resistors. The wiring fell from 4709 fF to 1062 fF in all, most of it on the rails, and the 83 other nets carry 11.2 fF on average. ramp and rampb carry the most, 59 and 63 fF, of which 43 fF is the generator's own MIM cell (its top plate to its bottom plate, extracted from the 22 x 22 um cell alone). Every clkgen row is met at ff_cold and tt, but phase1_window misses at both slow corners, with 364.8 ns at ss_hot and 386.2 ns at ss_cold against at least 440 ns (``signoff sim`` of the clkgen bench on a copy of signoff/blocks.toml with clkgen's layout listed, commit 384ca12, the ss_cold figure from commit 27a540b).
 
-Phase 1 starts after the clock-high half has run the ramp, the unity-gain end chain and the hold chain, so every delay added before the phase-1 rise is taken from the window. The schematic leaves only 13.6 ns of it at ss_hot (453.6 ns, ``--schematic``). Against the schematic at ss_hot the extracted cell adds 19.2 ns to the ramp (unity_interval 384.1 ns against 364.9 ns), 18.8 ns to the unity-gain end chain (lead_j), 36.8 ns to the hold chain and 18 ns from pdx to the phase-1 rise, and gains 3 ns at the phase-1 fall. The MIM cell's own 43 fF is about 4.4 % of the ramp capacitance and alone takes about 16 ns, more than the schematic's margin, so no wiring of this schematic can meet the row at ss_hot. The L = 7 and L = 4.5 um delay stages drive loads of a few tens of fF, and their 10 to 16 fF of wiring each slows them by a third. clkgen keeps its ``layout = ""`` entries in signoff/blocks.toml and signoff/majlo.toml, so its rows still run on the schematic.
+Phase 1 starts after the clock-high half has run the ramp, the unity-gain end chain and the hold chain, so every delay added before the phase-1 rise is taken from the window. The schematic leaves only 13.6 ns of it at ss_hot (453.6 ns, ``--schematic``). Against the schematic at ss_hot the extracted cell starts phase 1 about 106 ns later: 14 ns before the reset, 19 ns in the ramp (unity_interval 384.1 ns against 364.9 ns), 19 ns in the unity-gain end chain (lead_j), 37 ns in the hold chain and 19 ns from pdx to the phase-1 rise. The early phase-1 fall comes 16 ns later through the same clock delay, so the window loses 89 ns. The MIM cell's own 43 fF is about 4.4 % of the ramp capacitance and alone takes about 16 ns, more than the schematic's margin, so no wiring of this schematic can meet the row at ss_hot. The L = 7 and L = 4.5 um delay stages drive loads of a few tens of fF, and their 10 to 16 fF of wiring each slows them by a third. clkgen keeps its ``layout = ""`` entries in signoff/blocks.toml and signoff/majlo.toml, so its rows still run on the schematic.

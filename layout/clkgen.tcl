@@ -498,7 +498,7 @@ foreach {name end1 end2 w l sections} $resistors {
 set cap_y 2.0
 set cap_at [dict create]
 foreach {name top w l} $ramp_caps {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l ccov 10]
     set c1 [lindex [measure $cell mimcap] 0]
     lassign [measure $cell metal3] p1 p2 -> p4
     set q1 [lindex [measure $cell mimcapcontact] 0]
