@@ -222,20 +222,31 @@ foreach {name model drain gate source w l} $mos {
     dict set device $name [dict create model $model d $drain g $gate s $source w $w l $l]
 }
 
+# nmos with the gate contact above, pmos with it below, both facing the strip's channel
 proc segment {name} {
     global device
     set d [dict get $device $name]
     set model [dict get $d model]
+    set n [expr {[string index $model 0] eq "n"}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w [dict get $d w] l [dict get $d l] \
-        nf 1 guard 0 topc 1 botc 0]
-    set diff [expr {[string index $model 0] eq "n" ? "ndiff,ndiffc" : "pdiff,pdiffc"}]
+        nf 1 guard 0 topc $n botc [expr {!$n}]]
+    set diff [expr {$n ? "ndiff,ndiffc" : "pdiff,pdiffc"}]
     lassign [measure $cell $diff] dl db dr dt
     lassign [measure $cell polycont] -> py1 -> py2
-    set cx [list [expr {$dl + 0.145}] [expr {$dr - 0.145}]]
-    return [dict create cell $cell orient 0 box [cellbox $cell] top $dt bottom $db \
-        pad [expr {($py1 + $py2) / 2.0}] cx $cx cy [lrepeat 2 [expr {$db + 0.2}]] \
-        cnet [list [dict get $d s] [dict get $d d]] gx [list [expr {($dl + $dr) / 2.0}]] \
-        gnet [list [dict get $d g]]]
+    set pad1 [expr {[lindex [measure $cell metal1] 0] - 1.0}]
+    load $cell
+    box values [i $pad1] [i $py1] [i [expr {-$pad1}]] [i $py2]
+    select clear
+    select area metal1
+    lassign [lmap v [select bbox] {u $v}] mx1 -> mx2
+    select clear
+    set wells [expr {$n ? {0 0 0 0} : [measure $cell nwell]}]
+    load clkgen
+    return [dict create cell $cell box [cellbox $cell] top $dt bottom $db mid [expr {($db + $dt) / 2.0}] \
+        padm1 [list $mx1 $mx2] well [lindex $wells 1] \
+        pad [expr {($py1 + $py2) / 2.0}] padlo $py1 padhi $py2 \
+        cx [list [expr {$dl + 0.145}] [expr {$dr - 0.145}]] cnet [list [dict get $d s] [dict get $d d]] \
+        gx [expr {($dl + $dr) / 2.0}] gnet [dict get $d g]]
 }
 
 # one slot a gate position, as wide as the wider of its nmos and pmos
@@ -253,26 +264,17 @@ proc plan_strip {names} {
             dict set segs $side $s
             set slot [expr {max($slot, $bx2 - $bx1)}]
         }
+        # an nmos and pmos on different gate nets take their gate leads apart
+        set split [expr {[dict size $segs] == 2 && [dict get $segs n gnet] ne [dict get $segs p gnet]}]
         dict for {side s} $segs {
-            lassign [dict get $s box] bx1
-            dict set s dx [expr {$x + ($slot - ([lindex [dict get $s box] 2] - $bx1)) / 2.0 - $bx1}]
+            lassign [dict get $s box] bx1 by1 bx2
+            dict set s dx [expr {$x + ($slot - ($bx2 - $bx1)) / 2.0 - $bx1}]
+            dict set s goff [expr {$split ? ($side eq "n" ? -0.25 : 0.25) : 0}]
             dict lappend rows $side $s
         }
-        set x [expr {$x + $slot + 1.2}]
+        set x [expr {$x + $slot + 1.6}]
     }
-    set plans {}
-    foreach side {n p} {
-        set segs [dict get $rows $side]
-        set height 0
-        set above 0
-        foreach s $segs {
-            set height [expr {max($height, [dict get $s top] - [dict get $s bottom])}]
-            set above [expr {max($above, [dict get $s pad] - [dict get $s top] + 0.13)}]
-        }
-        lappend plans [dict create segs $segs height $height above $above \
-            rail [expr {$side eq "n" ? "vss" : "vdd"}]]
-    }
-    return [list $plans [expr {$x - 1.2}]]
+    return [list [dict get $rows n] [dict get $rows p] [expr {$x - 1.6}]]
 }
 
 set pitch2 0.6
@@ -280,16 +282,14 @@ set width2 0.4
 set pitch3 0.75
 set width3 0.4
 
-# rows bottom to top, each with its channel below (sources and drains) and above (gates)
 set plans {}
 set width 0
 foreach strip $strips {
-    lassign [plan_strip $strip] pair w
-    lappend plans {*}$pair
+    lassign [plan_strip $strip] nsegs psegs w
+    lappend plans [list $nsegs $psegs]
     set width [expr {max($width, $w)}]
 }
 
-# every contact, by channel (two a row) and net
 set trunk_x0 [expr {$width + 3.0}]
 set trunk_x {}
 set k 0
@@ -298,29 +298,54 @@ proc trunk_of {n} {
     global head trunk_x
     return [lindex $trunk_x [lsearch $head $n]]
 }
-set ring_x [expr {$width + 0.8}]
+
+# where each lead meets the channel: a source or drain lead jogs out past the gate contact,
+# the pmos drain further, so that it never shares an x with an nmos lead
+proc leads {s side} {
+    set ox [dict get $s dx]
+    set rail [expr {$side eq "n" ? "vss" : "vdd"}]
+    set out {}
+    lassign [dict get $s cx] cl cr
+    lassign [dict get $s padm1] ml mr
+    set xl [expr {min($cl - 0.4, $ml - 0.25)}]
+    set xr [expr {max($cr + 0.4, $mr + 0.25) + ($side eq "n" ? 0 : 0.5)}]
+    foreach cx [list $cl $cr] n [dict get $s cnet] xj [list $xl $xr] {
+        if {$n eq $rail} continue
+        lappend out [list sd $n [expr {$ox + $cx}] [expr {$ox + $xj}]]
+    }
+    lappend out [list g [dict get $s gnet] [expr {$ox + [dict get $s gx] + [dict get $s goff]}] {}]
+    return $out
+}
+
+# every lead, by strip and net
 set contacts [dict create]
 set level 0
 foreach plan $plans {
-    dict lappend contacts [list $level [dict get $plan rail]] $ring_x
-    foreach s [dict get $plan segs] {
-        set ox [dict get $s dx]
-        foreach cx [dict get $s cx] n [dict get $s cnet] {
-            if {$n eq [dict get $plan rail]} continue
-            dict lappend contacts [list $level $n] [expr {$ox + $cx}]
+    foreach segs $plan side {n p} {
+        foreach s $segs {
+            foreach lead [leads $s $side] {
+                lassign $lead kind n x xj
+                dict lappend contacts [list $level $n] [expr {$kind eq "sd" ? $xj : $x}]
+            }
         }
-        foreach gx [dict get $s gx] n [dict get $s gnet] {dict lappend contacts [list [expr {$level + 1}] $n] [expr {$ox + $gx}]}
     }
-    incr level 2
+    incr level
 }
 set top_level $level
 
-# one m3 column a net that leaves its channel, near the middle of its contacts; columns of
-# different nets share an x only where their levels do not overlap
+# one m3 column a net that leaves its strip, near the middle of its leads; columns of
+# different nets share an x only where their strips do not overlap
 set nets [lsort -unique [lmap key [dict keys $contacts] {lindex $key 1}]]
 set column [dict create]
-set span [dict create]
 set used {}
+proc taken {k lo hi} {
+    global used
+    foreach u $used {
+        lassign $u uk ulo uhi
+        if {$uk == $k && $ulo <= $hi && $lo <= $uhi} {return 1}
+    }
+    return 0
+}
 foreach n $nets {
     set levels [lsort -integer -unique [lmap key [dict keys $contacts [list * $n]] {lindex $key 0}]]
     set lo [lindex $levels 0]
@@ -331,14 +356,6 @@ foreach n $nets {
         set xs [lsort -real [concat {*}[lmap key [dict keys $contacts [list * $n]] {dict get $contacts $key}]]]
         set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch3)}]
         # a free column with free neighbours within a few steps, else the nearest free one
-        proc taken {k lo hi} {
-            global used
-            foreach u $used {
-                lassign $u uk ulo uhi
-                if {$uk == $k && $ulo <= $hi && $lo <= $uhi} {return 1}
-            }
-            return 0
-        }
         set found 0
         foreach spread {1 0} reach {8 1000} {
             for {set step 0} {$step < $reach} {incr step} {
@@ -354,10 +371,11 @@ foreach n $nets {
         lappend used [list $k $lo $hi]
         dict set column $n [expr {$k * $pitch3}]
     }
-    dict set span $n [list $lo $hi]
 }
 
-# m2 pieces, packed on the fewest tracks of each channel
+foreach n $head {dict set column $n [trunk_of $n]}
+
+# m2 pieces, packed on the fewest tracks of each strip's channel
 set track [dict create]
 set tracks [dict create]
 for {set lv 0} {$lv < $top_level} {incr lv} {
@@ -379,83 +397,97 @@ for {set lv 0} {$lv < $top_level} {incr lv} {
     dict set tracks $lv [llength $ends]
 }
 
-# a row drawn up from y0; returns the top of its gate channel. Sources on the rail drop
-# straight onto the row's tap in li, so the rail keeps only a short track to the trunk.
-proc draw_row {plan lv x0 y0 width} {
-    global pitch2 width2 track tracks via2_at
-    set rail [dict get $plan rail]
-    set ytap [expr {$y0 + 0.65 + [dict get $tracks $lv] * $pitch2}]
+# a tap strip in li across the row, joined to its rail's trunk at the right end
+proc tap_strip {rail y width} {
+    global via2_at
     lassign [expr {$rail eq "vss" ? {psd psc} : {nsd nsc}}] tap tapc
-    rect $tap [expr {$x0 - 0.885}] [expr {$ytap - 0.085}] [expr {$x0 + $width + 0.885}] [expr {$ytap + 0.085}]
-    setbox [expr {$x0 + $width / 2.0}] $ytap [expr {$x0 + $width / 2.0}] $ytap
+    rect $tap -0.885 [expr {$y - 0.085}] [expr {$width + 0.885}] [expr {$y + 0.085}]
+    setbox [expr {$width / 2.0}] $y [expr {$width / 2.0}] $y
     sky130::draw_contact [expr {$width + 1.0}] 0 0 0.08 0.17 $tap $tapc li horz
-    rect li [expr {$x0 - 0.885}] [expr {$ytap - 0.085}] [expr {$x0 + $width + 0.885}] [expr {$ytap + 0.085}]
-    set ytop [expr {$ytap + 0.7 + [dict get $plan height]}]
-    set ypad [expr {$ytop + [dict get $plan above]}]
-    proc track_y {lv n base} {
-        global track pitch2
-        return [expr {$base + [lindex [dict get $track [list $lv $n]] 0] * $pitch2}]
-    }
-    foreach s [dict get $plan segs] {
-        set ox [expr {$x0 + [dict get $s dx]}]
-        set oy [expr {$ytop - [dict get $s top]}]
-        place [dict get $s cell] $ox $oy [dict get $s orient]
-        foreach cx [dict get $s cx] cy [dict get $s cy] n [dict get $s cnet] {
-            set x [expr {$ox + $cx}]
-            if {$n eq $rail} {
-                vwire li $x $ytap [expr {$oy + $cy + 0.1}] 0.17
-                continue
-            }
-            set y [track_y $lv $n [expr {$y0 + 0.45}]]
-            # 0.2 um, so that a via pad 0.44 um away on a short gate keeps its 0.14 um
-            vwire m1 $x [expr {$y - 0.2}] [expr {$oy + $cy}] 0.2
-            via 1 $x $y
-        }
-        foreach gx [dict get $s gx] n [dict get $s gnet] {
-            set x [expr {$ox + $gx}]
-            set y [track_y [expr {$lv + 1}] $n [expr {$ypad + 0.75}]]
-            vwire m1 $x [expr {$oy + [dict get $s pad]}] [expr {$y + 0.2}] 0.26
-            via 1 $x $y
-        }
-    }
-    foreach {l base} [list $lv [expr {$y0 + 0.45}] [expr {$lv + 1}] [expr {$ypad + 0.75}]] {
-        dict for {key t} $track {
-            lassign $key kl n
-            if {$kl != $l} continue
-            lassign $t k x1 x2
-            set y [expr {$base + $k * $pitch2}]
-            hwire m2 $y $x1 $x2 $width2
-            dict lappend via2_at $n $y
-            if {$n eq $rail} {via 1 [expr {$x0 + $width + 0.8}] $y}
-        }
-    }
-    return [expr {$ypad + 0.45 + [dict get $tracks [expr {$lv + 1}]] * $pitch2 + 0.3}]
+    rect li -0.885 [expr {$y - 0.085}] [expr {$width + 0.885}] [expr {$y + 0.085}]
+    set x [expr {$width + 0.6}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via 1 $x $y
+    hwire m2 $y [expr {$x - 0.25}] [expr {[trunk_of $rail] + 0.25}] 0.4
+    dict lappend via2_at $rail $y
 }
 
-# one guard ring a row, nwell over each pmos row
-proc draw_ring {plan lv x0 y width} {
-    set rail [dict get $plan rail]
-    if {$rail eq "vss"} {
-        set type {plus_diff_type psd plus_contact_type psc sub_type psub}
-    } else {
-        set type {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+# a strip drawn up from y0: vss tap, nmos, channel, pmos, vdd tap; returns its top.
+# Sources on a rail drop straight onto their tap in li.
+proc draw_strip {plan lv y0 width} {
+    global pitch2 width2 track tracks via2_at
+    lassign $plan nsegs psegs
+    set hn 0
+    set above 0
+    foreach s $nsegs {
+        set hn [expr {max($hn, [dict get $s top] - [dict get $s bottom])}]
+        set above [expr {max($above, [dict get $s padhi] - [dict get $s top])}]
     }
-    set gw [expr {$width + 1.6}]
-    set y1 [expr {[draw_row $plan $lv $x0 [expr {$y + 1.2}] $width] + 0.6}]
-    setbox [expr {$x0 + $width / 2.0}] [expr {($y + $y1) / 2.0}] \
-        [expr {$x0 + $width / 2.0}] [expr {($y + $y1) / 2.0}]
-    sky130::guard_ring $gw [expr {$y1 - $y - 1.0}] [dict merge $sky130::ruleset $type \
-        {viagl 100 viagr 100 full_metal 1}]
-    if {$rail eq "vdd"} {rect nwell [expr {$x0 - 1.2}] [expr {$y + 0.2}] [expr {$x0 + $width + 1.2}] [expr {$y1 - 0.2}]}
-    return [expr {$y1 + 0.8}]
+    set hp 0
+    set below 0
+    foreach s $psegs {
+        set hp [expr {max($hp, [dict get $s top] - [dict get $s bottom])}]
+        set below [expr {max($below, [dict get $s bottom] - [dict get $s padlo])}]
+    }
+    set ytapn [expr {$y0 + 0.5}]
+    set ytopn [expr {$ytapn + 0.7 + $hn}]
+    set yc0 [expr {$ytopn + $above + 0.8}]
+    set ybotp [expr {$yc0 + ([dict get $tracks $lv] - 1) * $pitch2 + 0.8 + $below}]
+    set ytapp [expr {$ybotp + $hp + 0.7}]
+
+    tap_strip vss $ytapn $width
+    tap_strip vdd $ytapp $width
+    set wellbot [expr {$ybotp - 0.35}]
+    foreach s $psegs {set wellbot [expr {min($wellbot, $ybotp - [dict get $s bottom] + [dict get $s well])}]}
+    rect nwell -1.2 $wellbot [expr {$width + 1.2}] [expr {$ytapp + 0.5}]
+
+    foreach segs [list $nsegs $psegs] side {n p} {
+        foreach s $segs {
+            set ox [dict get $s dx]
+            set oy [expr {$side eq "n" ? $ytopn - [dict get $s top] : $ybotp - [dict get $s bottom]}]
+            place [dict get $s cell] $ox $oy
+            set ymid [expr {$oy + [dict get $s mid]}]
+            set rail [expr {$side eq "n" ? "vss" : "vdd"}]
+            foreach cx [dict get $s cx] n [dict get $s cnet] {
+                if {$n eq $rail} {
+                    vwire li [expr {$ox + $cx}] [expr {$side eq "n" ? $ytapn : $ytapp}] $ymid 0.17
+                }
+            }
+            foreach lead [leads $s $side] {
+                lassign $lead kind n x xj
+                set ty [expr {$yc0 + [lindex [dict get $track [list $lv $n]] 0] * $pitch2}]
+                if {$kind eq "sd"} {
+                    hwire m1 $ymid [expr {min($x, $xj) - 0.1}] [expr {max($x, $xj) + 0.1}] 0.2
+                    set x $xj
+                    set y1 $ymid
+                    set w 0.2
+                } else {
+                    set y1 [expr {$oy + [dict get $s pad]}]
+                    set w 0.26
+                }
+                vwire m1 $x $y1 [expr {$side eq "n" ? $ty + 0.2 : $ty - 0.2}] $w
+                via 1 $x $ty
+            }
+        }
+    }
+
+    dict for {key t} $track {
+        lassign $key kl n
+        if {$kl != $lv} continue
+        lassign $t k x1 x2
+        set y [expr {$yc0 + $k * $pitch2}]
+        hwire m2 $y $x1 $x2 $width2
+        dict lappend via2_at $n $y
+    }
+    return [expr {$ytapp + 0.5}]
 }
 
 set via2_at [dict create]
 set ytop 0
 set lv 0
 foreach plan $plans {
-    set ytop [expr {[draw_ring $plan $lv 0 $ytop $width] + 2.0}]
-    incr lv 2
+    set ytop [expr {[draw_strip $plan $lv $ytop $width] + 2.0}]
+    incr lv
 }
 set ytop [expr {$ytop - 2.0}]
 
