@@ -368,8 +368,42 @@ Via pads on the clock generator's m2 tracks
 -------------------------------------------
 The redrawn clkgen first had 56 KLayout m2.2 and 168 Magic met2.2 errors (m2 spacing under 0.14 um). Its m2 tracks were 0.3 um wide, and where a net's via2 to its m3 column landed within 0.5 um of one of its own via1 landings, the two pads, 0.38 um tall, stood out of the track with a notch of 0.09 um between them. The tracks are now 0.4 um wide at the same 0.6 um pitch, so every pad lies inside its track. Both decks then found no errors, and LVS matched (``signoff run`` on a copy of signoff/blocks.toml cut down to clkgen with its layout listed, ``--only drc,lvs,pex``).
 
+Lead jogs of the one-channel clock generator
+--------------------------------------------
+The clkgen drawing with one channel a strip first had 69 nwell.2a errors in both decks, 149 KLayout m1.2 and 553 Magic met1.2 errors. Each pmos generator cell carries its own nwell, which reached below the strip's nwell past the gate contact, so neighbouring cells left gaps under 1.27 um. The strip's nwell now reaches the lowest cell well. Each source or drain lead leaves its contact column on m1 and rises beside it to the channel. A jog of 0.3 um left 0.085 um between the lead and the column's own m1, and on an L = 6 um pair the nmos and pmos drain leads, 0.45 um apart, put their via pads 0.13 um apart. The leads now jog 0.4 um, or 0.25 um past the gate contact's m1 where that is wider, and the pmos drain lead another 0.5 um, with 1.6 um between gate slots. Both decks then found no errors, and LVS matched (``signoff run`` on the cut-down copy of signoff/blocks.toml, ``--only drc,lvs,pex``).
+
 Clock generator margin at the slow corners
 ------------------------------------------
-clkgen is now drawn in three strips of gates, each pmos over its own nmos, with each net on short m2 pieces in its rows' channels and one m3 column near its contacts. Only the rails and the ramp ends use the trunk beside the resistors. The wiring fell from 4709 fF to 1062 fF in all, most of it on the rails, and the 83 other nets carry 11.2 fF on average. ramp and rampb carry the most, 59 and 63 fF, of which 43 fF is the generator's own MIM cell (its top plate to its bottom plate, extracted from the 22 x 22 um cell alone). Every clkgen row is met at ff_cold and tt, but phase1_window misses at both slow corners, with 364.8 ns at ss_hot and 386.2 ns at ss_cold against at least 440 ns (``signoff sim`` of the clkgen bench on a copy of signoff/blocks.toml with clkgen's layout listed, commit 384ca12, the ss_cold figure from commit 27a540b).
+With its layout listed, clkgen meets every row at ff_cold and tt but misses phase1_window at ss_cold (425.8 ns) and at ss_hot (398.2 ns) against at least 440 ns (``signoff sim`` of the clkgen bench on a copy of signoff/blocks.toml with clkgen's layout listed, commit 805c7f7). Phase 1 starts only after the clock-high half has run the clock delay, the ramp, the unity-gain end chain and the hold chain, so every delay added before the phase-1 rise comes out of the window. The schematic leaves 13.6 ns of it at ss_hot (453.6 ns) and 42.5 ns at ss_cold (482.5 ns) (``--schematic``, same bench). Against the schematic at ss_hot the extracted cell starts phase 1 66 ns later: 9 ns before the reset, 10 ns in the ramp (unity_interval 375.1 ns against 364.9 ns), 12 ns in the unity-gain end chain (lead_j), 25 ns in the hold chain and 11 ns from pdx to the phase-1 rise. The early phase-1 fall comes 10 ns later through the same clock delay, so the window loses 55 ns.
 
-Phase 1 starts after the clock-high half has run the ramp, the unity-gain end chain and the hold chain, so every delay added before the phase-1 rise is taken from the window. The schematic leaves only 13.6 ns of it at ss_hot (453.6 ns, ``--schematic``). Against the schematic at ss_hot the extracted cell starts phase 1 about 106 ns later: 14 ns before the reset, 19 ns in the ramp (unity_interval 384.1 ns against 364.9 ns), 19 ns in the unity-gain end chain (lead_j), 37 ns in the hold chain and 19 ns from pdx to the phase-1 rise. The early phase-1 fall comes 16 ns later through the same clock delay, so the window loses 89 ns. The MIM cell's own 43 fF is about 4.4 % of the ramp capacitance and alone takes about 16 ns, more than the schematic's margin, so no wiring of this schematic can meet the row at ss_hot. The L = 7 and L = 4.5 um delay stages drive loads of a few tens of fF, and their 10 to 16 fF of wiring each slows them by a third. clkgen keeps its ``layout = ""`` entries in signoff/blocks.toml and signoff/majlo.toml, so its rows still run on the schematic.
+The wiring was cut in steps, each checked at ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - wiring in all
+     - other nets than the rails, mean
+     - phase1_window at ss_hot
+   * - one m3 trunk track a net (commit a47a22c)
+     - 4709 fF
+     - 100 to 170 fF
+     - phase 1 does not start
+   * - nmos and pmos rows a strip, each with its own channels and guard ring, one m3 column a net (27a540b)
+     - 1173 fF
+     - 12.3 fF
+     - 359.4 ns
+   * - rail sources dropped onto the taps in li, columns a pitch apart (384ca12)
+     - 1062 fF
+     - 11.2 fF
+     - 364.8 ns
+   * - ramp capacitors with a 10 % top contact strip (63b2cb3)
+     - 992 fF
+     - 10.3 fF
+     - 369.0 ns
+   * - one channel a strip between the nmos and pmos rows, no m3 inside a strip (805c7f7)
+     - 565 fF
+     - 6.7 fF
+     - 398.2 ns
+
+The kit's MIM cell extracts 43 fF from its top plate to its bottom plate under its full m4 top contact, against 7 fF with a contact strip of 10 % (the 22 x 22 um cell extracted alone), which takes about 4 % off the ramp capacitance that the schematic does not have. What remains on the delay chains is mostly the gate contacts that the generator draws along the whole gate length (7 um of poly and m1 on each L = 7 um gate) and the leads into the channel, 5 to 10 fF a net, against stage loads of a few tens of fF. A margin of 3 % at ss_hot cannot hold any drawn wiring, so clkgen keeps its ``layout = ""`` entries in signoff/blocks.toml and signoff/majlo.toml, and its rows still run on the schematic.

@@ -166,10 +166,11 @@ set ramp_caps {
 }
 
 # strips bottom to top, named without the mn_ or mp_ of their nmos and pmos. Each strip is an
-# nmos row with the pmos row above it, every pmos over its own nmos. The clock enters at the right
-# of the first strip, next to the trunk, the ramp and the clk_late and clk_lateb fan-out.
+# nmos row and a pmos row, every pmos over its own nmos, with one m2 channel between them that
+# every lead of the strip reaches. The clock enters at the right of the first strip, next to the
+# trunk, the ramp and the clk_late and clk_lateb fan-out.
 # The p1 and p2 paths are mirrored about the middle of the second strip, and their delay stages
-# stand below them in the third.
+# stand above them in the third.
 set strips {
     {pcmpb_out pcmpb_pre pcmp_out pcmp_b pcmp_a req req_b req_a hold_b hold_a hold4 hold3 hold2 hold1
      lateb_b lateb_a late ramp_det cmp_b cmp_a cmp_tail clk_bufb clk_buf clk_inv}
