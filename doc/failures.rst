@@ -374,7 +374,7 @@ The clkgen drawing with one channel a strip first had 69 nwell.2a errors in both
 
 Clock generator margin at the slow corners
 ------------------------------------------
-With its layout listed, clkgen meets every row at ff_cold and tt but misses phase1_window at ss_cold (425.8 ns) and at ss_hot (398.2 ns) against at least 440 ns (``signoff sim`` of the clkgen bench on a copy of signoff/blocks.toml with clkgen's layout listed, commit 805c7f7). Phase 1 starts only after the clock-high half has run the clock delay, the ramp, the unity-gain end chain and the hold chain, so every delay added before the phase-1 rise comes out of the window. The schematic leaves 13.6 ns of it at ss_hot (453.6 ns) and 42.5 ns at ss_cold (482.5 ns) (``--schematic``, same bench). Against the schematic at ss_hot the extracted cell starts phase 1 66 ns later: 9 ns before the reset, 10 ns in the ramp (unity_interval 375.1 ns against 364.9 ns), 12 ns in the unity-gain end chain (lead_j), 25 ns in the hold chain and 11 ns from pdx to the phase-1 rise. The early phase-1 fall comes 10 ns later through the same clock delay, so the window loses 55 ns.
+With its layout listed, clkgen meets every row at ff_cold and tt but misses phase1_window at ss_cold (425.8 ns) and at ss_hot (398.2 ns) against at least 440 ns (``signoff sim`` of the clkgen bench on a copy of signoff/blocks.toml with clkgen's layout listed, commit 805c7f7). Phase 1 starts only after the clock-high half has run the clock delay, the ramp, the unity-gain end chain and the hold chain, so every delay added before the phase-1 rise comes out of the window. On the schematic the window is 453.6 ns at ss_hot and 482.5 ns at ss_cold, a margin of 13.6 and 42.5 ns (same bench with ``--schematic``). Against the schematic at ss_hot the extracted cell starts phase 1 66 ns later: 9 ns before the reset, 10 ns in the ramp (unity_interval 375.1 ns against 364.9 ns), 12 ns in the unity-gain end chain (lead_j), 25 ns in the hold chain and 11 ns from pdx to the phase-1 rise. The early phase-1 fall comes 10 ns later through the same clock delay, so the window loses 55 ns.
 
 The wiring was cut in steps, each checked at ss_hot:
 
@@ -406,4 +406,4 @@ The wiring was cut in steps, each checked at ss_hot:
      - 6.7 fF
      - 398.2 ns
 
-The kit's MIM cell extracts 43 fF from its top plate to its bottom plate under its full m4 top contact, against 7 fF with a contact strip of 10 % (the 22 x 22 um cell extracted alone), which takes about 4 % off the ramp capacitance that the schematic does not have. What remains on the delay chains is mostly the gate contacts that the generator draws along the whole gate length (7 um of poly and m1 on each L = 7 um gate) and the leads into the channel, 5 to 10 fF a net, against stage loads of a few tens of fF. A margin of 3 % at ss_hot cannot hold any drawn wiring, so clkgen keeps its ``layout = ""`` entries in signoff/blocks.toml and signoff/majlo.toml, and its rows still run on the schematic.
+The kit's MIM cell extracts 43 fF from its top plate to its bottom plate with its full m4 top contact and 7 fF with a contact strip of 10 % (the 22 x 22 um cell extracted alone), so the strip takes about 4 % of capacitance that the schematic does not carry off each ramp. What remains on the delay chains includes the gate contacts that the generator draws along the whole gate length (7 um of poly and m1 on each L = 7 um gate) and the leads into the channel, 5 to 10 fF a net, against stage loads of a few tens of fF. A margin of 3 % at ss_hot cannot hold any drawn wiring, so clkgen keeps its ``layout = ""`` entries in signoff/blocks.toml and signoff/majlo.toml, and its rows still run on the schematic.
