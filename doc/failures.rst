@@ -407,3 +407,34 @@ The wiring was cut in steps, each checked at ss_hot:
      - 398.2 ns
 
 The kit's MIM cell extracts 43 fF from its top plate to its bottom plate with its full m4 top contact and 7 fF with a contact strip of 10 % (the 22 x 22 um cell extracted alone), so the strip takes about 4 % of capacitance that the schematic does not carry off each ramp. What remains on the delay chains includes the gate contacts that the generator draws along the whole gate length (7 um of poly and m1 on each L = 7 um gate) and the leads into the channel, 5 to 10 fF a net, against stage loads of a few tens of fF. A margin of 3 % at ss_hot cannot hold any drawn wiring, so clkgen keeps its ``layout = ""`` entries in signoff/blocks.toml and signoff/majlo.toml, and its rows still run on the schematic.
+
+The whole circuit still meets its rows with the drawn clkgen (transfer bench on a copy of signoff/majlo.toml with clkgen's layout listed, against signoff/majlo.toml itself, commit a75337c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ss_hot, drawn clkgen
+     - ss_hot, schematic
+     - ss_cold, drawn clkgen
+     - ss_cold, schematic
+   * - function
+     - 0.508 %
+     - 0.480 %
+     - 0.445 %
+     - 0.582 %
+   * - gain_error
+     - -0.493 %
+     - -0.466 %
+     - -0.397 %
+     - -0.424 %
+   * - recovery_high
+     - 0.474 %
+     - 0.441 %
+     - 0.445 %
+     - 0.457 %
+   * - recovery_low
+     - 0.022 %
+     - 0.064 %
+     - 0.428 %
+     - 0.582 %
