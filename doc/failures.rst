@@ -438,3 +438,5 @@ The whole circuit still meets its rows with the drawn clkgen (transfer bench on 
      - 0.064 %
      - 0.428 %
      - 0.582 %
+
+The testmode bench at tt gave test_step -0.262 % with the drawn clkgen and -0.232 % with the schematic one, and test_verdict passed with both (the same two configurations, commit 11a6c55).
