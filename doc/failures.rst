@@ -385,3 +385,80 @@ Booster loops of the drawn ota
 Once the ota was drawn in its own cell (layout/ota.tcl, the same drawing as inside the core), the bench boost_loop could not find the cascodes in the extracted netlist, where mnc2 and mpc2 are one device a finger (``boost_loop: no xmnc2 in the ota subcircuit``). The bench now cuts the gate of every device on the booster net whose channel joins the cascode's two nets, and the schematic still gives 71.85 deg at ff_cold (``signoff sim signoff/blocks.toml boost_loop --corner ff_cold --schematic``).
 
 On the extracted ota the pmos booster loop misses booster_pm at every corner: 53.97 deg at ff_cold, 55.67 deg at tt, 58.42 deg at ss_cold and 58.33 deg at ss_hot against 60 deg, with its unity gain at 11.0 MHz at ff_cold against 20.8 MHz on the schematic (``signoff sim signoff/blocks.toml boost_loop --corner ff_cold,tt,ss_cold,ss_hot`` with the ota's ``layout = ""`` entry removed). The nmos loop keeps 73.7 deg or more. The bench was then run by hand (benches/boost_loop.py on edited copies of the extracted ff_cold netlist). With every wiring capacitance taken out the pmos loop reads 64.7 deg, so the drawn devices cost about 7 deg. With the coupling between signal nets moved to ground it reads 60.5 deg, and with only the couplings among the booster's own nets moved to ground (bf1 to bf2 20.9 fF, bf2 to bo1 17.9 fF, fp2 to gp 8.6 fF) it reads 59.9 deg. These nets lie on neighbouring tracks in the trunk and in the channels, which are sorted by name. The ota therefore stays on its schematic in signoff/blocks.toml. The fix is to shield or separate these tracks and to rework the booster's compensation, which changes the drawn core, so it is left to a change of its own.
+
+Via pads on the clock generator's m2 tracks
+-------------------------------------------
+The redrawn clkgen first had 56 KLayout m2.2 and 168 Magic met2.2 errors (m2 spacing under 0.14 um). Its m2 tracks were 0.3 um wide, and where a net's via2 to its m3 column landed within 0.5 um of one of its own via1 landings, the two pads, 0.38 um tall, stood out of the track with a notch of 0.09 um between them. The tracks are now 0.4 um wide at the same 0.6 um pitch, so every pad lies inside its track. Both decks then found no errors, and LVS matched (``signoff run`` on a copy of signoff/blocks.toml cut down to clkgen with its layout listed, ``--only drc,lvs,pex``).
+
+Lead jogs of the one-channel clock generator
+--------------------------------------------
+The clkgen drawing with one channel a strip first had 69 nwell.2a errors in both decks, 149 KLayout m1.2 and 553 Magic met1.2 errors. Each pmos generator cell carries its own nwell, which reached below the strip's nwell past the gate contact, so neighbouring cells left gaps under 1.27 um. The strip's nwell now reaches the lowest cell well. Each source or drain lead leaves its contact column on m1 and rises beside it to the channel. A jog of 0.3 um left 0.085 um between the lead and the column's own m1, and on an L = 6 um pair the nmos and pmos drain leads, 0.45 um apart, put their via pads 0.13 um apart. The leads now jog 0.4 um, or 0.25 um past the gate contact's m1 where that is wider, and the pmos drain lead another 0.5 um, with 1.6 um between gate slots. Both decks then found no errors, and LVS matched (``signoff run`` on the cut-down copy of signoff/blocks.toml, ``--only drc,lvs,pex``).
+
+Clock generator margin at the slow corners
+------------------------------------------
+With its layout listed, clkgen meets every row at ff_cold and tt but misses phase1_window at ss_cold (425.8 ns) and at ss_hot (398.2 ns) against at least 440 ns (``signoff sim`` of the clkgen bench on a copy of signoff/blocks.toml with clkgen's layout listed, commit 805c7f7). Phase 1 starts only after the clock-high half has run the clock delay, the ramp, the unity-gain end chain and the hold chain, so every delay added before the phase-1 rise comes out of the window. On the schematic the window is 453.6 ns at ss_hot and 482.5 ns at ss_cold, a margin of 13.6 and 42.5 ns (same bench with ``--schematic``). Against the schematic at ss_hot the extracted cell starts phase 1 66 ns later: 9 ns before the reset, 10 ns in the ramp (unity_interval 375.1 ns against 364.9 ns), 12 ns in the unity-gain end chain (lead_j), 25 ns in the hold chain and 11 ns from pdx to the phase-1 rise. The early phase-1 fall comes 10 ns later through the same clock delay, so the window loses 55 ns.
+
+The wiring was cut in steps, each checked at ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - wiring in all
+     - other nets than the rails, mean
+     - phase1_window at ss_hot
+   * - one m3 trunk track a net (commit a47a22c)
+     - 4709 fF
+     - 100 to 170 fF
+     - phase 1 does not start
+   * - nmos and pmos rows a strip, each with its own channels and guard ring, one m3 column a net (27a540b)
+     - 1173 fF
+     - 12.3 fF
+     - 359.4 ns
+   * - rail sources dropped onto the taps in li, columns a pitch apart (384ca12)
+     - 1062 fF
+     - 11.2 fF
+     - 364.8 ns
+   * - ramp capacitors with a 10 % top contact strip (63b2cb3)
+     - 992 fF
+     - 10.3 fF
+     - 369.0 ns
+   * - one channel a strip between the nmos and pmos rows, no m3 inside a strip (805c7f7)
+     - 565 fF
+     - 6.7 fF
+     - 398.2 ns
+
+The kit's MIM cell extracts 43 fF from its top plate to its bottom plate with its full m4 top contact and 7 fF with a contact strip of 10 % (the 22 x 22 um cell extracted alone), so the strip takes about 4 % of capacitance that the schematic does not carry off each ramp. What remains on the delay chains includes the gate contacts that the generator draws along the whole gate length (7 um of poly and m1 on each L = 7 um gate) and the leads into the channel, 5 to 10 fF a net, against stage loads of a few tens of fF. A margin of 3 % at ss_hot cannot hold any drawn wiring, so clkgen keeps its ``layout = ""`` entries in signoff/blocks.toml and signoff/majlo.toml, and its rows still run on the schematic.
+
+The whole circuit still meets its rows with the drawn clkgen (transfer bench on a copy of signoff/majlo.toml with clkgen's layout listed, against signoff/majlo.toml itself, commit a75337c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ss_hot, drawn clkgen
+     - ss_hot, schematic
+     - ss_cold, drawn clkgen
+     - ss_cold, schematic
+   * - function
+     - 0.508 %
+     - 0.480 %
+     - 0.445 %
+     - 0.582 %
+   * - gain_error
+     - -0.493 %
+     - -0.466 %
+     - -0.397 %
+     - -0.424 %
+   * - recovery_high
+     - 0.474 %
+     - 0.441 %
+     - 0.445 %
+     - 0.457 %
+   * - recovery_low
+     - 0.022 %
+     - 0.064 %
+     - 0.428 %
+     - 0.582 %
+
+The testmode bench at tt gave test_step -0.262 % with the drawn clkgen and -0.232 % with the schematic one, and test_verdict passed with both (the same two configurations, commit 11a6c55).

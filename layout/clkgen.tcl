@@ -165,22 +165,26 @@ set ramp_caps {
     cu_rampb  rampb  22  22
 }
 
-# rows bottom to top, named without the mn_ or mp_ of their nmos and pmos. The hold and
-# unity-gain delay chains sit beside the gates that they feed, pdx beside its own delay, and the
-# clock delay with the other delay stages.
-# The p1 and p2 paths are mirrored about the middle of the second row, and their delay stages
-# stand at the two ends of the third.
-set rows {
-    {clk_inv clk_buf clk_bufb cmp_tail cmp_a cmp_b ramp_det late lateb_a lateb_b
-     hold1 hold2 hold3 hold4 hold_a hold_b req_a req_b req
-     pcmp_a pcmp_b pcmp_out pcmpb_pre pcmpb_out}
+# strips bottom to top, named without the mn_ or mp_ of their nmos and pmos. Each strip is an
+# nmos row and a pmos row, every pmos over its own nmos, with one m2 channel between them that
+# every lead of the strip reaches. The clock enters at the right of the first strip, next to the
+# trunk, the ramp and the clk_late and clk_lateb fan-out.
+# The p1 and p2 paths are mirrored about the middle of the second strip, and their delay stages
+# stand above them in the third.
+set strips {
+    {pcmpb_out pcmpb_pre pcmp_out pcmp_b pcmp_a req req_b req_a hold_b hold_a hold4 hold3 hold2 hold1
+     lateb_b lateb_a late ramp_det cmp_b cmp_a cmp_tail clk_bufb clk_buf clk_inv}
     {p1e_out p1e_pre p1eb_out p1e_b p1e_a p1b_out p1b_pre p1_out p1_b p1_a
      p2_a p2_b p2b_out p2_pre p2_out pj_a pj_b pj_out pjb_pre pjb_out
      ug_end1 ug_end2 ug_end3 ug_end4 pug_a pug_b pug_c pugb_out pug_pre pug_out}
-    {clk_dly1 clk_dly2 clk_dlyb clk_late clk_lateb p1_late1 p1_late2 p1e_late1 p1e_late2 pcmp_late1 pcmp_late2
-     pdx_a pdx_b pdx_out pdxb_pre pdxb_out pdxb_late1 pdxb_late2 p2_late2 p2_late1}
+    {p1_late1 p1_late2 p1e_late1 p1e_late2 pcmp_late1 pcmp_late2
+     pdx_a pdx_b pdx_out pdxb_pre pdxb_out pdxb_late1 pdxb_late2 p2_late2 p2_late1
+     clk_dly1 clk_dly2 clk_dlyb clk_late clk_lateb}
 }
 set ports {vdd vss clk p1 p1b p1e p1eb p2 p2b pdx pdxb pj pjb pug pugb pcmp pcmpb}
+
+# nets on the m3 trunk right of the rows: the rails, and the ramp ends beside the resistors
+set head {clk_late clk_lateb ramp rampb vdd vss}
 
 file mkdir build/layout
 
@@ -214,173 +218,283 @@ proc place {cell x y {orient 0}} {
     box values 0 0 0 0
     return [getcell $cell $orient child 0 0 parent [i $x] [i $y]]
 }
-proc order_tracks {nets} {
-    set plain [lsort [lmap n $nets {if {$n in {vss vdd}} continue; set n}]]
-    return [concat $plain [lmap n {vdd vss} {if {$n ni $nets} continue; set n}]]
-}
 
 foreach {name model drain gate source w l} $mos {
     dict set device $name [dict create model $model d $drain g $gate s $source w $w l $l]
 }
 
+# nmos with the gate contact above, pmos with it below, both facing the strip's channel
 proc segment {name} {
     global device
     set d [dict get $device $name]
     set model [dict get $d model]
+    set n [expr {[string index $model 0] eq "n"}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w [dict get $d w] l [dict get $d l] \
-        nf 1 guard 0 topc 1 botc 0]
-    set diff [expr {[string index $model 0] eq "n" ? "ndiff,ndiffc" : "pdiff,pdiffc"}]
+        nf 1 guard 0 topc $n botc [expr {!$n}]]
+    set diff [expr {$n ? "ndiff,ndiffc" : "pdiff,pdiffc"}]
     lassign [measure $cell $diff] dl db dr dt
     lassign [measure $cell polycont] -> py1 -> py2
-    set cx [list [expr {$dl + 0.145}] [expr {$dr - 0.145}]]
-    return [dict create cell $cell orient 0 box [cellbox $cell] top $dt bottom $db \
-        pad [expr {($py1 + $py2) / 2.0}] cx $cx cy [lrepeat 2 [expr {$db + 0.2}]] \
-        cnet [list [dict get $d s] [dict get $d d]] gx [list [expr {($dl + $dr) / 2.0}]] \
-        gnet [list [dict get $d g]]]
+    set pad1 [expr {[lindex [measure $cell metal1] 0] - 1.0}]
+    load $cell
+    box values [i $pad1] [i $py1] [i [expr {-$pad1}]] [i $py2]
+    select clear
+    select area metal1
+    lassign [lmap v [select bbox] {u $v}] mx1 -> mx2
+    select clear
+    set wells [expr {$n ? {0 0 0 0} : [measure $cell nwell]}]
+    load clkgen
+    return [dict create cell $cell box [cellbox $cell] top $dt bottom $db mid [expr {($db + $dt) / 2.0}] \
+        padm1 [list $mx1 $mx2] well [lindex $wells 1] \
+        pad [expr {($py1 + $py2) / 2.0}] padlo $py1 padhi $py2 \
+        cx [list [expr {$dl + 0.145}] [expr {$dr - 0.145}]] cnet [list [dict get $d s] [dict get $d d]] \
+        gx [expr {($dl + $dr) / 2.0}] gnet [dict get $d g]]
 }
 
-proc plan_row {names rail} {
+# one slot a gate position, as wide as the wider of its nmos and pmos
+proc plan_strip {names} {
+    global device
     set x 0
-    set height 0
-    set above 0
-    set sdnets {}
-    set gnets {}
-    set placed {}
+    set rows {n {} p {}}
     foreach name $names {
-        set s [segment $name]
-        lassign [dict get $s box] bx1 by1 bx2 by2
-        dict set s dx [expr {$x - $bx1}]
-        set x [expr {$x + $bx2 - $bx1 + 1.2}]
-        set height [expr {max($height, [dict get $s top] - [dict get $s bottom])}]
-        set above [expr {max($above, [dict get $s pad] - [dict get $s top] + 0.13)}]
-        lappend sdnets {*}[dict get $s cnet] $rail
-        lappend gnets {*}[dict get $s gnet]
-        lappend placed $s
+        set segs {}
+        set slot 0
+        foreach side {n p} {
+            if {![dict exists $device m${side}_$name]} continue
+            set s [segment m${side}_$name]
+            lassign [dict get $s box] bx1 by1 bx2 by2
+            dict set segs $side $s
+            set slot [expr {max($slot, $bx2 - $bx1)}]
+        }
+        # an nmos and pmos on different gate nets take their gate leads apart
+        set split [expr {[dict size $segs] == 2 && [dict get $segs n gnet] ne [dict get $segs p gnet]}]
+        dict for {side s} $segs {
+            lassign [dict get $s box] bx1 by1 bx2
+            dict set s dx [expr {$x + ($slot - ($bx2 - $bx1)) / 2.0 - $bx1}]
+            dict set s goff [expr {$split ? ($side eq "n" ? -0.25 : 0.25) : 0}]
+            dict lappend rows $side $s
+        }
+        set x [expr {$x + $slot + 1.6}]
     }
-    return [dict create segs $placed width [expr {$x - 1.2}] height $height above $above \
-        sd [order_tracks [lsort -unique $sdnets]] gate [order_tracks [lsort -unique $gnets]]]
+    return [list [dict get $rows n] [dict get $rows p] [expr {$x - 1.6}]]
 }
 
 set pitch2 0.6
-set width2 0.3
-
-# a row drawn up from y0, its channel tracks running right to the trunk
-proc draw_row {plan x0 y0 width rail} {
-    global pitch2 width2 channel
-    set sd [dict get $plan sd]
-    set gates [dict get $plan gate]
-    set sdy [dict create]
-    set k 0
-    foreach n $sd {dict set sdy $n [expr {$y0 + 0.45 + $k * $pitch2}]; incr k}
-    set ytap [expr {$y0 + 0.65 + [llength $sd] * $pitch2}]
-    lassign [expr {$rail eq "vss" ? {psd psc} : {nsd nsc}}] tap tapc
-    rect $tap [expr {$x0 - 0.885}] [expr {$ytap - 0.085}] [expr {$x0 + $width + 0.885}] [expr {$ytap + 0.085}]
-    setbox [expr {$x0 + $width / 2.0}] $ytap [expr {$x0 + $width / 2.0}] $ytap
-    sky130::draw_contact [expr {$width + 1.0}] 0 0 0.08 0.17 $tap $tapc li horz
-    rect li [expr {$x0 - 0.885}] [expr {$ytap - 0.085}] [expr {$x0 + $width + 0.885}] [expr {$ytap + 0.085}]
-    set ytop [expr {$ytap + 0.7 + [dict get $plan height]}]
-    set ypad [expr {$ytop + [dict get $plan above]}]
-    set gy [dict create]
-    set k 0
-    foreach n $gates {dict set gy $n [expr {$ypad + 0.75 + $k * $pitch2}]; incr k}
-    set reach [dict create]
-    foreach s [dict get $plan segs] {
-        set ox [expr {$x0 + [dict get $s dx]}]
-        set oy [expr {$ytop - [dict get $s top]}]
-        place [dict get $s cell] $ox $oy [dict get $s orient]
-        foreach cx [dict get $s cx] cy [dict get $s cy] n [dict get $s cnet] {
-            set x [expr {$ox + $cx}]
-            set y [dict get $sdy $n]
-            # 0.2 um, so that a via pad 0.44 um away on a short gate keeps its 0.14 um
-            vwire m1 $x [expr {$y - 0.2}] [expr {$oy + $cy}] 0.2
-            via 1 $x $y
-            dict lappend reach $n $x
-        }
-        foreach gx [dict get $s gx] n [dict get $s gnet] {
-            set x [expr {$ox + $gx}]
-            set y [dict get $gy $n]
-            vwire m1 $x [expr {$oy + [dict get $s pad]}] [expr {$y + 0.2}] 0.26
-            via 1 $x $y
-            dict lappend reach g$n $x
-        }
-    }
-    foreach n $sd {
-        set xs [expr {[dict exists $reach $n] ? [dict get $reach $n] : [list $x0]}]
-        lappend channel [list $n [dict get $sdy $n] [tcl::mathfunc::min {*}$xs]]
-    }
-    foreach n $gates {
-        set xs [expr {[dict exists $reach g$n] ? [dict get $reach g$n] : [list $x0]}]
-        lappend channel [list $n [dict get $gy $n] [tcl::mathfunc::min {*}$xs]]
-    }
-    return [expr {$ypad + 0.45 + [llength $gates] * $pitch2 + 0.3}]
-}
-
-# one guard ring a row, the rings of a group all of one width
-proc draw_group {rows x0 y0 width rail} {
-    global ring
-    if {$rail eq "vss"} {
-        set type {plus_diff_type psd plus_contact_type psc sub_type psub}
-    } else {
-        set type {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    }
-    set gw [expr {$width + 1.6}]
-    set y $y0
-    foreach row $rows {
-        set y1 [expr {[draw_row $row $x0 [expr {$y + 1.2}] $width $rail] + 0.6}]
-        setbox [expr {$x0 + $width / 2.0}] [expr {($y + $y1) / 2.0}] \
-            [expr {$x0 + $width / 2.0}] [expr {($y + $y1) / 2.0}]
-        sky130::guard_ring $gw [expr {$y1 - $y - 1.0}] [dict merge $sky130::ruleset $type \
-            {viagl 100 viagr 100 full_metal 1}]
-        lappend ring [list $rail [expr {$x0 + $width / 2.0 + $gw / 2.0}] $y $y1]
-        set y [expr {$y1 + 0.8}]
-    }
-    if {$rail eq "vdd"} {rect nwell [expr {$x0 - 1.2}] [expr {$y0 + 0.2}] [expr {$x0 + $width + 1.2}] [expr {$y - 1.0}]}
-    return $y
-}
-
-# nmos rows, then pmos rows
-set channel {}
-set ring {}
-set nplans [lmap row $rows {plan_row [lmap n $row {if {![dict exists $device mn_$n]} continue; set n mn_$n}] vss}]
-set pplans [lmap row $rows {plan_row [lmap n $row {if {![dict exists $device mp_$n]} continue; set n mp_$n}] vdd}]
-set width [tcl::mathfunc::max {*}[lmap p [concat $nplans $pplans] {dict get $p width}]]
-set ytop [draw_group $nplans 0 0 $width vss]
-set ytop [draw_group $pplans 0 [expr {$ytop + 2.0}] $width vdd]
-
-
-# trunk, one m3 track a net right of the rows, vss last for the capacitor bottom plates
+set width2 0.4
 set pitch3 0.75
 set width3 0.4
-set head {clk_late clk_lateb ramp rampb vdd vss}
-set trunk [concat [lmap n [lsort -unique [lmap t $channel {lindex $t 0}]] {if {$n in $head} continue; set n}] $head]
+
+set plans {}
+set width 0
+foreach strip $strips {
+    lassign [plan_strip $strip] nsegs psegs w
+    lappend plans [list $nsegs $psegs]
+    set width [expr {max($width, $w)}]
+}
+
 set trunk_x0 [expr {$width + 3.0}]
 set trunk_x {}
 set k 0
-foreach n $trunk {lappend trunk_x [expr {$trunk_x0 + $k * $pitch3}]; incr k}
+foreach n $head {lappend trunk_x [expr {$trunk_x0 + $k * $pitch3}]; incr k}
 proc trunk_of {n} {
-    global trunk trunk_x
-    return [lindex $trunk_x [lsearch $trunk $n]]
+    global head trunk_x
+    return [lindex $trunk_x [lsearch $head $n]]
 }
-set trunk_right [expr {[lindex $trunk_x end] + $width3 / 2.0}]
 
-set trunk_y [dict create]
-foreach t $channel {
-    lassign $t n y x
-    set xt [trunk_of $n]
-    hwire m2 $y [expr {$x - 0.25}] [expr {$xt + 0.25}] $width2
-    via 2 $xt $y
-    dict lappend trunk_y $n $y
+# where each lead meets the channel: a source or drain lead jogs out past the gate contact,
+# the pmos drain further, so that it never shares an x with an nmos lead
+proc leads {s side} {
+    set ox [dict get $s dx]
+    set rail [expr {$side eq "n" ? "vss" : "vdd"}]
+    set out {}
+    lassign [dict get $s cx] cl cr
+    lassign [dict get $s padm1] ml mr
+    set xl [expr {min($cl - 0.4, $ml - 0.25)}]
+    set xr [expr {max($cr + 0.4, $mr + 0.25) + ($side eq "n" ? 0 : 0.5)}]
+    foreach cx [list $cl $cr] n [dict get $s cnet] xj [list $xl $xr] {
+        if {$n eq $rail} continue
+        lappend out [list sd $n [expr {$ox + $cx}] [expr {$ox + $xj}]]
+    }
+    lappend out [list g [dict get $s gnet] [expr {$ox + [dict get $s gx] + [dict get $s goff]}] {}]
+    return $out
 }
-foreach {rail xr ylo yhi} [concat {*}$ring] {
-    foreach t $channel {
-        lassign $t n y
-        if {$n eq $rail && $y > $ylo && $y < $yhi} {via 1 $xr $y}
+
+# every lead, by strip and net
+set contacts [dict create]
+set level 0
+foreach plan $plans {
+    foreach segs $plan side {n p} {
+        foreach s $segs {
+            foreach lead [leads $s $side] {
+                lassign $lead kind n x xj
+                dict lappend contacts [list $level $n] [expr {$kind eq "sd" ? $xj : $x}]
+            }
+        }
+    }
+    incr level
+}
+set top_level $level
+
+# one m3 column a net that leaves its strip, near the middle of its leads; columns of
+# different nets share an x only where their strips do not overlap
+set nets [lsort -unique [lmap key [dict keys $contacts] {lindex $key 1}]]
+set column [dict create]
+set used {}
+proc taken {k lo hi} {
+    global used
+    foreach u $used {
+        lassign $u uk ulo uhi
+        if {$uk == $k && $ulo <= $hi && $lo <= $uhi} {return 1}
+    }
+    return 0
+}
+foreach n $nets {
+    set levels [lsort -integer -unique [lmap key [dict keys $contacts [list * $n]] {lindex $key 0}]]
+    set lo [lindex $levels 0]
+    set hi [expr {$n in $ports && $n ni $head ? $top_level : [lindex $levels end]}]
+    if {$n in $head} {
+        dict set column $n [trunk_of $n]
+    } elseif {$lo != $hi} {
+        set xs [lsort -real [concat {*}[lmap key [dict keys $contacts [list * $n]] {dict get $contacts $key}]]]
+        set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch3)}]
+        # a free column with free neighbours within a few steps, else the nearest free one
+        set found 0
+        foreach spread {1 0} reach {8 1000} {
+            for {set step 0} {$step < $reach} {incr step} {
+                set k [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+                if {$k < 1 || $k * $pitch3 > $width - 0.5} continue
+                if {[taken $k $lo $hi]} continue
+                if {$spread && ([taken [expr {$k - 1}] $lo $hi] || [taken [expr {$k + 1}] $lo $hi])} continue
+                set found 1
+                break
+            }
+            if {$found} break
+        }
+        lappend used [list $k $lo $hi]
+        dict set column $n [expr {$k * $pitch3}]
     }
 }
 
+foreach n $head {dict set column $n [trunk_of $n]}
+
+# m2 pieces, packed on the fewest tracks of each strip's channel
+set track [dict create]
+set tracks [dict create]
+for {set lv 0} {$lv < $top_level} {incr lv} {
+    set pieces {}
+    foreach key [dict keys $contacts [list $lv *]] {
+        set n [lindex $key 1]
+        set xs [dict get $contacts $key]
+        if {[dict exists $column $n]} {lappend xs [dict get $column $n]}
+        lappend pieces [list $n [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]]
+    }
+    set ends {}
+    foreach p [lsort -real -index 1 $pieces] {
+        lassign $p n x1 x2
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + 0.5 > $x1} {incr t}
+        if {$t == [llength $ends]} {lappend ends $x2} else {lset ends $t $x2}
+        dict set track [list $lv $n] [list $t $x1 $x2]
+    }
+    dict set tracks $lv [llength $ends]
+}
+
+# a tap strip in li across the row, joined to its rail's trunk at the right end
+proc tap_strip {rail y width} {
+    global via2_at
+    lassign [expr {$rail eq "vss" ? {psd psc} : {nsd nsc}}] tap tapc
+    rect $tap -0.885 [expr {$y - 0.085}] [expr {$width + 0.885}] [expr {$y + 0.085}]
+    setbox [expr {$width / 2.0}] $y [expr {$width / 2.0}] $y
+    sky130::draw_contact [expr {$width + 1.0}] 0 0 0.08 0.17 $tap $tapc li horz
+    rect li -0.885 [expr {$y - 0.085}] [expr {$width + 0.885}] [expr {$y + 0.085}]
+    set x [expr {$width + 0.6}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via 1 $x $y
+    hwire m2 $y [expr {$x - 0.25}] [expr {[trunk_of $rail] + 0.25}] 0.4
+    dict lappend via2_at $rail $y
+}
+
+# a strip drawn up from y0: vss tap, nmos, channel, pmos, vdd tap; returns its top.
+# Sources on a rail drop straight onto their tap in li.
+proc draw_strip {plan lv y0 width} {
+    global pitch2 width2 track tracks via2_at
+    lassign $plan nsegs psegs
+    set hn 0
+    set above 0
+    foreach s $nsegs {
+        set hn [expr {max($hn, [dict get $s top] - [dict get $s bottom])}]
+        set above [expr {max($above, [dict get $s padhi] - [dict get $s top])}]
+    }
+    set hp 0
+    set below 0
+    foreach s $psegs {
+        set hp [expr {max($hp, [dict get $s top] - [dict get $s bottom])}]
+        set below [expr {max($below, [dict get $s bottom] - [dict get $s padlo])}]
+    }
+    set ytapn [expr {$y0 + 0.5}]
+    set ytopn [expr {$ytapn + 0.7 + $hn}]
+    set yc0 [expr {$ytopn + $above + 0.8}]
+    set ybotp [expr {$yc0 + ([dict get $tracks $lv] - 1) * $pitch2 + 0.8 + $below}]
+    set ytapp [expr {$ybotp + $hp + 0.7}]
+
+    tap_strip vss $ytapn $width
+    tap_strip vdd $ytapp $width
+    set wellbot [expr {$ybotp - 0.35}]
+    foreach s $psegs {set wellbot [expr {min($wellbot, $ybotp - [dict get $s bottom] + [dict get $s well])}]}
+    rect nwell -1.2 $wellbot [expr {$width + 1.2}] [expr {$ytapp + 0.5}]
+
+    foreach segs [list $nsegs $psegs] side {n p} {
+        foreach s $segs {
+            set ox [dict get $s dx]
+            set oy [expr {$side eq "n" ? $ytopn - [dict get $s top] : $ybotp - [dict get $s bottom]}]
+            place [dict get $s cell] $ox $oy
+            set ymid [expr {$oy + [dict get $s mid]}]
+            set rail [expr {$side eq "n" ? "vss" : "vdd"}]
+            foreach cx [dict get $s cx] n [dict get $s cnet] {
+                if {$n eq $rail} {
+                    vwire li [expr {$ox + $cx}] [expr {$side eq "n" ? $ytapn : $ytapp}] $ymid 0.17
+                }
+            }
+            foreach lead [leads $s $side] {
+                lassign $lead kind n x xj
+                set ty [expr {$yc0 + [lindex [dict get $track [list $lv $n]] 0] * $pitch2}]
+                if {$kind eq "sd"} {
+                    hwire m1 $ymid [expr {min($x, $xj) - 0.1}] [expr {max($x, $xj) + 0.1}] 0.2
+                    set x $xj
+                    set y1 $ymid
+                    set w 0.2
+                } else {
+                    set y1 [expr {$oy + [dict get $s pad]}]
+                    set w 0.26
+                }
+                vwire m1 $x $y1 [expr {$side eq "n" ? $ty + 0.2 : $ty - 0.2}] $w
+                via 1 $x $ty
+            }
+        }
+    }
+
+    dict for {key t} $track {
+        lassign $key kl n
+        if {$kl != $lv} continue
+        lassign $t k x1 x2
+        set y [expr {$yc0 + $k * $pitch2}]
+        hwire m2 $y $x1 $x2 $width2
+        dict lappend via2_at $n $y
+    }
+    return [expr {$ytapp + 0.5}]
+}
+
+set via2_at [dict create]
+set ytop 0
+set lv 0
+foreach plan $plans {
+    set ytop [expr {[draw_strip $plan $lv $ytop $width] + 2.0}]
+    incr lv
+}
+set ytop [expr {$ytop - 2.0}]
 
 # ramp resistors right of the trunk, standing, their sections joined in series at alternate ends
 # and both ends at the bottom, each led down to an m2 track under the rows to the trunk
+set trunk_right [expr {[lindex $trunk_x end] + $width3 / 2.0}]
 set res_x [expr {$trunk_right + 1.5}]
 set lead_y -0.6
 foreach {name end1 end2 w l sections} $resistors {
@@ -407,8 +521,7 @@ foreach {name end1 end2 w l sections} $resistors {
         vwire m1 $x $lead_y [expr {$oy - $reach}] 0.26
         via 1 $x $lead_y
         hwire m2 $lead_y [expr {[trunk_of $n] - 0.25}] [expr {$x + 0.25}] $width2
-        via 2 [trunk_of $n] $lead_y
-        dict lappend trunk_y $n $lead_y
+        dict lappend via2_at $n $lead_y
         set lead_y [expr {$lead_y - $pitch2}]
     }
     set res_x [expr {$res_x + $bx2 - $bx1 + 1.0}]
@@ -416,8 +529,9 @@ foreach {name end1 end2 w l sections} $resistors {
 
 # ramp capacitors right of the resistors, bottom plates on the last trunk track
 set cap_y 2.0
+set cap_at [dict create]
 foreach {name top w l} $ramp_caps {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l ccov 10]
     set c1 [lindex [measure $cell mimcap] 0]
     lassign [measure $cell metal3] p1 p2 -> p4
     set q1 [lindex [measure $cell mimcapcontact] 0]
@@ -427,21 +541,25 @@ foreach {name top w l} $ramp_caps {
     hwire m3 $y [lindex $trunk_x end] [expr {$x + $p1 + 0.2}] 0.5
     hwire m4 $y [expr {[trunk_of $top] - 0.3}] [expr {$x + $q1 + 0.2}] 0.5
     via 3 [trunk_of $top] $y
-    dict lappend trunk_y $top $y
-    dict lappend trunk_y vss $y
+    dict lappend cap_at $top $y
+    dict lappend cap_at vss $y
     set cap_y [expr {$y + $p4 + 2.0}]
 }
 
-foreach n $trunk x $trunk_x {
-    set ys [dict get $trunk_y $n]
-    vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {max([tcl::mathfunc::max {*}$ys] + 0.3, $n in $ports ? $ytop : 0)}] $width3
+# m3 columns, up to the top edge for the ports
+dict for {n x} $column {
+    set ys [dict get $via2_at $n]
+    foreach y $ys {via 2 $x $y}
+    if {[dict exists $cap_at $n]} {lappend ys {*}[dict get $cap_at $n]}
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    if {$n in $ports} {set y2 [expr {max($y2, $ytop)}]}
+    vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] $y2 $width3
 }
 
-
-# ports at the top of their trunk tracks
+# ports at the top of their columns
 set index 1
 foreach n $ports {
-    set x [trunk_of $n]
+    set x [dict get $column $n]
     setbox [expr {$x - 0.2}] [expr {$ytop - 0.4}] [expr {$x + 0.2}] $ytop
     label $n c metal3
     port make $index
