@@ -101,81 +101,66 @@ Operating conditions
 Characteristics
 ---------------
 
-The figures below are from ``signoff sim`` runs of each bench at the four corners on commit 360b359 (transfer, offset, testmode, model) and on commit 977ee90 (loop, noise), whose cells did not change between the two; the logic and flow figures are from the clean-clone run of .ci/run at commit 33f8ae6, and the sequencer and its flow have not changed since. The core (ota and cap_array with their wiring) is drawn and extracted with its coupling capacitances; the other cells are simulated from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. Noise is taken at 85 C on each corner.
+The figures are from the clean-clone run of .ci/run at commit 02d0c7c (``signoff run`` of signoff/majlo.toml, signoff/blocks.toml and signoff/majlo_core.toml). The tables below are written from that run's values.csv by tools/results.py. In the whole-circuit rows every cell is extracted from its layout except clkgen and testcmp, which are drawn but simulated from their schematics (Limits not met), so signoff labels those rows as met with a cell from its schematic. The block budgets of signoff/blocks.toml run on each extracted leaf. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. Noise is taken at 85 C on each corner and is an estimate from .noise.
 
-.. list-table:: Specification rows
+.. include:: results.rst
+
+.. list-table:: Output timing, with a 1 pF next stage on out
    :header-rows: 1
 
-   * - Row
-     - Limit
+   * - Figure
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
-     - From
-   * - gain error
-     - within +-1 %
-     - 0.189 %
-     - -0.051 %
-     - -0.176 %
-     - 0.250 %
-     - extracted core
-   * - function, worst error over +-6 mV
-     - at most 1 % of 384 mV
-     - 0.253 %
-     - 0.654 %
-     - 0.202 %
-     - 0.295 %
-     - extracted core
-   * - offset, mean +- 3 sigma (30 samples)
-     - within +-2 mV (stretch +-1 mV)
-     -
-     - -0.85 to +0.52 mV
-     -
-     -
-     - extracted core, device mismatch of the other cells
-   * - input noise, an estimate from .noise
-     - at most 250 uV rms
-     - 149 uV
-     - 140 uV
-     - 140 uV
-     - 161 uV
-     - extracted core
-   * - phase margin, worst network
-     - at least 60 deg
-     - 75.2 deg
-     - 67.4 deg
-     - 82.9 deg
-     - 70.3 deg
-     - extracted core
-   * - test-mode output step against 64 times the ladder step
-     - within +-2 %
-     - 0.248 %
-     - -0.180 %
-     - -0.588 %
-     - 0.355 %
-     - schematic of the test cells, extracted core, sequencer RTL in Icarus
-   * - test verdict of a good die
-     - pass
-     - pass
-     - pass
-     - pass
-     - pass
-     - the same run
-   * - power, test mode off
-     - at most 0.55 mW
+   * - out settled within 0.384 mV (0.1 % of 384 mV) before the clock rise
+     - 188.1 ns
+     - 73.9 ns
+     - 61.4 ns
+     - 356.2 ns
+   * - out held after the clock rise, until the reset moves it
+     - 35.1 ns
+     - 47.4 ns
+     - 52.8 ns
+     - 22.4 ns
+
+The next stage of the transfer and loop benches is a 1 pF cap_mim_m3_1 to vss through the phase switch cell (sw_phase) on pcmp, closed through phase 2 and opened at the clock rise. Its own switch kicks out by about -2 and +5.5 mV as it opens, after it has sampled, so a second stage on the same edge sees out for 0.3 to 0.9 ns within 0.384 mV and should sample on the same pcmp edge or take the hold to the reset as its window. The sample at the clock rise is the one to take. The worst settling is the first sample after the laser-off overload.
+
+.. list-table:: Supply
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - input-referred shift of out - vdd/2 after a 50 mV supply step, every sample after the step's own (row supply_shift, within 0.25 mV)
+     - 0.028 mV
+     - 0.030 mV
+     - 0.029 mV
+     - 0.043 mV
+   * - rejection of 10 mV supply ripple at 125 kHz, input-referred
+     - 13.1 dB
+     - 15.2 dB
+     - 15.8 dB
+     - 11.0 dB
+   * - the same at 375 kHz
+     - -4.7 dB
+     - -4.2 dB
+     - -3.7 dB
+     - -4.3 dB
+   * - the same at 875 kHz
+     - 1.4 dB
+     - 0.7 dB
+     - 1.1 dB
+     - 0.4 dB
+   * - supply power, test mode off
      - 0.459 mW
-     -
-     -
-     -
-     - extracted core
-   * - model gain against the transistor gain
-     - within +-0.5 %
-     - +0.095 %
-     - +0.208 %
-     - +0.376 %
-     - +0.090 %
-     - model against a short transistor stair with the extracted core
+     - 0.347 mW
+     - 0.359 mW
+     - 0.595 mW
+
+The ripple rejection is the ripple amplitude over the largest input-referred shift in the samples that the ripple covers. vcm_q and vcm_s both follow vdd/2 (vcm_q through its MIM decoupling split between vdd and vss), while set and pd are taken against vss, so a supply that moves between the phase-1 and phase-2 sampling edges is sampled as input. Supply ripple from about 200 kHz to 1 MHz must therefore be filtered ahead of the IP. The power row of the specification is set at tt. The vcm_s divider draws about 0.14 mA of it at tt and could not be cut (design review, finding 26).
 
 .. list-table:: Other figures
    :header-rows: 1
@@ -183,27 +168,63 @@ The figures below are from ``signoff sim`` runs of each bench at the four corner
    * - Figure
      - Value
      - From
-   * - recovery after the laser-off overload at the upper rail
-     - 0.295 % of 384 mV at ff_cold, the worst corner
-     - extracted core
-   * - recovery after an overload at the lower rail
-     - 0.654 % of 384 mV at ss_cold, the worst corner
-     - extracted core
    * - output with the laser off
      - 1.798 V at tt
-     - extracted core
+     - transfer bench, earlier run at 360b359
+   * - residue on x in the last 20 ns before the freeze
+     - 7.7 uV at tt, 48 uV at ff_cold, the worst
+     - transfer bench
+   * - vcm_s residue at the freeze, the phase-1 and the phase-2 edges
+     - 0.8, 2.2 and 3.7 uV at tt, 3.7, 44.8 and 31.9 uV at ss_hot
+     - transfer bench
+   * - capacitance from out to x (open s_ug and the core's wiring)
+     - 0.24 fF, carried in the model
+     - model bench
    * - setpoint shunt mismatch at the input, sigma
-     - 0.73 mV at ss_cold (not amplifier offset)
-     - schematic
-   * - gain error spread over 30 mismatch samples
-     - 0.099 % sigma at tt (commit 3fc3b0c)
-     - extracted core, outside CI
+     - 0.97 mV at ss_cold (not amplifier offset)
+     - offset bench with the drawn shunts, run of the switch and shunt drawing
    * - good-die pass rate of the test, 166 uV rms noise per sample
      - 0.80 with one comparison, 1.00 with the majority of 31 (20 seeds each)
      - model, logic bench
    * - sequencer after place and route (sky130hd)
      - 0 violations, setup slack 328 ns, hold slack 0.10 ns at the slow and fast corners with 5 % derate
      - stock OpenROAD flow
+
+.. list-table:: Drawn cells
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - DRC, LVS
+     - Simulated in the whole circuit
+   * - core (ota 92 x 125 um and cap_array 125 x 90 um, placed and wired)
+     - 209.39 x 124.72 um
+     - clean in Magic and KLayout, matched
+     - extracted
+   * - vcm_gen
+     - 151.56 x 236.00 um
+     - clean, matched
+     - extracted
+   * - ladder
+     - 260.47 x 270.46 um (161,700 um2 estimated for the earlier all-large string)
+     - clean, matched
+     - extracted
+   * - shunts
+     - 48.32 x 37.26 um
+     - clean, matched
+     - extracted
+   * - seven switch cells
+     - 30.9 to 55.9 um2 each
+     - clean, matched
+     - extracted
+   * - clkgen
+     - 142.39 x 157.86 um
+     - clean, matched
+     - schematic (phase1_window misses when extracted)
+   * - testcmp
+     - 97.28 x 126.89 um
+     - clean, matched
+     - schematic (comparator_error misses when extracted)
 
 Curves
 ------
@@ -220,9 +241,9 @@ Curves
 
    Input-referred noise terms at 85 C on each corner, an estimate from .noise.
 
-.. figure:: core_layout.png
+.. figure:: layout.png
 
-   The drawn core, 209.39 x 124.72 um: the OTA on the left and the capacitor array on the right.
+   Every drawn cell, from the commit named in the picture: the core (OTA left, capacitor array right), vcm_gen, the ladder, testcmp, clkgen, the shunts and the seven switch cells.
 
 The plots are made by ``make plots`` (doc/plots.py and doc/plot_layout.py) from the last ``signoff run`` of signoff/majlo.toml, outside CI; each names its run in its title. ``doc/plots.py FOLDER RUN testmode`` draws the test-mode plot alone from a ``signoff sim`` folder.
 
@@ -238,4 +259,4 @@ With test_en high the sequencer (doc/sequencer.rst) switches the ladder in, hold
 Limits not met
 --------------
 
-Every row of the specification is met at its corners. The aim of 0.6 % for function, from the design review, is missed at ss_cold (0.654 %, the first sample after the lower-rail overload). At the crossings of the specification's ranges every whole-circuit row holds, while two block budgets are missed at the fast and hot crossings: the OTA's gain at out high (75.98 dB against 84 dB) and the leakage of the x switches (965 pA against 1 pA). Both are listed in signoff/pending with their attempts and recorded in doc/corners.rst.
+Every row of the specification for the amplifier is met at its corners, in the run named above, and the setpoint DAC and its rows are not built yet. The design review's aim of 0.2 % for gain error is missed (-0.466 % at ss_hot). These block budgets are missed on the drawn leaves and are listed in signoff/pending with their causes: booster_pm of the drawn OTA (53.97 deg at ff_cold against 60, 71.85 deg on the schematic), ota_offset of the drawn OTA (5.33 mV at 3 sigma against 5 mV), phase1_window of the drawn clock generator (398.2 ns at ss_hot against 440 ns) and comparator_error of the drawn comparator (26.2 mV at ss_hot against 1.5 mV). The last two are why clkgen and testcmp are simulated from their schematics in the whole circuit. At the crossings of the specification's ranges, run on the schematic cells, the OTA's gain at out high (75.98 dB against 84 dB) and the leakage of the x switches (965 pA against 1 pA) miss their block budgets at the fast and hot crossings (doc/corners.rst); the crossings have not been rerun on the drawn leaves as a whole.

@@ -11,7 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-VIEWS = {"schematic": "schematic", "extracted": "extracted", "configured": "as configured"}
+VIEWS = {"schematic": "a cell from its schematic", "layout": "extracted", "extracted": "extracted",
+         "configured": "the cells of its bench"}
 
 
 def rows_of(config):

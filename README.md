@@ -38,81 +38,65 @@ The schematic of each leaf cell is drawn in xschem, and its layout by its own Ma
 
 ## Results
 
-The figures come from `signoff sim` runs of each bench at the four corners, one bench a run, on commit 360b359 for the transfer, offset, testmode and model benches and the comparator's block rows, and on commit 977ee90 for the loop and noise benches, the extracted core's loop and the switch, ladder and loop block rows, whose cells did not change between the two. The OTA, clock generator and vcm_gen rows and the logic and flow figures are from the clean-clone run of .ci/run at commit 33f8ae6, and those cells, the sequencer and the flow have not changed since. In signoff/majlo.toml the core (ota and cap_array with their wiring) is drawn by layout/core.tcl, extracted by Magic with its coupling capacitances, and simulated in place of its schematic in every row. The other cells are simulated from their schematics, which signoff marks as "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. Nothing is signed off while an item of signoff/pending fails: signoff/majlo.toml and signoff/blocks.toml have none left, and signoff/majlo_core.toml keeps core_phase_margin, whose reason starts with 'tool:'.
+The figures come from the clean-clone run of .ci/run at commit 02d0c7c, with an empty HOME, in 24.5 minutes on 8 cores. In signoff/majlo.toml every cell of the whole circuit is extracted from its layout except clkgen and testcmp, which are drawn but simulated from their schematics, because their drawn versions miss a block budget (below); signoff marks those rows "met on the schematic". signoff/majlo.toml printed SIGNOFF FAIL in that run only because two pending rows, the stretch rows of the setpoint DAC, have no failing item under them (a stretch row gates nothing); they are now listed under keys of their own, which changes no figure. signoff/majlo_core.toml printed SIGNOFF PASS, with core_phase_margin judged on the drawn switches, shunts and vcm_gen. signoff/blocks.toml printed SIGNOFF OPEN: every item that fails is in signoff/pending. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. The datasheet (doc/datasheet.rst) has every row at every corner, written from the run's values.csv by tools/results.py.
 
 ### Specification rows
 
-| Row | Limit | Figure | Bench, corner | Status |
+| Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| function_typ | worst error at most 1 % of 384 mV | 0.253 % | transfer, tt | met, extracted core |
-| function | the same at every corner | 0.654 % (0.202 to 0.654 %) | transfer, ss_cold worst | met, extracted core; above the design review's aim of 0.6 % |
-| gain_error | within +-1 %, extracted core | +0.250 % (-0.176 to +0.250 %) | transfer, ff_cold worst | met, extracted core |
-| offset | within +-2 mV, mean +- 3 sigma | -0.85 to +0.52 mV | offset, ss_cold, 30 samples | met, extracted core |
-| offset_stretch | within +-1 mV | -0.85 to +0.52 mV | offset, ss_cold, 30 samples | met (stretch) |
-| noise | at most 250 uV rms, an estimate | 161 uV (140 to 161 uV) | noise at 85 C, ff_cold worst | met, extracted core; an estimate from .noise |
-| phase_margin | at least 60 deg | 67.4 deg (67.4 to 82.9 deg) | loop, ss_cold worst | met, extracted core |
-| test_step | within +-2 % | -0.588 % (-0.588 to +0.355 %) | testmode, ss_hot worst | met, extracted core |
-| power | at most 0.55 mW at tt | 0.459 mW | transfer, tt | met |
-| test_verdict | the sequencer reports pass | pass at the four corners | testmode with the sequencer in Icarus (d_cosim) | met |
-| model_agreement | within +-0.5 % | +0.376 % (+0.090 to +0.376 %) | model, ss_hot worst | met |
-| logic_bench, logic_reset | 0 | 0 failures of 27 checks, 0 unknown outputs | logic | met |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 328 ns, 0.10 ns | flow | met |
+| function_typ | at most 1 % of 384 mV | 0.273 % | tt | met |
+| function | the same at every corner | 0.582 % (0.269 to 0.582 %) | ss_cold | met, and within the design review's aim of 0.6 % |
+| gain_error | within +-1 % | -0.466 % (-0.466 to -0.230 %) | ss_hot | met |
+| offset | within +-2 mV, mean +- 3 sigma of 30 samples | -0.96 to +0.70 mV | ss_cold | met |
+| offset_stretch | within +-1 mV | -0.96 to +0.70 mV | ss_cold | met (stretch) |
+| noise | at most 250 uV rms at 85 C, an estimate | 185.4 uV (157.2 to 185.4 uV) | ff_cold | met, with the parasitics of j and x read from the extracted core |
+| phase_margin | at least 60 deg | 66.76 deg (66.76 to 82.66 deg) | ss_cold | met, every cell of the loop networks extracted |
+| test_step | within +-2 % | -0.872 % (-0.872 to -0.189 %) | ss_hot | met |
+| test_verdict | pass | pass at the four corners | | met |
+| power | at most 0.55 mW at tt | 0.459 mW | tt | met (0.347 to 0.595 mW over the corners) |
+| model_agreement | within +-0.5 % | +0.099 % (-0.034 to +0.099 %) | ss_cold | met |
+| logic_bench, logic_reset | 0 | 0 failures of 34 checks, 0 unknown outputs | | met |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 328.2 ns, 0.10 ns | | met |
+| the setpoint DAC's rows | | not built | | pending |
 
-### Drawn core (signoff/majlo_core.toml)
+### Project rows
 
-| Check | Result |
-|---|---|
-| DRC (Magic and KLayout decks of the kit) | no errors |
-| LVS against the ota and cap_array schematics (netgen) | match |
-| area | 209.39 x 124.72 um (26115 um2) |
-| core_phase_margin, extracted core with the surrounding cells as schematics | 67.44 deg worst (ss_cold), met on the item core_phase_margin/schematic; the row stays pending with a reason starting 'tool:', because signoff judges it only once every cell in the networks is drawn, while the specification draws the OTA and the capacitor array alone |
-| planted layout fault (CB's top plate on x) | caught by LVS |
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| recovery_high, first sample after the laser-off overload | at most 1 % | 0.457 % | ss_cold |
+| recovery_low, first sample after the lower-rail overload | at most 1 % | 0.582 % | ss_cold |
+| vcm_q_start | within 1 mV | 0.0 mV | every corner |
+| supply_shift, input-referred shift after a 50 mV supply step | within 0.25 mV | 0.043 mV (2.68 mV before the reference change, supply bench at tt) | ff_cold |
+| model_gain_error, the model's own gain against 64 | within 1 % | -0.129 % | ff_cold |
 
-### Project rows and printed figures
+The supply bench also prints the rejection of 10 mV supply ripple: 11.0 to 15.8 dB at 125 kHz, -4.7 to -3.7 dB at 375 kHz and 0.4 to 1.4 dB at 875 kHz over the corners, worse above 100 kHz than before the references followed the supply (datasheet, Supply). out is settled 61.4 ns (ss_hot) or more before the clock rise and held 22.4 ns (ff_cold) or more after it, with a 1 pF next stage.
 
-| Figure | Value | Bench, corner |
-|---|---|---|
-| recovery after the upper-rail overload (row recovery_high, at most 1 %) | 0.253 % tt, 0.295 % ff_cold worst | transfer |
-| recovery after the lower-rail overload (row recovery_low, at most 1 %) | 0.010 % tt, 0.654 % ss_cold worst | transfer |
-| vcm_q against vdd/2 at the start of the run (row vcm_q_start, within 1 mV) | 0.0 mV at the four corners | transfer |
-| output with the laser off | 1.798 V | transfer, tt |
-| residue on x in the last 20 ns before the freeze | 10.2 uV tt, 53.3 uV ff_cold worst (1.2 and 2.1 uV before the x switches were resized) | transfer |
-| vcm_s residue at the freeze, the phase-1 and the phase-2 edges | 0.9, 2.2 and 0.3 uV at tt, 4.3, 48.5 and 3.4 uV at ss_hot | transfer |
-| charge on x as s_dx opens, mean and sigma | 0.115 fC, 0.056 fC | offset, ss_cold, 30 samples |
-| step of x as s_dx opens, mean and sigma | 0.131 mV, 0.064 mV | offset, ss_cold, 30 samples |
-| setpoint shunt mismatch at the input, sigma (printed apart from the offset) | 0.73 mV | offset, ss_cold, 30 samples |
-| output step in test mode, low and high window checks | -752.4 mV at tt, both checks right at the four corners | testmode |
-| noise terms at tt, 85 C: phase 1, phase 2 and freeze (switches and references), the OTA sampled at all three | 30.6, 4.7, 85.2 and 118.2 uV | noise, tt |
-| gain error spread over 30 mismatch samples (outside CI, commit 3fc3b0c) | 0.099 % sigma, 0.296 % at 3 sigma against 0.3 % | transfer, tt (doc/corners.rst) |
-
-The crossings of the specification's ranges and the mismatch runs of the ladder and the comparator are recorded in doc/corners.rst. Every whole-circuit row holds at the seven crossings (commit 977ee90); the OTA's gain at out high and the leakage of the x switches miss their block budgets at the fast and hot crossings, and stay listed with their attempts.
-
-### Block budgets (signoff/blocks.toml)
-
-Each leaf cell on its own bench, from its schematic.
+### Block budgets (signoff/blocks.toml, every leaf extracted)
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| ota_gain, DC gain over vdd/2 +- 0.48 V | at least 84 dB | 84.54 dB | ss_hot | met |
-| ota_ugf, into 1.5 pF | at least 30 MHz | 49.0 MHz | ss_hot | met |
-| ota_pm, in the amplifier's own networks (loop bench) | at least 60 deg | 79.4 deg | ff_cold | met |
-| booster_pm, each booster loop | at least 60 deg | 71.9 deg | ff_cold | met |
-| ota_slew | at least 10 V/us | 14.5 V/us | ss_cold | met |
-| ota_offset, 30 samples | within +-5 mV | -4.03 to +4.22 mV | ss_cold | met |
-| ota_cin | at most 150 fF | 91.3 fF | ss_cold | met |
-| ota_current | at most 120 uA | 112.3 uA | tt | met |
-| tgate_ron | at most 5 kohm | 4.44 kohm (s_dx) | ss_cold | met |
-| charge_x, charge_d, charge_j | 0.1, 0.5, 2 fC | 0.057, -0.102, -1.21 fC | ss_hot, ss_hot, ss_cold | met |
-| leakage_x | at most 1 pA | 0.73 pA | ss_hot | met |
-| gap_12, gap_21 | 3 to 20 ns | 4.87, 4.88 ns | ff_cold | met |
-| lead_p1e, lead_j, lead_dx | at least 2, 21, 2 ns | 3.41, 27.5, 3.27 ns | ff_cold | met |
-| unity_interval, hold | at least 230, 40 ns | 270, 46.1 ns | ff_cold | met |
-| gap_cmp_ug | at least 3 ns | 4.8 ns | ff_cold | met |
-| edges | at most 2 ns | 1.26 ns | ss_hot | met |
-| vcms_rth, vcms_cap, vcms_tau | 12 kohm, 10 pF, 120 ns | 3.83 kohm, 10.1 pF, 38.2 ns | ss_hot | met |
-| ladder_source, ladder_off | 125 kohm, 10 nA | 12.9 kohm, 0.05 nA | ss_hot | met |
-| ladder windows | 63 and 65 within 0.25 % | 63, 65 | tt | met |
-| comparator_error, comparator_off | 1.5 mV, 10 nA | 0.85 mV, 1.37 nA | ff_cold, tt | met |
+| ota_gain, ota_ugf, ota_slew, ota_cin, ota_current | 84 dB, 30 MHz, 10 V/us, 150 fF, 120 uA | 84.93 dB, 44.74 MHz, 16.82 V/us, 108.9 fF, 112.4 uA | ss_hot, ss_hot, ss_cold, ss_cold, tt | met |
+| ota_pm | at least 60 deg | 66.57 deg | ss_cold | met |
+| booster_pm | at least 60 deg | 53.97 deg (71.85 deg on the schematic) | ff_cold | missed, pending |
+| ota_offset, 30 samples | within +-5 mV | -4.42 to +5.33 mV (-4.03 to +4.22 mV on the schematic) | ss_cold | missed, pending |
+| tgate_ron | at most 5 kohm | 4.72 kohm | ss_cold | met |
+| charge_x, charge_d, charge_j | 0.1, 0.5, 2 fC | -0.037, 0.130, -1.08 fC | ff_cold, ff_cold, ss_cold | met |
+| leakage_x | at most 1 pA | 0.731 pA | ss_hot | met |
+| gap_12, gap_21 | 3 to 20 ns | 6.44 to 15.29 ns | | met |
+| lead_p1e, lead_j, lead_dx | at least 2, 21, 2 ns | 4.28, 32.31, 5.52 ns | ff_cold | met |
+| unity_interval, hold | at least 230, 40 ns | 281.9, 56.5 ns | ff_cold | met |
+| gap_cmp_ug, out_hold | at least 3, 20 ns | 25.32, 25.84 ns | ff_cold | met |
+| phase1_window | at least 440 ns | 398.2 ns (453.6 ns on the schematic) | ss_hot | missed, pending |
+| edges | at most 2 ns | 1.57 ns | ss_hot | met |
+| vcms_rth, vcms_cap, vcms_tau | 4.5 kohm, 10 pF, 45 ns | 3.82 kohm, 10.19 pF, 38.4 ns | ss_hot | met |
+| ladder_source, ladder_off | 125 kohm, 10 nA | 13.79 kohm, 0.05 nA | ss_hot | met |
+| ladder windows | 63 and 65 within 0.25 % | 63, 65 | every corner | met |
+| comparator_error | at most 1.5 mV | 26.2 mV (0.26 mV at tt on the schematic) | ss_hot | missed, pending |
+| comparator_off | at most 10 nA | 1.87 nA | ss_cold | met |
+
+### Drawn cells
+
+DRC is clean in Magic's full rules and in the kit's KLayout deck and LVS matches for every drawn cell (signoff/blocks.toml and signoff/majlo_core.toml in the run above). The planted layout faults are caught: cb_top_on_x and c1_unit_as_dummy by the core's LVS, shunt_unit_on_set by the shunts' LVS. The areas are in the cell table above and in the datasheet; the ladder fell from about 161,700 um2 (estimate for the earlier all-large string) to 70,445 um2. doc/layout.png shows every drawn cell.
 
 The reasons for what is still missed are in signoff/pending, and the design failures with their causes and fixes in doc/failures.rst.
 
@@ -121,20 +105,20 @@ The reasons for what is still missed are in signoff/pending, and the design fail
 The project needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its stock flow under FLOW_HOME, Python 3, make and the `signoff` command, which runs the benches at every corner of the specification and judges each figure. `signoff` is a tool that the project needs, not part of it; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending.
 
     make sim BENCH=transfer CORNER=tt     # the typical transfer bench, about 3 minutes
-    make layout                           # the drawn core, build/layout/core.gds
+    make layout                           # every drawn cell, build/layout/CELL.gds
     make check                            # every check: schematics, layout, unit tests, the three sign-off configurations
     make crossings                        # outside CI, recorded in doc/corners.rst
     make mismatch                         # outside CI, recorded in doc/corners.rst
 
-`make check` is what .ci/run calls. It regenerates and compares the schematics, netlists the leaf cells with xschem, draws the core with Magic, runs the unit tests of the measurement scripts, and runs `signoff run` on signoff/majlo.toml (the specification's rows, whole circuit with the core extracted), signoff/majlo_core.toml (DRC, LVS and the extracted phase margin of the drawn core) and signoff/blocks.toml (the plan's block budgets, each leaf cell on its own bench). The last two run beside the first at the lowest priority, on the cores that its longest benches leave idle, and their reports are printed after its own. In signoff/majlo.toml the bench model runs the real-number model against a short transistor stair, logic runs the sequencer bench and reset test in Icarus, and flow runs the stock OpenROAD flow on the sequencer. The datasheet is doc/datasheet.rst; `make plots` remakes its plots (needs matplotlib).
+`make check` is what .ci/run calls. It regenerates and compares the schematics, netlists the leaf cells with xschem, draws every drawn cell with Magic, runs the unit tests of the measurement scripts, and runs `signoff run` on signoff/majlo.toml (the specification's rows, the whole circuit with its drawn cells extracted), signoff/majlo_core.toml (DRC, LVS and the extracted phase margin of the drawn core) and signoff/blocks.toml (the plan's block budgets, each leaf cell on its own bench, with DRC and LVS of every leaf). The last two run beside the first at the lowest priority, on the cores that its longest benches leave idle, and their reports are printed after its own. In signoff/majlo.toml the bench model runs the real-number model against a short transistor stair, logic runs the sequencer bench and reset test in Icarus, and flow runs the stock OpenROAD flow on the sequencer. The datasheet is doc/datasheet.rst; `make plots` remakes its plots (needs matplotlib).
 
 | Path | Contents |
 |---|---|
-| design/ | leaf cells and the SPICE levels. ota, tgate, clkgen, testcmp, vcm_gen and shunts are drawn in xschem; cap_array and the ladder are regular arrays typed by tools/mkcaparray.py and tools/mkladder.py |
+| design/ | leaf cells and the SPICE levels. ota, the seven switch cells, clkgen, testcmp, vcm_gen and shunts are drawn in xschem; cap_array and the ladder are regular arrays typed by tools/mkcaparray.py and tools/mkladder.py |
 | benches/ | ngspice decks and their measurement scripts |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
-| layout/ | the Magic script that draws the core |
+| layout/ | one Magic script a drawn cell, with the geometry helpers (geometry.tcl) and the switch cells' shared body (switch.tcl) |
 | rtl/, model/, flow/ | the sequencer, the real-number model and the sequencer's flow |
-| tools/ | the scripts that type the regular arrays, the schematic checks and the sweeps outside CI |
+| tools/ | the scripts that type the regular arrays, the schematic checks, the sweeps outside CI and the datasheet's tables (results.py) |
 | doc/ | design review, design failure notes, crossings and mismatch, sequencer rules, the layout plot |
