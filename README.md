@@ -38,7 +38,7 @@ The schematic of each leaf cell is drawn in xschem, and its layout by its own Ma
 
 ## Results
 
-The figures come from the clean-clone run of .ci/run at commit 02d0c7c, with an empty HOME, in 24.5 minutes on 8 cores. In signoff/majlo.toml every cell of the whole circuit is extracted from its layout except clkgen and testcmp, which are drawn but simulated from their schematics, because their drawn versions miss a block budget (below); signoff marks those rows "met on the schematic". signoff/majlo.toml printed SIGNOFF FAIL in that run only because two pending rows, the stretch rows of the setpoint DAC, have no failing item under them (a stretch row gates nothing); they are now listed under keys of their own, which changes no figure. signoff/majlo_core.toml printed SIGNOFF PASS, with core_phase_margin judged on the drawn switches, shunts and vcm_gen. signoff/blocks.toml printed SIGNOFF OPEN: every item that fails is in signoff/pending. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. The datasheet (doc/datasheet.rst) has every row at every corner, written from the run's values.csv by tools/results.py.
+The figures come from the clean-clone run of .ci/run at commit 02d0c7c, with an empty HOME, in 24.5 minutes on 8 cores. In signoff/majlo.toml every cell of the whole circuit is extracted from its layout except clkgen and testcmp, which are drawn but simulated from their schematics, because their drawn versions miss a block budget (below); signoff marks those rows "met on the schematic". signoff/majlo.toml printed SIGNOFF FAIL in that run only because two pending rows, the stretch rows of the setpoint DAC, have no failing item under them (a stretch row gates nothing); they are now listed under keys of their own. The clean-clone run at commit 1997687, which has that change, took 22.3 minutes, wrote the same values.csv for majlo and blocks, and ended SIGNOFF OPEN for majlo (every failing item is a DAC row listed as not built). signoff/majlo_core.toml printed SIGNOFF PASS, with core_phase_margin judged on the drawn switches, shunts and vcm_gen. signoff/blocks.toml printed SIGNOFF OPEN: every item that fails is in signoff/pending. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. The datasheet (doc/datasheet.rst) has every row at every corner, written from the run's values.csv by tools/results.py.
 
 ### Specification rows
 
