@@ -66,7 +66,7 @@ The figures come from the clean-clone run of .ci/run at commit 02d0c7c, with an 
 | recovery_high, first sample after the laser-off overload | at most 1 % | 0.457 % | ss_cold |
 | recovery_low, first sample after the lower-rail overload | at most 1 % | 0.582 % | ss_cold |
 | vcm_q_start | within 1 mV | 0.0 mV | every corner |
-| supply_shift, input-referred shift after a 50 mV supply step | within 0.25 mV | 0.043 mV (2.68 mV before the reference change, supply bench at tt) | ff_cold |
+| supply_shift, input-referred shift after a 50 mV supply step | within 0.25 mV | 0.043 mV (2.68 mV at tt with the vcm_gen of commit 44e4ff0, `signoff sim` of the supply bench before the reference change) | ff_cold |
 | model_gain_error, the model's own gain against 64 | within 1 % | -0.129 % | ff_cold |
 
 The supply bench also prints the rejection of 10 mV supply ripple: 11.0 to 15.8 dB at 125 kHz, -4.7 to -3.7 dB at 375 kHz and 0.4 to 1.4 dB at 875 kHz over the corners, worse above 100 kHz than before the references followed the supply (datasheet, Supply). out is settled 61.4 ns (ss_hot) or more before the clock rise and held 22.4 ns (ff_cold) or more after it, with a 1 pF next stage.
