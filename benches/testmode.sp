@@ -24,7 +24,7 @@ vtest test_s 0 pwl(0 0 3.5u 0 {3.5u+2n} {vdd})
 
 * sequencer in Icarus, clocked by the amplifier's phase 1 through a kit buffer; repeats = 1
 * because the devices are silent in transient
-xclkbuf xdut.p1 0 0 vdd vdd p1_buf sky130_fd_sc_hd__buf_1
+xclkbuf p1 0 0 vdd vdd p1_buf sky130_fd_sc_hd__buf_1
 xdoutbuf dout 0 0 vdd vdd dout_buf sky130_fd_sc_hd__buf_1
 ain [dout_buf test_s rst_s p1_buf] [dout_d test_d rst_d clk_d] sense
 * one threshold for both edges: a band between in_low and in_high passes through x, which
@@ -56,7 +56,7 @@ xpassbuf pass_a 0 0 vdd vdd test_pass sky130_fd_sc_hd__buf_2
 cdone test_done 0 1p
 cpass test_pass 0 1p
 
-xdut vdd 0 clk ibias pd set vref out ten tenb pdn pdnb pdlo pdlob pdhi pdhib setn setnb sett settb az_sel hi_sel dout majlo
+xdut vdd 0 clk ibias pd set vref out ten tenb pdn pdnb pdlo pdlob pdhi pdhib setn setnb sett settb az_sel hi_sel dout p1 majlo
 
 .csparam vddc={vdd}
 .save v(out) v(dout) v(test_done) v(test_pass) v(xdut.t_pdlo) v(xdut.t_pdhi) v(xdut.t_set) i(vdd)
