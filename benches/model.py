@@ -27,16 +27,17 @@ LEVELS = sorted(set(PHASE1_LEVELS + PHASE2_LEVELS))
 STAIR = [0, 3, 1, -1, -3]
 SAMPLES = list(range(len(STAIR)))
 
-# clock generator edges that the model needs, each against the clk edge it follows
+# clock generator edges that the model needs, each against the clk edge it follows;
+# phase 1 is read on majlo's own pin
 EDGES = {
-    "sample_ns": ("pcmp", "fall", "rise"),
-    "reset_ns": ("pug", "rise", "rise"),
-    "j_open_ns": ("pj", "fall", "rise"),
-    "freeze_ns": ("pdx", "fall", "rise"),
+    "sample_ns": ("xdut.pcmp", "fall", "rise"),
+    "reset_ns": ("xdut.pug", "rise", "rise"),
+    "j_open_ns": ("xdut.pj", "fall", "rise"),
+    "freeze_ns": ("xdut.pdx", "fall", "rise"),
     "phase1_start_ns": ("p1", "rise", "rise"),
-    "d_open_ns": ("p1e", "fall", "fall"),
+    "d_open_ns": ("xdut.p1e", "fall", "fall"),
     "phase1_end_ns": ("p1", "fall", "fall"),
-    "phase2_start_ns": ("p2", "rise", "fall"),
+    "phase2_start_ns": ("xdut.p2", "rise", "fall"),
 }
 
 
@@ -168,7 +169,7 @@ def transfer_deck(header, netlist):
     edges = []
     for name, (node, direction, clock) in EDGES.items():
         window = last_rise - 0.1e-6 if clock == "rise" else last_rise + 0.9e-6
-        edges.append(f"meas tran t_{name} when v(xdut.{node})=half {direction}=1 from={window:.4g}")
+        edges.append(f"meas tran t_{name} when v({node})=half {direction}=1 from={window:.4g}")
         edges.append(f"let d_{name} = 1e9 * (t_{name} - clk_{clock})")
         edges.append(f"echo \"edge {name} $&d_{name}\" >> edges.dat")
     return "\n".join([
@@ -178,6 +179,7 @@ def transfer_deck(header, netlist):
         f".include {ROOT / 'design' / 'core.spice'}",
         f".include {ROOT / 'design' / 'amp.spice'}",
         f".include {ROOT / 'design' / 'majlo.spice'}",
+        f".include {os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         "vdd vdd 0 {vdd}",
         "vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)",
         "rclk clk_src clk 1k",
@@ -196,10 +198,11 @@ def transfer_deck(header, netlist):
         "rlo lo_src lo 1k",
         "vhi hi_src 0 {vdd}",
         "rhi hi_src hi 1k",
-        "xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo dout majlo",
+        "xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo dout p1 majlo",
+        "xp1buf p1 0 0 vdd vdd p1_buf sky130_fd_sc_hd__buf_1",
         "",
         ".csparam half={vdd/2}",
-        ".save v(out) v(pd) v(set) v(clk) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.pj) v(xdut.pdx)"
+        ".save v(out) v(pd) v(set) v(clk) v(p1) v(xdut.p1e) v(xdut.p2) v(xdut.pj) v(xdut.pdx)"
         " v(xdut.pug) v(xdut.pcmp)",
         "* the same start and solver settings as the transfer bench, for the same reasons",
         ".nodeset v(xdut.vcm_q)={vdd/2} v(xdut.vcm_s)={vdd/2}",

@@ -2,6 +2,7 @@ majlo offset: equal photodiode and setpoint currents, one mismatch sample a run
 .include ../design/core.spice
 .include ../design/amp.spice
 .include ../design/majlo.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply, clock and bias
 vdd vdd 0 {vdd}
@@ -21,7 +22,9 @@ vlo lo_src 0 0
 rlo lo_src lo 1k
 vhi hi_src 0 {vdd}
 rhi hi_src hi 1k
-xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo dout majlo
+xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo dout p1 majlo
+* phase 1 out to the clock buffer of a sequencer
+xp1buf p1 0 0 vdd vdd p1_buf sky130_fd_sc_hd__buf_1
 
 .csparam vddc={vdd}
 .csparam half={vdd/2}

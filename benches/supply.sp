@@ -2,6 +2,7 @@ majlo supply: 50 mV supply steps and 10 mV ripple with the input at zero
 .include ../design/core.spice
 .include ../design/amp.spice
 .include ../design/majlo.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply: up by 50 mV at 4.5 us and back at 10.5 us (100 ns edges), then 10 mV of ripple for 4 us
 * at a time, each tone from a zero crossing to a zero crossing and at its peak 2 us after its start:
@@ -27,7 +28,9 @@ vlo lo_src 0 0
 rlo lo_src lo 1k
 vhi hi_src 0 {vdd}
 rhi hi_src hi 1k
-xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo dout majlo
+xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo dout p1 majlo
+* phase 1 out to the clock buffer of a sequencer
+xp1buf p1 0 0 vdd vdd p1_buf sky130_fd_sc_hd__buf_1
 
 .save v(out) v(vdd) v(xdut.vcm_q) v(xdut.vcm_s)
 .nodeset v(xdut.vcm_q)={vdd/2} v(xdut.vcm_s)={vdd/2}

@@ -2,6 +2,7 @@ majlo transfer: photodiode model, laser-off start, stair across +-6 mV
 .include ../design/core.spice
 .include ../design/amp.spice
 .include ../design/majlo.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply, clock and bias
 vdd vdd 0 {vdd}
@@ -27,7 +28,9 @@ vlo lo_src 0 0
 rlo lo_src lo 1k
 vhi hi_src 0 {vdd}
 rhi hi_src hi 1k
-xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo dout majlo
+xdut vdd 0 clk ibias pd set vref out lo hi hi lo lo hi lo hi hi lo lo hi lo lo dout p1 majlo
+* phase 1 out to the clock buffer of a sequencer
+xp1buf p1 0 0 vdd vdd p1_buf sky130_fd_sc_hd__buf_1
 
 * next stage: 1 pF sampled through a phase switch that tracks out in phase 2 and opens on the pcmp
 * fall at the clock rise; majlo has no pcmp pin, so the switch takes the clock generator's own net

@@ -46,36 +46,77 @@ Pins
    * - Pin
      - Direction
      - Description
+     - From or to the sequencer (testmode bench)
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
+     -
    * - clk
      - input
      - 500 kHz sample clock, 50 % duty; phase 1 follows clk high
+     -
    * - ibias
      - input
      - 10 uA bias current into the OTA
+     -
    * - pd
      - analog input
      - photodiode node, with its 10 kohm res_high_po shunt to vss inside
+     -
    * - set
      - analog input
      - setpoint node, with the matched 10 kohm shunt to vss inside
+     -
    * - vref
      - analog input
      - 1.2 V ladder reference, loaded only in test mode
+     -
    * - out
      - analog output
      - vdd/2 + 64 (v(set) - v(pd)), valid at the clock rise that ends phase 2
-   * - test_en
-     - input
-     - starts the production test (sequencer)
-   * - rst_n
-     - input
-     - sequencer reset, active low
-   * - test_done, test_pass
+     -
+   * - p1
      - output
-     - sequencer verdict
+     - the amplifier's phase 1, high during phase 1. It is the phase switches' own net, unbuffered, so its load must not exceed one sky130_fd_sc_hd__buf_1 input, which is how every whole-circuit bench loads it
+     - clk, through that buffer
+   * - ten, tenb
+     - input
+     - switch the ladder in and power the test comparator
+     - ladder_en, and its inverse
+   * - pdn, pdnb
+     - input
+     - pd pin on the amplifier input
+     - nor of pd_lo and pd_hi, and their or
+   * - pdlo, pdlob
+     - input
+     - pd input on the ladder tap 6 mV below the set tap
+     - pd_lo, and its inverse
+   * - pdhi, pdhib
+     - input
+     - pd input on the ladder tap 6 mV above the set tap
+     - pd_hi, and its inverse
+   * - setn, setnb
+     - input
+     - set pin on the amplifier input
+     - inverse of set_tap, and set_tap
+   * - sett, settb
+     - input
+     - set input on the middle ladder tap
+     - set_tap, and its inverse
+   * - az_sel
+     - input
+     - test comparator auto-zero on out, threshold on the reference tap
+     - az_sel
+   * - hi_sel
+     - input
+     - test comparator threshold on the high window tap when high, on the low window tap when low
+     - hi_sel
+   * - dout
+     - output
+     - the test comparator's latched decision, high when the output step is larger than the window tap asks for
+     - dout, through one sky130_fd_sc_hd__buf_1
+
+Each select pin closes its switch when high, and its complement pin must be its inverse. The testmode bench drives the selects from the sequencer outputs through sky130_fd_sc_hd buffers, inverters and the nor2 and or2 cells named above. With the sequencer idle every one of its outputs is low, so pdn and setn are high and the pd and set pins reach the amplifier. The sequencer's own pins (clk, rst_n, test_en, dout, repeats, test_done and test_pass) are in its Ports table (Sequencer).
 
 Operating conditions
 --------------------
@@ -250,7 +291,7 @@ The plots are made by ``make plots`` (doc/plots.py and doc/plot_layout.py) from 
 Production test
 ---------------
 
-With test_en high the sequencer (doc/sequencer.rst) switches the ladder in, holds set on the middle tap and steps pd from 6 mV below it to 6 mV above it, so a good die's output falls by 768 mV. The comparator auto-zeroes on the first output, then compares the step with the low window tap (63/64 of the nominal step) and with the high window tap (65/64). Each check is repeated and decided by majority, and test_pass is valid when test_done rises. The window is ratiometric to vref. The sequencer runs on the amplifier's phase 1.
+With test_en high the sequencer (doc/sequencer.rst) switches the ladder in, holds set on the middle tap and steps pd from 6 mV below it to 6 mV above it, so a good die's output falls by 768 mV. The comparator auto-zeroes on the first output, then compares the step with the low window tap (63/64 of the nominal step) and with the high window tap (65/64). Each check is repeated and decided by majority, and test_pass is valid when test_done rises. The window is ratiometric to vref. The sequencer is clocked from p1 through one kit buffer.
 
 .. figure:: test_mode.png
 

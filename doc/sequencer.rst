@@ -9,7 +9,7 @@ Ports
 =================  =========  ==============================================================
 Port               Direction  Description
 =================  =========  ==============================================================
-clk                input      the amplifier's phase 1, which rises at the phase-1 start
+clk                input      the amplifier's phase 1 from majlo's pin p1, which rises at the phase-1 start
 rst_n              input      asynchronous reset, active low
 test_en            input      starts the test while high, returns to normal operation when low
 dout               input      the test comparator's latched decision, high when the output step is larger than the window tap asks for
@@ -68,7 +68,7 @@ Bench             What it shows
 ================  ====================================================================================================
 logic             around the real-number model in Icarus: a good die passes with one comparison and with 31; dies at 62/64 and 66/64 of the gain fail, without noise and with it; the selects keep the timing rules above; a sequencer with a scripted comparator decides 3 of 5, 2 of 5 and a tie of 2 of 4 right; test_en dropped in the high check returns to normal operation and a new test passes. It prints bench_failures and the pass rates below.
 logic (reset)     reset with no clock and unknown inputs, release, and reset inside a sequence leave no output unknown (reset_unknowns)
-testmode          the sequencer in Icarus through d_cosim drives the select lines of the transistor-level circuit through kit buffers and inverters, with repeats = 1, and prints verdict
+testmode          the sequencer in Icarus through d_cosim, clocked from majlo's pin p1 through a kit buffer, drives the select pins of the transistor-level circuit through kit buffers and inverters, with repeats = 1, and prints verdict
 ================  ====================================================================================================
 
 With the model's noise at 166 uV rms per sample, 20 good dies (seeds 100 to 119) passed at a rate of 0.80 with one comparison per check, and 20 (seeds 200 to 219) at 1.00 with a majority of 31. The logic bench needs iverilog and the model; a missing tool, file or compile error makes it fail rather than print zero.
