@@ -154,7 +154,7 @@ The end of phase 2 as first proposed (reset of about 200 ns, s_j, s_ug, a 40 ns 
 Review of the built amplifier
 -----------------------------
 
-The whole specification was read again once it stood with the core drawn, by three readers who rebuilt it from a clean clone and ran short decks of their own on copies of the CI netlists. The table keeps each finding, its fix and the run that covers it. The runs are named in the README's results table.
+The whole specification was read again once it stood with the core drawn, by three readers who rebuilt it from a clean clone and ran short decks of their own on copies of the CI netlists. The table keeps each finding, its fix and the run that covers it. The runs are named in the README's results table. Finding 28 came from a later reading of the top level's pins.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +200,10 @@ The whole specification was read again once it stood with the core drawn, by thr
      - minor for the amplifier, a setpoint error for the loop
      - The shunts are drawn in one row, abba abba, with a dummy at each end. The trim through the loop that removes the ratio belongs to the setpoint DAC, which is not built.
      - offset bench (shunt mismatch printed apart); setpoint bench, not built
+   * - 28. majlo had no phase-1 pin for the sequencer's clock, so the testmode bench took a net inside majlo.
+     - blocks the documented use
+     - Pin p1, loaded by one kit buffer in every bench.
+     - tests/test_benches.py; testmode bench
 
 Review of the output hold and the references
 --------------------------------------------

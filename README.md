@@ -15,7 +15,7 @@ The gain is two capacitor ratios of 8 in one switched-capacitor stage, in the ga
     vref --[ladder]----+                     +----------------------------------------+
                  |                    switches s_j, s_r_out, s_r_cm, s_d_cm, s_dx, s_ug
                  +-- window taps --> testcmp (auto-zeroed) <-- out           --> dout
-    clk --> clkgen --> p1, p1e, p2, pj, pdx, pug, pcmp and complements
+    clk --> clkgen --> p1, p1e, p2, pj, pdx, pug, pcmp and complements; p1 also to the pin p1, the sequencer's clock
     vcm_gen --> vcm_q (OTA input only), vcm_s (every switch return)
 
 The schematic of each leaf cell is drawn in xschem, and its layout by its own Magic script under layout/. The last column says how the whole circuit's rows simulate the cell.
