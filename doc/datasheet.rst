@@ -300,4 +300,4 @@ With test_en high the sequencer (doc/sequencer.rst) switches the ladder in, hold
 Limits not met
 --------------
 
-Every row of the specification for the amplifier is met at its corners, in the run named above, and the setpoint DAC and its rows are not built yet. The design review's aim of 0.2 % for gain error is missed (-0.466 % at ss_hot). These block budgets are missed on the drawn leaves and are listed in signoff/pending with their causes: booster_pm of the drawn OTA (53.97 deg at ff_cold against 60, 71.85 deg on the schematic), ota_offset of the drawn OTA (5.33 mV at 3 sigma against 5 mV), phase1_window of the drawn clock generator (398.2 ns at ss_hot against 440 ns) and comparator_error of the drawn comparator (26.2 mV at ss_hot against 1.5 mV). The last two are why clkgen and testcmp are simulated from their schematics in the whole circuit. At the crossings of the specification's ranges, run on the schematic cells, the OTA's gain at out high (75.98 dB against 84 dB) and the leakage of the x switches (965 pA against 1 pA) miss their block budgets at the fast and hot crossings (doc/corners.rst); the crossings have not been rerun on the drawn leaves as a whole.
+Every row of the specification for the amplifier is met at its corners, in the run named above, and the setpoint DAC and its rows are not built yet. The design review's aim of 0.2 % for gain error is missed (-0.466 % at ss_hot). These block budgets are missed on the drawn leaves and are listed in signoff/pending with their causes: booster_pm of the drawn OTA (53.97 deg at ff_cold against 60, 71.85 deg on the schematic), ota_offset of the drawn OTA (5.33 mV at 3 sigma against 5 mV), phase1_window of the drawn clock generator (398.2 ns at ss_hot against 440 ns) and comparator_error of the drawn comparator (26.2 mV at ss_hot against 1.5 mV). The last two are why clkgen and testcmp are simulated from their schematics in the whole circuit. With both drawn cells in the whole circuit the production test fails a good die at ss_hot (low check). The step is 1.39 % below 64 times the ladder step there, within the 2 % of test_step but only 1.3 mV above the low window tap, and the drawn comparator's error decides the check (testmode bench at ss_hot with both cells extracted, sources of commit 31a65f8). At the crossings of the specification's ranges, run on the schematic cells, the OTA's gain at out high (75.98 dB against 84 dB) and the leakage of the x switches (965 pA against 1 pA) miss their block budgets at the fast and hot crossings (doc/corners.rst); the crossings have not been rerun on the drawn leaves as a whole.

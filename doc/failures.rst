@@ -468,3 +468,7 @@ Sequencer clock taken inside the top level
 The testmode bench clocked the sequencer from xdut.p1, a net inside majlo, through a kit buffer, because majlo had no phase-1 pin. The sequencer's timing rules rest on phase 1, and clk is no substitute, so a user of the top level could not connect the sequencer as documented. With the bench moved onto majlo's pins alone, ngspice stopped with too many parameters for majlo (``signoff sim`` of the testmode bench at tt, commit 7bf46db). majlo now brings phase 1 out on the pin p1, unbuffered, and every bench that instantiates majlo loads it with one sky130_fd_sc_hd__buf_1 input. tests/test_benches.py holds the testmode bench to majlo's pins and every instance to one such buffer on p1. The model bench then lost its phase-1 edges, because ngspice names a net that is also a port after the parent, so xdut.p1 was gone. It now reads them on the pin.
 
 With the pin (``signoff sim`` of signoff/majlo.toml on the sources of commit 31a65f8), testmode gave test_step -0.2318, -0.5379, -0.8716 and -0.1889 % at tt, ss_cold, ss_hot and ff_cold and passed at all four, the figures of the clean-clone run at 02d0c7c. The transfer bench at tt gave function_typ 0.2763 % against 0.2732 % at a5a8b9f in the same work tree, and gain_error -0.2293 % against -0.2301 %. The two runs differ only in the buffer input on p1, 2.1 fF in the kit's typical Liberty.
+
+Production test with both drawn cells
+-------------------------------------
+With the drawn clkgen and testcmp both extracted in the whole circuit, the testmode bench at ss_hot gave test_step -1.39 % and a fail, with the low check decided as a step too small (the deck of ``signoff sim`` on a copy of signoff/majlo.toml listing both layouts, sources of commit 31a65f8, run to its end by hand with signoff's ngspice settings after ``signoff sim`` stopped it at the bench's 20 minutes beside six other runs). The drawn clock generator's short phase 1 leaves the step 1.3 mV above the low window tap, and the drawn comparator's error at ss_hot is larger than that. Both cells stay on their schematics in the whole circuit until phase1_window and comparator_error are met (signoff/pending).

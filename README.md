@@ -44,7 +44,7 @@ The figures come from the clean-clone run of .ci/run at commit 02d0c7c, with an 
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| function_typ | at most 1 % of 384 mV | 0.273 % | tt | met |
+| function_typ | deviation of the output change from 64 times the input change, taken from the zero-input sample, at most 1 % of 384 mV | 0.273 % | tt | met |
 | function | the same at every corner | 0.582 % (0.269 to 0.582 %) | ss_cold | met, and within the design review's aim of 0.6 % |
 | gain_error | within +-1 % | -0.466 % (-0.466 to -0.230 %) | ss_hot | met |
 | offset | within +-2 mV, mean +- 3 sigma of 30 samples | -0.96 to +0.70 mV | ss_cold | met |
