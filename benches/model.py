@@ -27,8 +27,8 @@ LEVELS = sorted(set(PHASE1_LEVELS + PHASE2_LEVELS))
 STAIR = [0, 3, 1, -1, -3]
 SAMPLES = list(range(len(STAIR)))
 
-# clock generator edges that the model needs, each against the clk edge it follows;
-# phase 1 is read on majlo's own pin
+# clock generator edges that the model needs, each against the clk edge it follows,
+# with phase 1 read on majlo's own pin
 EDGES = {
     "sample_ns": ("xdut.pcmp", "fall", "rise"),
     "reset_ns": ("xdut.pug", "rise", "rise"),
