@@ -142,7 +142,7 @@ Operating conditions
 Characteristics
 ---------------
 
-The figures are from the clean-clone run of .ci/run at commit 02d0c7c (``signoff run`` of signoff/majlo.toml, signoff/blocks.toml and signoff/majlo_core.toml). The tables below are written from that run's values.csv by tools/results.py. In the whole-circuit rows every cell is extracted from its layout except clkgen and testcmp, which are drawn but simulated from their schematics (Limits not met), so signoff labels those rows as met with a cell from its schematic. The block budgets of signoff/blocks.toml run on each extracted leaf. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. Noise is taken at 85 C on each corner and is an estimate from .noise.
+The figures are from the clean-clone run of .ci/run at commit 49ddf1f (``signoff run`` of signoff/majlo.toml, signoff/blocks.toml and signoff/majlo_core.toml). The tables below are written from that run's values.csv by tools/results.py. In the whole-circuit rows every cell is extracted from its layout except clkgen and testcmp, which are drawn but simulated from their schematics (Limits not met), so signoff labels those rows as met with a cell from its schematic. The block budgets of signoff/blocks.toml run on each extracted leaf. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. Noise is taken at 85 C on each corner and is an estimate from .noise.
 
 .. include:: results.rst
 
@@ -177,9 +177,9 @@ The next stage of the transfer and loop benches is a 1 pF cap_mim_m3_1 to vss th
      - ff_cold
    * - input-referred shift of out - vdd/2 after a 50 mV supply step, every sample after the step's own (row supply_shift, within 0.25 mV)
      - 0.028 mV
-     - 0.030 mV
+     - 0.031 mV
      - 0.029 mV
-     - 0.043 mV
+     - -0.043 mV
    * - rejection of 10 mV supply ripple at 125 kHz, input-referred
      - 13.1 dB
      - 15.2 dB
@@ -213,7 +213,7 @@ The ripple rejection is the ripple amplitude over the largest input-referred shi
      - 1.798 V at tt
      - transfer bench, earlier run at 360b359
    * - residue on x in the last 20 ns before the freeze
-     - 7.7 uV at tt, 48 uV at ff_cold, the worst
+     - 7.8 uV at tt, 48 uV at ff_cold, the worst
      - transfer bench
    * - vcm_s residue at the freeze, the phase-1 and the phase-2 edges
      - 0.8, 2.2 and 3.7 uV at tt, 3.7, 44.8 and 31.9 uV at ss_hot
@@ -300,4 +300,4 @@ With test_en high the sequencer (doc/sequencer.rst) switches the ladder in, hold
 Limits not met
 --------------
 
-Every row of the specification for the amplifier is met at its corners, in the run named above, and the setpoint DAC and its rows are not built yet. The design review's aim of 0.2 % for gain error is missed (-0.466 % at ss_hot). These block budgets are missed on the drawn leaves and are listed in signoff/pending with their causes: booster_pm of the drawn OTA (53.97 deg at ff_cold against 60, 71.85 deg on the schematic), ota_offset of the drawn OTA (5.33 mV at 3 sigma against 5 mV), phase1_window of the drawn clock generator (398.2 ns at ss_hot against 440 ns) and comparator_error of the drawn comparator (26.2 mV at ss_hot against 1.5 mV). The last two are why clkgen and testcmp are simulated from their schematics in the whole circuit. With both drawn cells in the whole circuit the production test fails a good die at ss_hot (low check). The step is 1.39 % below 64 times the ladder step there, within the 2 % of test_step but only 1.3 mV above the low window tap, and the drawn comparator's error decides the check (testmode bench at ss_hot with both cells extracted, sources of commit 31a65f8). At the crossings of the specification's ranges, run on the schematic cells, the OTA's gain at out high (75.98 dB against 84 dB) and the leakage of the x switches (965 pA against 1 pA) miss their block budgets at the fast and hot crossings (doc/corners.rst); the crossings have not been rerun on the drawn leaves as a whole.
+Every row of the specification for the amplifier is met at its corners, in the run named above, and the setpoint DAC and its rows are not built yet. The design review's aim of 0.2 % for gain error is missed (-0.465 % at ss_hot). These block budgets are missed on the drawn leaves and are listed in signoff/pending with their causes: booster_pm of the drawn OTA (53.97 deg at ff_cold against 60, 71.85 deg on the schematic), ota_offset of the drawn OTA (5.33 mV at 3 sigma against 5 mV), phase1_window of the drawn clock generator (398.2 ns at ss_hot against 440 ns) and comparator_error of the drawn comparator (26.2 mV at ss_hot against 1.5 mV). The last two are why clkgen and testcmp are simulated from their schematics in the whole circuit. With both drawn cells in the whole circuit the production test fails a good die at ss_hot (low check). The step is 1.39 % below 64 times the ladder step there, within the 2 % of test_step but only 1.3 mV above the low window tap, and the drawn comparator's error decides the check (testmode bench at ss_hot with both cells extracted, sources of commit 31a65f8). At the crossings of the specification's ranges, run on the schematic cells, the OTA's gain at out high (75.98 dB against 84 dB) and the leakage of the x switches (965 pA against 1 pA) miss their block budgets at the fast and hot crossings (doc/corners.rst); the crossings have not been rerun on the drawn leaves as a whole.

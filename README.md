@@ -38,15 +38,15 @@ The schematic of each leaf cell is drawn in xschem, and its layout by its own Ma
 
 ## Results
 
-The figures come from the clean-clone run of .ci/run at commit 02d0c7c, with an empty HOME, in 24.5 minutes on 8 cores. In signoff/majlo.toml every cell of the whole circuit is extracted from its layout except clkgen and testcmp, which are drawn but simulated from their schematics, because their drawn versions miss a block budget (below); signoff marks those rows "met on the schematic". signoff/majlo.toml printed SIGNOFF FAIL in that run only because two pending rows, the stretch rows of the setpoint DAC, have no failing item under them (a stretch row gates nothing); they are now listed under keys of their own. The clean-clone run at commit 1997687, which has that change, took 22.3 minutes, wrote the same values.csv for majlo and blocks, and ended SIGNOFF OPEN for majlo (every failing item is a DAC row listed as not built). signoff/majlo_core.toml printed SIGNOFF PASS, with core_phase_margin judged on the drawn switches, shunts and vcm_gen. signoff/blocks.toml printed SIGNOFF OPEN: every item that fails is in signoff/pending. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. The datasheet (doc/datasheet.rst) has every row at every corner, written from the run's values.csv by tools/results.py.
+The figures come from the clean-clone run of .ci/run at commit 49ddf1f, with an empty HOME, in 30.8 minutes on 8 cores. In signoff/majlo.toml every cell of the whole circuit is extracted from its layout except clkgen and testcmp, which are drawn but simulated from their schematics, because their drawn versions miss a block budget (below); signoff marks those rows "met on the schematic". signoff/majlo.toml printed SIGNOFF OPEN (every failing item is a row of the setpoint DAC, listed as not built), signoff/majlo_core.toml printed SIGNOFF PASS, with core_phase_margin judged on the drawn switches, shunts and vcm_gen, and signoff/blocks.toml printed SIGNOFF OPEN: every item that fails is in signoff/pending. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with high resistance and capacitance at ss and low at ff. The datasheet (doc/datasheet.rst) has every row at every corner, written from the run's values.csv by tools/results.py.
 
 ### Specification rows
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| function_typ | deviation of the output change from 64 times the input change, taken from the zero-input sample, at most 1 % of 384 mV | 0.273 % | tt | met |
-| function | the same at every corner | 0.582 % (0.269 to 0.582 %) | ss_cold | met, and within the design review's aim of 0.6 % |
-| gain_error | within +-1 % | -0.466 % (-0.466 to -0.230 %) | ss_hot | met |
+| function_typ | deviation of the output change from 64 times the input change, taken from the zero-input sample, at most 1 % of 384 mV | 0.276 % | tt | met |
+| function | the same at every corner | 0.582 % (0.270 to 0.582 %) | ss_cold | met, and within the design review's aim of 0.6 % |
+| gain_error | within +-1 % | -0.465 % (-0.465 to -0.229 %) | ss_hot | met |
 | offset | within +-2 mV, mean +- 3 sigma of 30 samples | -0.96 to +0.70 mV | ss_cold | met |
 | offset_stretch | within +-1 mV | -0.96 to +0.70 mV | ss_cold | met (stretch) |
 | noise | at most 250 uV rms at 85 C, an estimate | 185.4 uV (157.2 to 185.4 uV) | ff_cold | met, with the parasitics of j and x read from the extracted core |
@@ -54,7 +54,7 @@ The figures come from the clean-clone run of .ci/run at commit 02d0c7c, with an 
 | test_step | within +-2 % | -0.872 % (-0.872 to -0.189 %) | ss_hot | met |
 | test_verdict | pass | pass at the four corners | | met |
 | power | at most 0.55 mW at tt | 0.459 mW | tt | met (0.347 to 0.595 mW over the corners) |
-| model_agreement | within +-0.5 % | +0.099 % (-0.034 to +0.099 %) | ss_cold | met |
+| model_agreement | within +-0.5 % | +0.099 % (-0.035 to +0.099 %) | ss_cold | met |
 | logic_bench, logic_reset | 0 | 0 failures of 34 checks, 0 unknown outputs | | met |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 328.2 ns, 0.10 ns | | met |
 | the setpoint DAC's rows | | not built | | pending |
@@ -63,10 +63,10 @@ The figures come from the clean-clone run of .ci/run at commit 02d0c7c, with an 
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| recovery_high, first sample after the laser-off overload | at most 1 % | 0.457 % | ss_cold |
+| recovery_high, first sample after the laser-off overload | at most 1 % | 0.458 % | ss_cold |
 | recovery_low, first sample after the lower-rail overload | at most 1 % | 0.582 % | ss_cold |
 | vcm_q_start | within 1 mV | 0.0 mV | every corner |
-| supply_shift, input-referred shift after a 50 mV supply step | within 0.25 mV | 0.043 mV (2.68 mV at tt with the vcm_gen of commit 44e4ff0, `signoff sim` of the supply bench before the reference change) | ff_cold |
+| supply_shift, input-referred shift after a 50 mV supply step | within 0.25 mV | -0.043 mV (2.68 mV at tt with the vcm_gen of commit 44e4ff0, `signoff sim` of the supply bench before the reference change) | ff_cold |
 | model_gain_error, the model's own gain against 64 | within 1 % | -0.129 % | ff_cold |
 
 The supply bench also prints the rejection of 10 mV supply ripple: 11.0 to 15.8 dB at 125 kHz, -4.7 to -3.7 dB at 375 kHz and 0.4 to 1.4 dB at 875 kHz over the corners, worse above 100 kHz than before the references followed the supply (datasheet, Supply). out is settled 61.4 ns (ss_hot) or more before the clock rise and held 22.4 ns (ff_cold) or more after it, with a 1 pF next stage.
