@@ -1,4 +1,3 @@
-import re
 import sys
 import unittest
 from pathlib import Path
@@ -13,17 +12,22 @@ PHASE1_LOAD = "sky130_fd_sc_hd__buf_1"
 CASE = ROOT / "tests" / "cases" / "sequencer_on_probe.sp"
 
 
-def cards(text):
-    """Element cards of a deck as word lists, continuations joined. The title, comments, dot
-    cards and the control block are left out, and vector brackets are dropped."""
+def lines(text):
+    """Lines of a deck after its title, with continuations joined."""
     joined = []
     for line in text.splitlines()[1:]:
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    return joined
+
+
+def cards(text):
+    """Element cards of a deck as word lists. Comments, dot cards and the control block are
+    left out, and vector brackets are dropped."""
     found, control = [], False
-    for line in joined:
+    for line in lines(text):
         words = line.replace("[", " ").replace("]", " ").split()
         if not words:
             continue
@@ -38,11 +42,11 @@ def cards(text):
 
 
 def top_ports():
-    text = (ROOT / "design" / "majlo.spice").read_text().replace("\n+", " ")
-    match = re.search(rf"^\.subckt {TOP} (.*)$", text, re.M)
-    if not match:
-        raise AssertionError(f"design/majlo.spice has no .subckt {TOP}")
-    return match[1].split()
+    for line in lines("\n" + (ROOT / "design" / "majlo.spice").read_text()):
+        words = line.split()
+        if words[:2] == [".subckt", TOP]:
+            return words[2:]
+    raise AssertionError(f"design/majlo.spice has no .subckt {TOP}")
 
 
 def top_instances(deck):
@@ -103,7 +107,7 @@ class TopLevelInstances(unittest.TestCase):
                 self.assertIn("sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", text)
 
     def test_second_load_is_found(self):
-        _, loads = phase1_loads(CASE.read_text(), ["vdd"] * 23 + [PHASE1_PIN])
+        _, loads = phase1_loads(CASE.read_text(), top_ports())
         self.assertEqual([words[0] for words in loads], ["xload"])
 
 
